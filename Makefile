@@ -1,0 +1,56 @@
+SHELL := bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
+LUC := $(PY) -m lucprim.cli
+SOURCES := $(shell find src -name '*.py') pyproject.toml
+
+NPN_CELLS := npn_1x8 npn_16x128 npn_1x8_cb
+RING_CELLS := ring_vss ring_vdd
+PRIMS := $(NPN_CELLS) $(RING_CELLS)
+
+.PHONY: prims test unit check-geometry signoff bench clean
+
+prims: $(PRIMS:%=$(BUILD)/%.gds)
+
+$(VENV)/installed: $(SOURCES)
+	test -x $(PY) || $(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check '.[test]'
+	touch $@
+
+$(BUILD)/npn_1x8.gds: $(VENV)/installed
+	$(LUC) prim npn --ratio 1:8 --centroid --out $(BUILD)
+$(BUILD)/npn_16x128.gds: $(VENV)/installed
+	$(LUC) prim npn --ratio 1:8 --centroid --units 16 --out $(BUILD)
+$(BUILD)/npn_1x8_cb.gds: $(VENV)/installed
+	$(LUC) prim npn --ratio 1:8 --centroid --tie --out $(BUILD)
+$(BUILD)/ring_vss.gds: $(VENV)/installed
+	$(LUC) prim ring --net VSS --box 0,0,20,20 --out $(BUILD)
+$(BUILD)/ring_vdd.gds: $(VENV)/installed
+	$(LUC) prim ring --net VDD --box 0,0,20,20 --out $(BUILD)
+
+check-geometry: prims
+	for cell in $(NPN_CELLS); do $(LUC) check npn $(BUILD)/$$cell.gds; done
+	$(LUC) check ring $(BUILD)/ring_vss.gds --box 0,0,20,20 --net VSS
+	$(LUC) check ring $(BUILD)/ring_vdd.gds --box 0,0,20,20 --net VDD
+
+unit: $(VENV)/installed
+	$(PY) -m pytest -q
+
+signoff: prims
+	signoff run signoff/primitives.toml
+
+test: prims unit check-geometry signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+bench: $(VENV)/installed
+	$(PY) bench/npn.py
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,87 @@
+import argparse
+import sys
+
+from .cell import CellError
+from .kit import KitError
+from .pcell import PCellError
+
+
+class Parser(argparse.ArgumentParser):
+    """argparse with a one-line error."""
+
+    def error(self, message):
+        self.exit(2, f"luc: error: {message}\n")
+
+
+def _box(text):
+    try:
+        values = tuple(float(value) for value in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"box {text!r} is not x1,y1,x2,y2 in um") from None
+    if len(values) != 4:
+        raise argparse.ArgumentTypeError(f"box {text!r} is not x1,y1,x2,y2 in um")
+    return values
+
+
+def _count(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
+def parser():
+    top = Parser(prog="luc", description="lucprim layout primitives for IHP SG13G2")
+    commands = top.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    prim = commands.add_parser("prim", help="write a primitive cell's GDS, SPICE netlist and pin list")
+    prims = prim.add_subparsers(dest="primitive", required=True, parser_class=Parser)
+
+    npn = prims.add_parser("npn", help="npn13G2 pair as unit devices with dummies and a guard ring")
+    npn.add_argument("--ratio", default="1:8", help="units of Q1 to units of Q2 (default 1:8)")
+    npn.add_argument("--centroid", action="store_true", help="common-centroid placement")
+    npn.add_argument("--units", type=_count, default=1, help="multiplies both counts; a square count with --centroid")
+    npn.add_argument("--tie", action="store_true", help="tie each device's base to its collector")
+    npn.add_argument("--dev", default="npn13G2", help="kit device (npn13G2)")
+
+    ring = prims.add_parser("ring", help="closed tap ring with Metal1, labelled with its net")
+    ring.add_argument("--net", required=True, help="VSS-like nets get ptap1, VDD-like nets ntap1 in an NWell")
+    ring.add_argument("--box", type=_box, default=(0.0, 0.0, 20.0, 20.0), help="inner edge x1,y1,x2,y2 in um")
+    ring.add_argument("--width", type=float, default=1.0, help="tap width in um")
+    ring.add_argument("--tap", choices=("ptap1", "ntap1"), help="tap device, where the net's name does not tell")
+
+    for sub in (npn, ring):
+        sub.add_argument("--name", help="cell name (default from the parameters)")
+        sub.add_argument("--out", default="build", help="output folder (default build)")
+        sub.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
+
+    check = commands.add_parser("check", help="the project's own geometric checks on a GDS")
+    check.add_argument("arguments", nargs=argparse.REMAINDER, help="npn GDS | ring GDS [--box ...] [--net ...]")
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    if arguments.command == "check":
+        from .checks import geometry
+        return geometry.main(arguments.arguments)
+    from .kit import Kit
+    from .prims import Npn, Ring
+    try:
+        kit = Kit(arguments.kit)
+        if arguments.primitive == "npn":
+            cell = Npn(ratio=arguments.ratio, centroid=arguments.centroid, units=arguments.units,
+                       tie=arguments.tie, dev=arguments.dev, name=arguments.name, kit=kit)
+        else:
+            cell = Ring(net=arguments.net, box=arguments.box, width=arguments.width, tap=arguments.tap,
+                        name=arguments.name, kit=kit)
+        paths = cell.write(arguments.out)
+    except (CellError, KitError, PCellError) as error:
+        print(f"luc: error: {error}", file=sys.stderr)
+        return 1
+    print(" ".join(str(path) for path in paths))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+import re
+
+import klayout.db as db
+
+from ..cell import Cell, CellError, Pin
+from ..kit import Kit
+from ..pcell import run_pcells
+from ..route import Drawing
+
+GROUND_NETS = ("VSS", "GND", "VSUB")
+SUPPLY_NETS = ("VDD", "VCC")
+TAPS = ("ptap1", "ntap1")
+TILE_GAP = 0.1  # keeps the contact arrays of neighbouring tap tiles 0.24 um apart
+
+
+def tap_for(net):
+    """ptap1 for a ground net, ntap1 for a supply net, judged by the net's name."""
+    upper = net.upper()
+    if upper.startswith(GROUND_NETS):
+        return "ptap1"
+    if upper.startswith(SUPPLY_NETS):
+        return "ntap1"
+    raise CellError(f"unknown net {net}: a ring net starts with {', '.join(GROUND_NETS + SUPPLY_NETS)}, or give the tap")
+
+
+def check_ring_options(kit, net, tap, width):
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", net or ""):
+        raise CellError(f"net name {net!r} is not a plain identifier")
+    tap = tap or tap_for(net)
+    if tap not in TAPS:
+        raise CellError(f"unknown tap {tap}: use {' or '.join(TAPS)}")
+    minimum = float(kit.rules[f"{tap}_minLW"].rstrip("u"))
+    if tap == "ntap1":
+        minimum = max(minimum, kit.rule("NBL_a"))
+    if not width >= minimum:
+        raise CellError(f"ring width {width} um is below the {tap} minimum of {minimum} um")
+    return tap
+
+
+def tile_variant(prefix, tap, width):
+    """The one tap tile that a ring of this width is built from, as a PCell variant."""
+    return {f"{prefix}_tap": (tap, {"w": f"{width}u", "l": f"{width}u"})}
+
+
+def draw_ring(draw, tile, tap, outer, width, net):
+    """A ring of tap tiles from the kit's PCell, joined into one loop by own Activ, implant, well and Metal1.
+
+    Returns the ring's pin, a labelled piece of its Metal1 at the middle of the bottom side.
+    """
+    kit = draw.kit
+    x1, y1, x2, y2 = outer
+    pitch = width + TILE_GAP
+    for low, high, fixed in ((x1, x2, y1), (x1, x2, y2 - width)):
+        for x in _tile_positions(low, high, width, pitch):
+            draw.place(tile, x, fixed)
+    for low, high, fixed in ((y1 + width + TILE_GAP, y2 - width - TILE_GAP, x1), (y1 + width + TILE_GAP, y2 - width - TILE_GAP, x2 - width)):
+        for y in _tile_positions(low, high, width, pitch):
+            draw.place(tile, fixed, y)
+
+    dbu = draw.layout.dbu
+    loop = _box_region(outer, dbu) - _box_region((x1 + width, y1 + width, x2 - width, y2 - width), dbu)
+    draw.region("Activ", loop)
+    draw.region("Metal1", loop)
+    if tap == "ptap1":
+        draw.region("pSD", loop.sized(round(kit.rule("pSD_c1") / dbu)))
+    else:
+        grow = round(kit.rule("NW_e") / dbu)
+        draw.region("NWell", loop.sized(grow))
+        draw.region("nBuLay", loop.sized(grow))
+    middle = (x1 + x2) / 2
+    box = draw.pin("Metal1", net, middle - width / 2, y1, middle + width / 2, y1 + width)
+    return Pin(net, "Metal1", box, "supply")
+
+
+def _tile_positions(low, high, width, pitch):
+    count = int((high - low + TILE_GAP + 1e-9) // pitch)
+    if count < 1:
+        return []
+    start = low + ((high - low) - (count * pitch - TILE_GAP)) / 2
+    return [round(start + index * pitch, 3) for index in range(count)]
+
+
+def _box_region(box, dbu):
+    return db.Region(db.DBox(*box).to_itype(dbu))
+
+
+def copy_cell(source_layout, name, target_layout):
+    """Copy a flat cell from one layout into another under the same name."""
+    target = target_layout.create_cell(name)
+    target.copy_tree(source_layout.cell(name))
+    return target
+
+
+class Ring(Cell):
+    """A closed tap ring whose inner edge is the given box, Metal1 over the tap, labelled with its net."""
+
+    def __init__(self, net="VSS", box=(0.0, 0.0, 20.0, 20.0), width=1.0, tap=None, name=None, kit=None):
+        kit = kit or Kit()
+        tap = check_ring_options(kit, net, tap, width)
+        x1, y1, x2, y2 = (float(value) for value in box)
+        if not (x2 > x1 and y2 > y1):
+            raise CellError(f"ring box {box} is empty")
+        name = name or f"ring_{net.lower()}"
+        pieces = run_pcells(kit, tile_variant(name, tap, width))
+        layout = db.Layout()
+        layout.dbu = pieces.dbu
+        top = layout.create_cell(name)
+        tile = copy_cell(pieces, f"{name}_tap", layout)
+        draw = Drawing(kit, layout, top)
+        pin = draw_ring(draw, tile, tap, (x1 - width, y1 - width, x2 + width, y2 + width), width, net)
+        spice = f".subckt {name} {net}\n.ends {name}\n"
+        super().__init__(name, layout, spice, [pin])
+        self.net = net
+        self.tap = tap
+        self.box = (x1, y1, x2, y2)
