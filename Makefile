@@ -14,7 +14,7 @@ NPN_CELLS := npn_1x8 npn_16x128 npn_1x8_cb
 RING_CELLS := ring_vss ring_vdd
 PRIMS := $(NPN_CELLS) $(RING_CELLS)
 
-.PHONY: prims test unit check-geometry signoff bench clean
+.PHONY: prims test unit check-geometry signoff bench study-cp-mirror clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -51,6 +51,15 @@ test: prims unit check-geometry signoff
 
 bench: $(VENV)/installed
 	$(PY) bench/npn.py
+
+# ngspice reads the kit's .spiceinit from the folder it runs in
+study-cp-mirror:
+	mkdir -p $(BUILD)/studies/cp_mirror
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/cp_mirror/
+	cd $(BUILD)/studies/cp_mirror && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/cp/mirror_mismatch.sp > run.log 2>&1
+	cd $(BUILD)/studies/cp_mirror && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/cp/mirror_gm.sp > gm.log 2>&1
+	grep -E '^(iref|mean_ua|sigma_pct|three_sigma_pct) =' $(BUILD)/studies/cp_mirror/run.log
+	grep -E '^(current|gm_over_i)\[' $(BUILD)/studies/cp_mirror/gm.log
 
 clean:
 	rm -rf $(BUILD)

@@ -9,6 +9,8 @@ lucprim is a Python library of layout primitives for the IHP SG13G2 process (1.2
 | `make prims` | sets up `.venv` if it is missing and writes every primitive cell into `build/` |
 | `make test` | does the same, then runs the unit tests, the project's geometric checks and `signoff run signoff/primitives.toml`, and prints `signoff/pending` |
 
+`make study-cp-mirror` runs the Monte Carlo study of a 4/1 um NMOS mirror that `doc/design_review.rst` cites under S2.
+
 `make bench` compares the run time of `luc prim npn --ratio 1:8 --centroid --units 16` with a bare KLayout script that places the same PCells without routing, and prints the ratio. It is not a test.
 
 ## Tools
