@@ -10,7 +10,8 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 LUC := $(PY) -m lucprim.cli
 SOURCES := $(shell find src -name '*.py') pyproject.toml
 
-NPN_CELLS := npn_1x8 npn_16x128 npn_1x8_cb
+CENTROID_CELLS := npn_1x8 npn_4x32 npn_9x72 npn_16x128 npn_1x8_cb
+NPN_CELLS := $(CENTROID_CELLS) npn_1x7_plain
 RING_CELLS := ring_vss ring_vdd
 PRIMS := $(NPN_CELLS) $(RING_CELLS)
 
@@ -25,17 +26,23 @@ $(VENV)/installed: $(SOURCES)
 
 $(BUILD)/npn_1x8.gds: $(VENV)/installed
 	$(LUC) prim npn --ratio 1:8 --centroid --out $(BUILD)
+$(BUILD)/npn_4x32.gds: $(VENV)/installed
+	$(LUC) prim npn --ratio 1:8 --centroid --units 4 --out $(BUILD)
+$(BUILD)/npn_9x72.gds: $(VENV)/installed
+	$(LUC) prim npn --ratio 1:8 --centroid --units 9 --out $(BUILD)
 $(BUILD)/npn_16x128.gds: $(VENV)/installed
 	$(LUC) prim npn --ratio 1:8 --centroid --units 16 --out $(BUILD)
 $(BUILD)/npn_1x8_cb.gds: $(VENV)/installed
 	$(LUC) prim npn --ratio 1:8 --centroid --tie --out $(BUILD)
+$(BUILD)/npn_1x7_plain.gds: $(VENV)/installed
+	$(LUC) prim npn --ratio 1:7 --out $(BUILD)
 $(BUILD)/ring_vss.gds: $(VENV)/installed
 	$(LUC) prim ring --net VSS --box 0,0,20,20 --out $(BUILD)
 $(BUILD)/ring_vdd.gds: $(VENV)/installed
 	$(LUC) prim ring --net VDD --box 0,0,20,20 --out $(BUILD)
 
 check-geometry: prims
-	for cell in $(NPN_CELLS); do $(LUC) check npn $(BUILD)/$$cell.gds; done
+	for cell in $(CENTROID_CELLS); do $(LUC) check npn $(BUILD)/$$cell.gds; done
 	$(LUC) check ring $(BUILD)/ring_vss.gds --box 0,0,20,20 --net VSS
 	$(LUC) check ring $(BUILD)/ring_vdd.gds --box 0,0,20,20 --net VDD
 

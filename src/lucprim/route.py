@@ -28,12 +28,16 @@ class Drawing:
     def region(self, layer, region, purpose="drawing"):
         self.cell.shapes(self.index(layer, purpose)).insert(region)
 
+    def pad(self, lower, upper):
+        """Half the side of the square metal pad that via() draws between two adjacent metals."""
+        size_key, enclosure_key = VIA_RULES[VIAS[(lower, upper)]]
+        return round(self.kit.rule(size_key) / 2 + self.kit.rule(enclosure_key), 3)
+
     def via(self, lower, upper, x, y):
         """One via between two adjacent metals at (x, y), with square pads on both."""
         name = VIAS[(lower, upper)]
-        size_key, enclosure_key = VIA_RULES[name]
-        half = self.kit.rule(size_key) / 2
-        pad = half + self.kit.rule(enclosure_key)
+        half = self.kit.rule(VIA_RULES[name][0]) / 2
+        pad = self.pad(lower, upper)
         self.rect(name, x - half, y - half, x + half, y + half)
         self.rect(lower, x - pad, y - pad, x + pad, y + pad)
         self.rect(upper, x - pad, y - pad, x + pad, y + pad)

@@ -13,7 +13,6 @@ DEVICES = ("npn13G2",)
 DUMMY = "D"
 TRACK_OFFSETS = {"C": {"Q1": 1.6, "Q2": 2.4}, "B": {"Q1": -1.6, "Q2": -2.4}, "E": {"Q1": -0.4, "Q2": 0.4}}
 TRACK_WIDTH = 0.3
-STUB_WIDTH = 0.29
 GRID_METAL_WIDTH = 0.28
 TAP_CONTACT_PITCH = 0.5
 RING_CLEARANCE = 1.0
@@ -128,9 +127,9 @@ class Npn(Cell):
         ring_width = hole.left - outer.left
         pitch_x = round(outer.width() - ring_width, 3)
         pitch_y = round(outer.height() - ring_width, 3)
-        n_rows, n_columns = len(rows), len(rows[0])
-        xs = [round((column - (n_columns - 1) / 2) * pitch_x, 3) for column in range(n_columns)]
-        ys = [round((row - (n_rows - 1) / 2) * pitch_y, 3) for row in range(n_rows)]
+        row_count, column_count = len(rows), len(rows[0])
+        xs = [round((column - (column_count - 1) / 2) * pitch_x, 3) for column in range(column_count)]
+        ys = [round((row - (row_count - 1) / 2) * pitch_y, 3) for row in range(row_count)]
 
         # units
         for row, y in zip(rows, ys):
@@ -158,7 +157,7 @@ class Npn(Cell):
         for row, y in zip(rows, ys):
             for role, x in zip(row, xs):
                 if role == DUMMY:
-                    self._tie_dummy(draw, geometry, x, y, line_ys, ring_width)
+                    self._tie_dummy(draw, geometry, x, y, line_ys)
                     continue
                 for terminal in ("C", "B", "E"):
                     track_y = round(y + TRACK_OFFSETS[terminal][role], 3)
@@ -174,14 +173,15 @@ class Npn(Cell):
             net = terminal_net(terminal, role, tie)
             bus_x = round(buses[net], 3)
             low, high = min(track_xs + [bus_x]), max(track_xs + [bus_x])
-            pad = STUB_WIDTH / 2
+            pad = draw.pad("Metal2", "Metal3")
             draw.rect("Metal3", low - pad, track_y - TRACK_WIDTH / 2, high + pad, track_y + TRACK_WIDTH / 2)
             draw.via("Metal3", "Metal4", bus_x, track_y)
             spans.setdefault(net, []).append(track_y)
         pins = []
         for net in nets + ["E1", "E2"]:
             x = round(buses[net], 3)
-            low, high = min(spans[net]) - STUB_WIDTH / 2, max(spans[net]) + STUB_WIDTH / 2
+            pad = draw.pad("Metal3", "Metal4")
+            low, high = min(spans[net]) - pad, max(spans[net]) + pad
             if high - low < BUS_MIN_LENGTH:
                 middle = (low + high) / 2
                 low, high = middle - BUS_MIN_LENGTH / 2, middle + BUS_MIN_LENGTH / 2
@@ -195,8 +195,8 @@ class Npn(Cell):
         self.counts = count
         self.pitch = (pitch_x, pitch_y)
 
-
-    def _tap_mesh(self, draw, line_xs, line_ys, mesh, ring_width):
+    @staticmethod
+    def _tap_mesh(draw, line_xs, line_ys, mesh, ring_width):
         kit = draw.kit
         size = kit.rule("Cnt_a")
         half = size / 2
@@ -223,18 +223,18 @@ class Npn(Cell):
         bar = geometry[terminal]
         via_y = y + bar.center().y
         draw.via("Metal1", "Metal2", x, via_y)
-        half = STUB_WIDTH / 2
+        half = draw.pad("Metal1", "Metal2")
         draw.rect("Metal2", x - half, min(via_y, track_y) - half, x + half, max(via_y, track_y) + half)
         draw.via("Metal2", "Metal3", x, track_y)
 
     @staticmethod
-    def _tie_dummy(draw, geometry, x, y, line_ys, ring_width):
+    def _tie_dummy(draw, geometry, x, y, line_ys):
         collector, base, emitter = geometry["C"], geometry["B"], geometry["E"]
         draw.rect("Metal2", x + emitter.left, y + base.bottom, x + emitter.right, y + collector.top)
         draw.via("Metal1", "Metal2", x, y + collector.center().y)
         draw.via("Metal1", "Metal2", x, y + base.center().y)
         above = min(line for line in line_ys if line > y)
         below = max(line for line in line_ys if line < y)
-        half = STUB_WIDTH / 2
+        half = draw.pad("Metal1", "Metal2")
         draw.rect("Metal1", x - half, y + collector.center().y, x + half, above)
         draw.rect("Metal1", x - half, below, x + half, y + base.center().y)

@@ -58,8 +58,11 @@ The cells below are built by `make prims` and judged by `signoff run signoff/pri
 | cell | command | size (um) | area (um²) | wiring (fF) | DRC | LVS |
 | --- | --- | --- | --- | --- | --- | --- |
 | npn_1x8 | `luc prim npn --ratio 1:8 --centroid` | 39.8 x 35.6 | 1417 | 32.3 | pass | pass, 25 devices |
+| npn_4x32 | `luc prim npn --ratio 1:8 --centroid --units 4` | 57.2 x 54.2 | 3101 | 118.2 | pass | pass, 64 devices |
+| npn_9x72 | `luc prim npn --ratio 1:8 --centroid --units 9` | 74.6 x 72.9 | 5435 | 251.1 | pass | pass, 121 devices |
 | npn_16x128 | `luc prim npn --ratio 1:8 --centroid --units 16` | 92.0 x 91.5 | 8416 | 430.6 | pass | pass, 196 devices |
 | npn_1x8_cb | `luc prim npn --ratio 1:8 --centroid --tie` | 38.0 x 35.6 | 1354 | 28.7 | pass | pass, 25 devices |
+| npn_1x7_plain | `luc prim npn --ratio 1:7` | 39.8 x 35.6 | 1417 | 29.3 | pass | pass, 25 devices |
 | ring_vss | `luc prim ring --net VSS` | 22.1 x 22.1 | 487 | 0 | pass | open |
 | ring_vdd | `luc prim ring --net VDD` | 22.5 x 22.5 | 505 | 5.9 | pass | open |
 
@@ -75,4 +78,4 @@ Note that signoff's LVS refuses a cell whose schematic holds no device, and a lo
 | npn.dummies | every position of the grid's outer ring holds a unit that belongs to neither Q1 nor Q2 |
 | npn.guard_ring, ring.guard_ring | one closed tap loop with exactly one hole encloses the protected box, carries contacts, has a closed Metal1 loop over it and a Metal1 label of its net |
 
-The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid). `make test` runs it on every cell above. The planted fault `guard_ring_deleted` in `signoff/primitives.toml` removes the guard ring from the npn primitive, and this check must fail on the result.
+The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid). `make test` runs the npn check on every centroid cell above and the ring check on both rings. The plain cell npn_1x7_plain has no common centroid by design and is left out of the npn check. The planted fault `guard_ring_deleted` in `signoff/primitives.toml` removes the guard ring from the npn primitive, and this check must fail on the result.
