@@ -51,10 +51,10 @@ def draw_ring(draw, tile, tap, outer, width, net):
     x1, y1, x2, y2 = outer
     pitch = width + TILE_GAP
     for low, high, fixed in ((x1, x2, y1), (x1, x2, y2 - width)):
-        for x in _tile_positions(low, high, width, pitch):
+        for x in _tile_positions(low, high, pitch, kit.rule("grid")):
             draw.place(tile, x, fixed)
     for low, high, fixed in ((y1 + width + TILE_GAP, y2 - width - TILE_GAP, x1), (y1 + width + TILE_GAP, y2 - width - TILE_GAP, x2 - width)):
-        for y in _tile_positions(low, high, width, pitch):
+        for y in _tile_positions(low, high, pitch, kit.rule("grid")):
             draw.place(tile, fixed, y)
 
     dbu = draw.layout.dbu
@@ -72,11 +72,12 @@ def draw_ring(draw, tile, tap, outer, width, net):
     return Pin(net, "Metal1", box, "supply")
 
 
-def _tile_positions(low, high, width, pitch):
+def _tile_positions(low, high, pitch, grid):
+    """Tile origins centred between low and high, on the kit's drawing grid."""
     count = int((high - low + TILE_GAP + 1e-9) // pitch)
     if count < 1:
         return []
-    start = low + ((high - low) - (count * pitch - TILE_GAP)) / 2
+    start = round((low + ((high - low) - (count * pitch - TILE_GAP)) / 2) / grid) * grid
     return [round(start + index * pitch, 3) for index in range(count)]
 
 
