@@ -1,14 +1,19 @@
-dVBE of the 16:128 npn13G2 array, each device diode-connected at the bandgap's core current
+dVBE of the npn13G2 arrays, each device diode-connected at the bandgap's core current
 .param icore=2u
-Xarray c1 c1 0 c2 c2 0 0 npn_16x128
-I1 0 c1 {icore}
-I2 0 c2 {icore}
+X16 c16_1 c16_1 0 c16_2 c16_2 0 0 npn_16x128
+I16_1 0 c16_1 {icore}
+I16_2 0 c16_2 {icore}
+X1 c1_1 0 c1_2 0 0 npn_1x8_cb
+I1_1 0 c1_1 {icore}
+I1_2 0 c1_2 {icore}
 * VT ln 8 at the run's temperature
 Bideal ideal 0 V = 8.617333e-5 * (temper + 273.15) * ln(8)
 .control
 op
-let dvbe_mv = 1000 * (v(c1) - v(c2))
-let dvbe_ratio = (v(c1) - v(c2)) / v(ideal)
-print dvbe_mv dvbe_ratio
+let dvbe_mv = 1000 * (v(c16_1) - v(c16_2))
+let dvbe_ratio = (v(c16_1) - v(c16_2)) / v(ideal)
+let dvbe_1x8_mv = 1000 * (v(c1_1) - v(c1_2))
+let dvbe_ratio_1x8 = (v(c1_1) - v(c1_2)) / v(ideal)
+print dvbe_mv dvbe_ratio dvbe_1x8_mv dvbe_ratio_1x8
 .endc
 .end

@@ -50,11 +50,12 @@ def draw_ring(draw, tile, tap, outer, width, net):
     kit = draw.kit
     x1, y1, x2, y2 = outer
     pitch = width + TILE_GAP
+    grid = kit.rule("grid")
     for low, high, fixed in ((x1, x2, y1), (x1, x2, y2 - width)):
-        for x in _tile_positions(low, high, pitch, kit.rule("grid")):
+        for x in _tile_positions(low, high, pitch, grid):
             draw.place(tile, x, fixed)
     for low, high, fixed in ((y1 + width + TILE_GAP, y2 - width - TILE_GAP, x1), (y1 + width + TILE_GAP, y2 - width - TILE_GAP, x2 - width)):
-        for y in _tile_positions(low, high, pitch, kit.rule("grid")):
+        for y in _tile_positions(low, high, pitch, grid):
             draw.place(tile, fixed, y)
 
     dbu = draw.layout.dbu

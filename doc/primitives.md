@@ -35,7 +35,7 @@ With `--tie` each base is joined to its collector at the bus, and the ports are 
 
 ### ΔVBE after extraction
 
-The benches `designs/npn/dvbe.sp` and `designs/npn/dvbe_1x8.sp` feed Q1 and Q2 of the extracted array with 2 uA each, the bandgap's core current, as diodes. They print ΔVBE and its ratio to VT·ln 8. The rows `dvbe_ratio` and `dvbe_ratio_1x8` of `signoff/primitives.toml` are the project's own and hold that ratio between 1.0 and 1.1 at every corner. The plan's design values for one unit against eight, 42.3 mV, 55.1 mV and 74.3 mV at −40, 27 and 125 C, give 1.01 to 1.04. The figures below are from `signoff sim signoff/primitives.toml dvbe` and `... dvbe_1x8` at each corner on 2026-12-25.
+The bench `designs/npn/dvbe.sp` feeds Q1 and Q2 of the extracted npn_16x128 and npn_1x8_cb arrays with 2 uA each, the bandgap's core current, as diodes. It prints ΔVBE and its ratio to VT·ln 8. The rows `dvbe_ratio` and `dvbe_ratio_1x8` of `signoff/primitives.toml` are the project's own and hold that ratio between 1.0 and 1.1 at every corner. The plan's design values for one unit against eight, 42.3 mV, 55.1 mV and 74.3 mV at −40, 27 and 125 C, give 1.01 to 1.04. The figures below are from `signoff sim signoff/primitives.toml dvbe` at each corner on 2026-12-25.
 
 | corner | npn_16x128 ΔVBE (mV) | ratio | npn_1x8_cb ΔVBE (mV) | ratio |
 | --- | --- | --- | --- | --- |
