@@ -15,7 +15,7 @@ NPN_CELLS := $(CENTROID_CELLS) npn_1x7_plain
 RING_CELLS := ring_vss ring_vdd
 PRIMS := $(NPN_CELLS) $(RING_CELLS)
 
-.PHONY: prims test unit check-geometry signoff bench study-cp-mirror clean
+.PHONY: prims bandgap test unit check-geometry signoff trim-table bench study-cp-mirror clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -52,7 +52,15 @@ unit: $(VENV)/installed
 signoff: prims
 	signoff run signoff/primitives.toml
 
-test: prims unit check-geometry signoff
+# the bandgap has no layout yet, so its sign-off holds the schematic to the rows
+bandgap: prims
+	signoff run signoff/bandgap.toml
+
+trim-table:
+	signoff sim signoff/bandgap.toml trim --schematic --at temp=27
+	signoff sim signoff/bandgap.toml tc --schematic
+
+test: prims unit check-geometry signoff bandgap
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

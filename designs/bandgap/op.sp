@@ -1,0 +1,31 @@
+bandgap op: supply current, and A1 and A2 input-pair VDS at the bench supply and at 1.08 V
+Vdd vdd 0 {vdd}
+Xdut vdd 0 vref iptat trim0 trim1 trim2 bandgap
+Viptat iptat load 0
+XMload load load 0 0 sg13_lv_nmos w=2u l=2u ng=1
+Cref vref 0 20p
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 {vdd}
+.nodeset v(xdut.vbp)=0.6 v(xdut.vbp4)=0.6
+.control
+op
+let idd_ua = -1e6*i(vdd)
+let vref_mv = 1000*v(vref)
+let iptat_ua = 1e6*i(viptat)
+let a1_x = v(xdut.xa1.x) - v(xdut.xa1.tail)
+let a1_d = v(xdut.xa1.d1) - v(xdut.xa1.tail)
+let vds_a1_mv = 1000*((a1_x + a1_d)/2 - abs(a1_x - a1_d)/2)
+let a2_x = v(xdut.xa2.x) - v(xdut.xa2.tail)
+let a2_d = v(xdut.xa2.d1) - v(xdut.xa2.tail)
+let vds_a2_mv = 1000*((a2_x + a2_d)/2 - abs(a2_x - a2_d)/2)
+print idd_ua vref_mv iptat_ua vds_a1_mv vds_a2_mv
+alter vdd dc = 1.08
+alter vt2 dc = 1.08
+op
+let a1_x = v(xdut.xa1.x) - v(xdut.xa1.tail)
+let a1_d = v(xdut.xa1.d1) - v(xdut.xa1.tail)
+let vds_a1_low_mv = 1000*((a1_x + a1_d)/2 - abs(a1_x - a1_d)/2)
+print vds_a1_low_mv
+.endc
+.end

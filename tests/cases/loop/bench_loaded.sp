@@ -1,0 +1,3 @@
+* supply and the cell under test
+Vdd vdd 0 {vdd}
+Xdut vdd 0 loop_loaded
