@@ -15,7 +15,7 @@ NPN_CELLS := $(CENTROID_CELLS) npn_1x7_plain
 RING_CELLS := ring_vss ring_vdd
 PRIMS := $(NPN_CELLS) $(RING_CELLS)
 
-.PHONY: prims bandgap test unit check-geometry signoff trim-table bench study-cp-mirror clean
+.PHONY: prims bandgap test unit check-geometry signoff trim-table bench study-cp-mirror study-finger-width clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -75,6 +75,12 @@ study-cp-mirror:
 	cd $(BUILD)/studies/cp_mirror && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/cp/mirror_gm.sp > gm.log 2>&1
 	grep -E '^(iref|mean_ua|sigma_pct|three_sigma_pct) =' $(BUILD)/studies/cp_mirror/run.log
 	grep -E '^(current|gm_over_i)\[' $(BUILD)/studies/cp_mirror/gm.log
+
+study-finger-width:
+	mkdir -p $(BUILD)/studies/finger_width
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/finger_width/
+	cd $(BUILD)/studies/finger_width && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/ota/finger_width.sp > run.log 2>&1
+	grep -E '^(one_finger_na|four_fingers_na|ten_um_times_four_na) =' $(BUILD)/studies/finger_width/run.log
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-bandgap op: supply current, and A1 and A2 input-pair VDS at the bench supply and at 1.08 V
+bandgap op: supply current, amplifier offsets, and A1 and A2 input-pair VDS at the bench supply and at 1.08 V
 Vdd vdd 0 {vdd}
 Xdut vdd 0 vref iptat trim0 trim1 trim2 bandgap
 Viptat iptat load 0
@@ -19,7 +19,9 @@ let vds_a1_mv = 1000*((a1_x + a1_d)/2 - abs(a1_x - a1_d)/2)
 let a2_x = v(xdut.xa2.x) - v(xdut.xa2.tail)
 let a2_d = v(xdut.xa2.d1) - v(xdut.xa2.tail)
 let vds_a2_mv = 1000*((a2_x + a2_d)/2 - abs(a2_x - a2_d)/2)
-print idd_ua vref_mv iptat_ua vds_a1_mv vds_a2_mv
+let offset_a1_uv = 1e6*(v(xdut.vx2) - v(xdut.vx1))
+let offset_a2_uv = 1e6*(v(xdut.vr4) - v(xdut.vx1))
+print idd_ua vref_mv iptat_ua vds_a1_mv vds_a2_mv offset_a1_uv offset_a2_uv
 alter vdd dc = 1.08
 alter vt2 dc = 1.08
 op

@@ -14,7 +14,7 @@ let working = v(vref)
 set vref_working = $&working
 tran 10n 40u 0 20n uic
 * the last time outside the band; the transient's length if VREF ends outside it
-let outside = abs(v(vref) - $vref_working) > 0.01*$vref_working
+let outside = abs(v(vref) - $vref_working) gt 0.01*$vref_working
 let settle_us = 1e6*vecmax(time*outside)
 let vref_working_mv = 1000*$vref_working
 let vref_end_mv = 1000*v(vref)[length(v(vref)) - 1]

@@ -13,7 +13,7 @@ op
 let corner = 1000*v(vref)
 echo "vref_corner_code0_mv = $&corner"
 * the zero-TC VREF at tt, from this bench's vref_zero_tc_mv at tt
-set target = 0.5997
+set target = 0.5995
 set code = 0
 set miss = 1
 set best = -1
@@ -37,15 +37,15 @@ foreach bit2 0 1
    set ends_now = $&ends
    echo "code $code: vref(27 C) $v27_now V, box TC $tc_now ppm/C, VREF(125 C) - VREF(-40 C) $ends_now mV"
    let gap = abs($v27_now - $target)
-   if gap < $miss
+   if gap lt $miss
     set miss = $&gap
     set best = $code
     set best_tc = $tc_now
     set best_v27 = $v27_now
    end
-   if $code > 0
-    if $ends_before < 0
-     if $ends_now >= 0
+   if $code gt 0
+    if $ends_before lt 0
+     if $ends_now ge 0
       let zero = 1000*($v27_before + ($v27_now - $v27_before)*(-$ends_before)/($ends_now - $ends_before))
       echo "vref_zero_tc_mv = $&zero"
      end

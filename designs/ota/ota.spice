@@ -1,7 +1,8 @@
 * Two-stage Miller OTA. INP is the non-inverting input and INN the inverting one.
+* START must be at VDD in operation.
 * The tail and the second-stage sink mirror the bias diode on NB. For zero systematic offset,
 * w_drive must equal 2 * w_load * w_sink / w_tail at equal lengths.
-.subckt ota INP INN OUT NB VDD VSS
+.subckt ota INP INN OUT NB START VDD VSS
 + w_input=16u l_input=8u w_load=20u l_load=2u w_tail=4u l_tail=8u
 + w_drive=40u l_drive=2u fingers_drive=4 w_sink=4u l_sink=8u
 + w_null=1u l_null=1u w_cap=60u l_cap=60u
@@ -20,6 +21,8 @@ XM5 TAIL NB VSS VSS sg13_lv_nmos w={w_tail} l={l_tail} ng=1
 * second stage
 XM6 OUT X VDD VDD sg13_lv_pmos w={w_drive} l={l_drive} ng={fingers_drive}
 XM7 OUT NB VSS VSS sg13_lv_nmos w={w_sink} l={l_sink} ng=1
+* start-up: while START is low, X is held high and the second stage is off
+XM8 X START VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1
 * Miller capacitor with a triode nulling resistor, bottom plate on OUT
 XMZ X VSS Z VDD sg13_lv_pmos w={w_null} l={l_null} ng=1
 XCC Z OUT cap_cmim w={w_cap} l={l_cap}

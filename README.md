@@ -1,13 +1,15 @@
 # lucprim
 
-lucprim is a Python library of layout primitives for the IHP SG13G2 process (1.2 V core devices). A bandgap reference and the charge pump of a PLL are to be built from these primitives. Each primitive is drawn from the kit's own PCells, placed and routed in `klayout.db`, and written as a GDS layout, a SPICE subcircuit and a pin list.
+lucprim is a Python library of layout primitives for the IHP SG13G2 process (1.2 V core devices), with a bandgap reference and the charge pump of a PLL built from them. The bandgap exists as a schematic with its benches. Its layout and the charge pump are not built yet. Each primitive is drawn from the kit's own PCells, placed and routed in `klayout.db`, and written as a GDS layout, a SPICE subcircuit and a pin list.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make prims` | sets up `.venv` if it is missing and writes every primitive cell into `build/` |
+| `make bandgap` | sets up `.venv` if it is missing, writes every primitive cell into `build/`, and runs `signoff run signoff/bandgap.toml` on the bandgap schematic |
 | `make test` | does the same, then runs the unit tests, the project's geometric checks and `signoff run signoff/primitives.toml`, and prints `signoff/pending` |
+
+`make prims` writes the primitive cells alone. `make trim-table` prints the figures of the bandgap's trim table (`doc/bandgap_trim.md`). `make study-finger-width` runs the deck behind finding D1 of `doc/design_review.rst`.
 
 `make study-cp-mirror` runs the Monte Carlo study of a 4/1 um NMOS mirror that `doc/design_review.rst` cites under S2.
 
@@ -35,6 +37,18 @@ array.write("build")
 ```
 
 `doc/primitives.md` describes the cells, their ports and their figures. `luc check npn GDS` and `luc check ring GDS` run the project's own geometric checks, which signoff does not make.
+
+## Bandgap
+
+The bandgap sums a PTAT current and a VBE current into its output resistor R2, with two amplifiers that hold the core and the VBE copy (finding R0 of `doc/design_review.rst`). Its netlists are `designs/bandgap/bandgap.spice` (the block), `designs/bandgap/bandgap_r1.spice` (R1 with its 3-bit trim) and `designs/ota/ota.spice` (the two-stage OTA used as A1 and A2). The benches are ngspice decks under `designs/bandgap/` and are run by `signoff run signoff/bandgap.toml` at tt, slow_cold_low and fast_hot_high. The `loop` bench is `designs/bandgap/loop.py`, which inserts a Tian probe on VBP and VBP4 into the netlist that signoff passes it.
+
+| port | direction | description |
+| --- | --- | --- |
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground and substrate |
+| VREF | output | reference voltage, trimmed at 27 C to the nearest code to 599.5 mV (`tc` bench); MOS gates only, at most 20 pF |
+| IPTAT | output | PMOS copy of the core current, 2.28 uA at tt into an NMOS diode (`op` bench) |
+| TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels (`doc/bandgap_trim.md`) |
 
 ## Open items
 
