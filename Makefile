@@ -15,7 +15,7 @@ NPN_CELLS := $(CENTROID_CELLS) npn_1x7_plain
 RING_CELLS := ring_vss ring_vdd
 PRIMS := $(NPN_CELLS) $(RING_CELLS)
 
-.PHONY: prims bandgap test unit check-geometry signoff trim-table bench study-cp-mirror study-finger-width clean
+.PHONY: prims bandgap test unit check-geometry signoff trim-table study-ota-null bench study-cp-mirror study-finger-width clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -59,6 +59,9 @@ bandgap: prims
 trim-table:
 	signoff sim signoff/bandgap.toml trim --schematic --at temp=27
 	signoff sim signoff/bandgap.toml tc --schematic
+
+study-ota-null:
+	signoff sim signoff/bandgap.toml null --schematic
 
 test: prims unit check-geometry signoff bandgap
 	@echo "signoff/pending:"

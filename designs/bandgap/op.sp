@@ -19,6 +19,11 @@ let vds_a1_mv = 1000*((a1_x + a1_d)/2 - abs(a1_x - a1_d)/2)
 let a2_x = v(xdut.xa2.x) - v(xdut.xa2.tail)
 let a2_d = v(xdut.xa2.d1) - v(xdut.xa2.tail)
 let vds_a2_mv = 1000*((a2_x + a2_d)/2 - abs(a2_x - a2_d)/2)
+* a dead block draws almost nothing, so its current must not pass the row
+if v(vref) lt 0.3
+ echo "the operating point is the dead state, VREF below 300 mV, so the supply current is printed as 1000 uA"
+ let idd_ua = 1000
+end
 let offset_a1_uv = 1e6*(v(xdut.vx2) - v(xdut.vx1))
 let offset_a2_uv = 1e6*(v(xdut.vr4) - v(xdut.vx1))
 print idd_ua vref_mv iptat_ua vds_a1_mv vds_a2_mv offset_a1_uv offset_a2_uv

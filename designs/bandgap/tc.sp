@@ -13,7 +13,7 @@ op
 let corner = 1000*v(vref)
 echo "vref_corner_code0_mv = $&corner"
 * the zero-TC VREF at tt, from this bench's vref_zero_tc_mv at tt
-set target = 0.5995
+set target = 0.5994
 set code = 0
 set miss = 1
 set best = -1
