@@ -46,7 +46,7 @@ The bandgap sums a PTAT current and a VBE current into its output resistor R2, w
 | --- | --- | --- |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground and substrate |
-| VREF | output | reference voltage, trimmed at 27 C to the nearest code to 599.5 mV (`tc` bench); MOS gates only, at most 20 pF |
+| VREF | output | reference voltage, trimmed at 27 C to the code nearest to 599.4 mV (`tc` bench); MOS gates only, at most 20 pF |
 | IPTAT | output | PMOS copy of the core current, 2.28 uA at tt into an NMOS diode (`op` bench) |
 | TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels (`doc/bandgap_trim.md`) |
 
