@@ -8,7 +8,8 @@ Vt0 trim0 0 {vdd*b0}
 Vt1 trim1 0 {vdd*b1}
 Vt2 trim2 0 {vdd*b2}
 .control
-* VREF at the corner's own temperature and code 0, before the search
+* VREF at the corner's own temperature and code 0. signoff refuses a deck that never
+* runs at the corner's temperature, and the search below runs at 27 C and over the sweep.
 op
 let corner = 1000*v(vref)
 echo "vref_corner_code0_mv = $&corner"

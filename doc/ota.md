@@ -25,7 +25,7 @@
 | w_null, l_null | MZ | 1 um, 1.5 um | 1.5 um, 1 um |
 | w_cap, l_cap | CC | 60 um, 60 um (5.4 pF) | 40 um, 60 um (3.6 pF) |
 
-The bandgap's bias diode is 4/8 um at the core current, so A1's tail carries about the core current and A2's tail a quarter of it. For zero systematic offset the second stage must run at the load's current density, which holds when w_drive = 2 · w_load · w_sink / w_tail at equal lengths. Both instances meet this.
+The defaults of the subcircuit are A1's values. The bandgap passes every parameter to both instances. The bandgap's bias diode is 4/8 um at the core current, so A1's tail carries about the core current and A2's tail a quarter of it. For zero systematic offset the second stage must run at the load's current density, which holds when w_drive = 2 · w_load · w_sink / w_tail at equal lengths. Both instances meet this.
 
 ## Notes
 
