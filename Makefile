@@ -15,7 +15,7 @@ NPN_CELLS := $(CENTROID_CELLS) npn_1x7_plain
 RING_CELLS := ring_vss ring_vdd
 PRIMS := $(NPN_CELLS) $(RING_CELLS)
 
-.PHONY: prims bandgap test unit check-geometry signoff trim-table study-ota-null bench study-cp-mirror study-finger-width clean
+.PHONY: prims bandgap test unit check-geometry signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model vref-plot study-npn-mc mc clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -70,6 +70,10 @@ test: prims unit check-geometry signoff bandgap
 bench: $(VENV)/installed
 	$(PY) bench/npn.py
 
+# the hand model's table, and its comparison with ngspice at tt
+hand-model: $(VENV)/installed
+	$(PY) -m lucprim.model.hand --compare
+
 # ngspice reads the kit's .spiceinit from the folder it runs in
 study-cp-mirror:
 	mkdir -p $(BUILD)/studies/cp_mirror
@@ -84,6 +88,41 @@ study-finger-width:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/finger_width/
 	cd $(BUILD)/studies/finger_width && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/ota/finger_width.sp > run.log 2>&1
 	grep -E '^(one_finger_na|four_fingers_na|ten_um_times_four_na) =' $(BUILD)/studies/finger_width/run.log
+
+# the npn pair alone, 200 fixed-seed samples, against the plan's 13.3 mV/sqrt(n)
+study-npn-mc:
+	mkdir -p $(BUILD)/studies/npn_mc
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/npn_mc/
+	cd $(BUILD)/studies/npn_mc && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/bandgap/npn_mc.sp > run.log 2>&1
+	$(PYTHON) designs/bandgap/npn_mc_report.py $(BUILD)/studies/npn_mc/run.log
+
+# The codes are those that the tc bench chooses at 27 C at each corner. They must be
+# changed here when it chooses others, as the vref_temp bench does not search.
+VREF_TEMP_CONFIG ?= signoff/bandgap.toml
+VREF_TEMP_CODES := tt=4 slow_cold_low=1 fast_hot_high=5
+
+vref-plot: $(VENV)/installed
+	$(PY) -m pip install --quiet '.[plots]'
+	for pair in $(VREF_TEMP_CODES); do \
+	  corner=$${pair%=*}; code=$${pair#*=}; \
+	  signoff sim $(VREF_TEMP_CONFIG) vref_temp --schematic --corner $$corner --out $(BUILD)/vref_temp/$$corner \
+	    --at b0=$$((code & 1)) --at b1=$$((code >> 1 & 1)) --at b2=$$((code >> 2 & 1)); \
+	done
+	$(PY) designs/bandgap/plot_vref_temp.py --out doc/figures/bandgap_vref_temp.png \
+	  $(foreach pair,$(VREF_TEMP_CODES),--corner $(word 1,$(subst =, ,$(pair))) $(BUILD)/vref_temp/$(word 1,$(subst =, ,$(pair)))/spec/vref_temp/*/vref_temp.dat)
+
+# mismatch study at tt, N fixed-seed samples of the mc and tc benches
+# The runs have their own folders, so that trim-table's run of tc neither empties nor locks them.
+N ?= 300
+MC_CORES ?= 4
+MC_OUT := $(BUILD)/mc
+
+mc: $(VENV)/installed
+	$(PY) -m pip install --quiet '.[plots]'
+	signoff sim signoff/bandgap.toml mc --schematic --corner tt --samples $(N) -j $(MC_CORES) --out $(MC_OUT)/mc
+	signoff sim signoff/bandgap.toml tc --schematic --corner tt --samples $(N) -j $(MC_CORES) --out $(MC_OUT)/tc
+	$(PY) designs/bandgap/mc_report.py --samples $(N) --mc $(MC_OUT)/mc/spec/mc --tc $(MC_OUT)/tc/spec/tc \
+	  --figure doc/figures/bandgap_mc.png
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,17 @@
+bandgap mc: untrimmed VREF at the middle code, one mismatch sample a run
+Vdd vdd 0 {vdd}
+Xdut vdd 0 vref iptat trim0 trim1 trim2 bandgap
+XMload iptat iptat 0 0 sg13_lv_nmos w=2u l=2u ng=1
+Cref vref 0 20p
+Vt0 trim0 0 0
+Vt1 trim1 0 0
+Vt2 trim2 0 {vdd}
+.nodeset v(xdut.vbp)=0.6 v(xdut.vbp4)=0.6
+.control
+op
+let vref = v(vref)
+let offset_a1_uv = 1e6*(v(xdut.vx2) - v(xdut.vx1))
+let offset_a2_uv = 1e6*(v(xdut.vr4) - v(xdut.vx1))
+print vref offset_a1_uv offset_a2_uv
+.endc
+.end

@@ -1,0 +1,328 @@
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+import sympy as sp
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# the working tree's module, whether or not the environment's copy of lucprim has been reinstalled since
+specification = importlib.util.spec_from_file_location("hand", ROOT / "src" / "lucprim" / "model" / "hand.py")
+hand = importlib.util.module_from_spec(specification)
+sys.modules["hand"] = hand
+specification.loader.exec_module(hand)
+
+CASES = Path(__file__).resolve().parent / "cases" / "hand"
+BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
+
+
+# reference document
+
+def test_eq_2_4_adds_the_base_current_term_to_eq_2_1():
+    difference = sp.expand(hand.eq_2_4() - hand.eq_2_1())
+    assert sp.simplify(difference - (hand.R2 - hand.R3) * hand.BASE_CURRENT) == 0
+    assert sp.simplify(hand.eq_2_4().subs(hand.BASE_CURRENT, 0) - hand.eq_2_1()) == 0
+
+
+def test_eq_3_1_gains_and_eq_3_2():
+    assert hand.eq_3_1_gains() == (hand.A, hand.B)
+    assert float(hand.eq_3_2_error()) == pytest.approx(40e-3, rel=1e-12)
+
+
+def test_eq_3_12_gives_61_3_mv():
+    scaled, factor, added, total = hand.eq_3_12()
+    assert round(1e3 * float(total), 1) == 61.3
+    values = dict(scaled)
+    assert float(values["A1 offset, A VOS1 (eq. 3.1)"]) == pytest.approx(36e-3, rel=1e-12)
+    assert float(values["A2 offset, B VOS2 (eq. 3.1)"]) == pytest.approx(4e-3, rel=1e-12)
+    assert float(values["area ratio error, A VT dArea / 20 (eq. 3.8)"]) == pytest.approx(585e-6, rel=1e-12)
+    # the document rounds this term to 13 mV
+    assert float(values["IS1 spread, B VT dIS1 / IS1 (eq. 3.9)"]) == pytest.approx(13e-3, abs=0.05e-3)
+    assert float(factor) == 1.0023
+    assert len(scaled) == 7 and len(added) == 4
+
+
+def test_slope_for_ratio_20():
+    assert float(hand.slope_plain(20)) == pytest.approx(2.58154e-4, rel=1e-5)
+
+
+def test_slope_for_ratio_8():
+    slope = float(hand.slope_plain(8))
+    assert slope == pytest.approx(BOLTZMANN_OVER_CHARGE * math.log(8), rel=1e-12)
+    assert round(1e3 * slope, 3) == 0.179
+
+
+# model card
+
+def test_card_is_read_from_the_corner_section():
+    card = hand.read_model_card(CASES / "good")
+    assert card.model == "card_vbic"
+    assert card.path == CASES / "good" / "card.lib"
+    assert card["nf"] == 1.02
+    assert card["tnf"] == 2.0e-4
+    assert card["tnom"] == 25
+    assert card["ver"] == 4.0
+    # 3.0e-17 * (Nx * 0.5) * vbic_is, with Nx = 1 and the section's vbic_is = 2
+    assert card["is"] == pytest.approx(3.0e-17, rel=1e-12)
+
+
+def test_card_follows_nx():
+    assert hand.read_model_card(CASES / "good", nx=4)["is"] == pytest.approx(1.2e-16, rel=1e-12)
+
+
+def test_card_missing_folder(tmp_path):
+    with pytest.raises(hand.ModelCardError, match="cornerHBT.lib"):
+        hand.read_model_card(tmp_path)
+
+
+def test_card_missing_include():
+    with pytest.raises(hand.ModelCardError, match="card.lib"):
+        hand.read_model_card(CASES / "missing_include")
+
+
+def test_card_without_nf():
+    with pytest.raises(hand.ModelCardError, match="has no nf"):
+        hand.read_model_card(CASES / "no_nf")
+
+
+def test_card_with_garbled_nf():
+    with pytest.raises(hand.ModelCardError, match="1.0.2"):
+        hand.read_model_card(CASES / "garbled")
+
+
+def test_card_missing_section():
+    with pytest.raises(hand.ModelCardError, match="hbt_fast"):
+        hand.read_model_card(CASES / "good", corner="hbt_fast")
+
+
+def test_card_without_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(hand.ModelCardError, match="PDK_ROOT"):
+        hand.read_model_card()
+
+
+def test_kit_card():
+    card = hand.read_model_card()
+    assert card["nf"] == pytest.approx(1.018, abs=0.005)
+    assert card["tnf"] == pytest.approx(1.5e-4, rel=0.2)
+
+
+# temperature forms
+
+def test_emission_coefficient_follows_tnf():
+    card = hand.read_model_card(CASES / "good")
+    nominal = 273.15 + 25
+    form = hand.emission_coefficient(card)
+    assert float(form.subs(hand.T, nominal)) == pytest.approx(1.02, rel=1e-12)
+    assert float(form.subs(hand.T, nominal + 100)) == pytest.approx(1.02 * (1 + 100 * 2.0e-4), rel=1e-12)
+
+
+def test_emission_slope_against_closed_form():
+    # the secant of nf (1 + tnf (T - Tn)) k/q T ln N from Tc to Th is k/q ln N nf (1 + tnf (Tc + Th - Tn))
+    card = hand.read_model_card(CASES / "good")
+    cold, hot, nominal = 273.15 - 40, 273.15 + 125, 273.15 + 25
+    expected = BOLTZMANN_OVER_CHARGE * math.log(8) * 1.02 * (1 + 2.0e-4 * (cold + hot - nominal))
+    assert float(hand.secant(hand.dvbe_nf(card, 8))) == pytest.approx(expected, rel=1e-9)
+
+
+def test_early_factor_raises_dvbe():
+    card = hand.read_model_card(CASES / "good")
+    with_early = hand.dvbe_early(card, 27, 2e-6, 16, 128)
+    ideal = (hand.junction_voltage(card, 27, 2e-6, 16, early=False)
+             - hand.junction_voltage(card, 27, 2e-6, 128, early=False))
+    assert ideal == pytest.approx(float(hand.dvbe_nf(card, 8).subs(hand.T, 273.15 + 27)), rel=1e-9)
+    assert 0 < with_early - ideal < 0.02 * ideal
+
+
+# design values
+
+@pytest.fixture(scope="module")
+def design():
+    return hand.read_design(ROOT)
+
+
+def test_resistors_from_the_netlists(design):
+    assert design.r2_units == 22
+    assert design.r4_units == sp.Rational(115, 3)
+    assert design.r1_units == sp.Rational(49, 10)
+    assert design.a == sp.Rational(220, 49)
+    assert design.b == sp.Rational(66, 115)
+    assert (design.q1_units, design.q2_units) == (16, 128)
+    assert design.a1_input == pytest.approx((16e-6, 8e-6))
+
+
+def test_r1_against_the_trim_formula():
+    # doc/bandgap_trim.md: R1(k) = Ru (4 + 36 / (36 + k)) with ideal switches
+    trim, header = hand.netlist_cell(ROOT / "designs" / "bandgap" / "bandgap_r1.spice", "bandgap_r1")
+    for code in range(8):
+        units = hand.unit_resistance(trim, "TOP", "BOTTOM", "x", hand.trim_nets(code))
+        assert units == 4 + sp.Rational(36, 36 + code), code
+
+
+def test_resistor_geometry_must_match(tmp_path):
+    cell = [["XR1", "a", "b", "0", "rppd", "w=1u", "l=19u"], ["XR2", "b", "c", "0", "rppd", "w=1u", "l=9u"]]
+    with pytest.raises(hand.HandModelError, match="XR2"):
+        hand.unit_resistance(cell, "a", "c")
+
+
+def test_resistor_path_must_exist():
+    cell = [["XR1", "a", "b", "0", "rppd", "w=1u", "l=19u"]]
+    with pytest.raises(hand.HandModelError, match="no path"):
+        hand.unit_resistance(cell, "a", "c")
+
+
+# offset gains
+
+def test_a1_offset_gain_is_a_plus_b_over_ln_n():
+    assert sp.simplify(hand.a1_offset_gain() - (hand.A + hand.B / sp.log(hand.RATIO))) == 0
+
+
+def test_a2_offset_gain_is_b():
+    assert sp.simplify(hand.a2_offset_gain() - hand.B) == 0
+
+
+def test_a1_offset_gain_of_this_design(design):
+    gain = float(hand.a1_offset_gain().subs({hand.A: design.a, hand.B: design.b, hand.RATIO: design.ratio}))
+    assert gain == pytest.approx(220 / 49 + 66 / 115 / math.log(8), rel=1e-12)
+    assert gain == pytest.approx(4.766, abs=0.001)
+
+
+def test_mirror_and_area_gains_agree():
+    # a current ratio error and an area ratio error move dVBE alike
+    gains, _ = hand.core_gains()
+    assert sp.simplify(gains["mp1_over_mp2"] + gains["q1_area"]) == 0
+    assert sp.simplify(gains["q2_area"] - hand.THERMAL_VOLTAGE * gains["a1_offset"]) == 0
+
+
+def test_spread_budget(design):
+    budget, total, point = hand.spread_budget(hand.read_model_card(), design)
+    rows = {row[0]: row for row in budget}
+    assert rows["A1 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(16 * 8), rel=1e-9)
+    assert rows["A2 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(2 * 16), rel=1e-9)
+    assert total == pytest.approx(math.sqrt(sum(row[4] ** 2 for row in budget)), rel=1e-12)
+    assert 0.58 < point.vref < 0.62
+
+
+# netlist surgery for the offset bench
+
+def test_break_input():
+    text = (ROOT / "designs" / "bandgap" / "bandgap.spice").read_text()
+    cell = hand.break_input(text)
+    lines = cell.splitlines()
+    assert lines[0] == ".subckt bandgap_offset VDD VSS VREF IPTAT TRIM0 TRIM1 TRIM2 VX2 A1_INP"
+    assert lines[-1] == ".ends bandgap_offset"
+    assert "XA1 A1_INP VX1 VBP NB DET VDD VSS ota" in lines
+    assert "XA2 VR4 VX1 VBP4 NB DET VDD VSS ota" in lines
+    assert sum(line.split()[:1] == ["XA1"] for line in lines) == 1
+
+
+def test_break_input_refuses_a_missing_net():
+    text = (ROOT / "designs" / "bandgap" / "bandgap.spice").read_text()
+    with pytest.raises(hand.HandModelError, match="XA2 has 0 nodes on VX2"):
+        hand.break_input(text, instance="XA2")
+
+
+def test_break_input_refuses_nodes_on_a_continuation_line():
+    text = ".subckt bandgap VX1 VX2\nXA1 VX2\n+ VX1 ota w_input=16u\n.ends bandgap\n"
+    with pytest.raises(hand.HandModelError, match="run past its first line"):
+        hand.break_input(text)
+
+
+def test_break_input_refuses_a_missing_cell():
+    with pytest.raises(hand.HandModelError, match="bandgap"):
+        hand.break_input("* nothing\n")
+
+
+def test_offset_bench_runs_at_the_model_code():
+    sources = {}
+    for line in (ROOT / "designs" / "bandgap" / "offset_gain.sp").read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) == 4 and tokens[1].lower().startswith("trim"):
+            sources[tokens[1].lower()] = tokens[3]
+    code = sum(1 << bit for bit in range(3) if sources[f"trim{bit}"] == "{vdd}")
+    assert sorted(sources.values()) == ["0", "0", "{vdd}"]
+    assert code == hand.TRIM_CODE
+
+
+def test_broken_bench_fails(tmp_path):
+    with pytest.raises(hand.SimulationError, match="no_such_cell"):
+        hand.run_bench(CASES / "broken_bench.sp", ("figure",), folder=tmp_path)
+
+
+# comparison with ngspice
+
+@pytest.fixture(scope="module")
+def comparison(design):
+    return {(row.figure, row.form): row for row in hand.compare(ROOT, design=design)}
+
+
+def test_dvbe_slope_plain_within_limit(comparison):
+    row = comparison["dVBE slope (uV/K)", "k/q ln 8"]
+    assert abs(row.margin) <= 10, row
+
+
+def test_dvbe_slope_emission_within_limit(comparison):
+    row = comparison["dVBE slope (uV/K)", "nf(T) k/q ln 8"]
+    assert abs(row.margin) <= 10, row
+
+
+@pytest.mark.xfail(strict=True, reason="expected miss: nf(T) alone gives 191.5 uV/K against ngspice's 194.6 uV/K, "
+                   "1.6 % low; the card's VER of 5.3 V accounts for 1.0 % (the nf(T) and VER form lies 0.56 % low), "
+                   "and the rest went away in a scratch run with the card's ibcip and ibcnp set to zero")
+def test_dvbe_slope_emission_within_one_percent(comparison):
+    row = comparison["dVBE slope (uV/K)", "nf(T) k/q ln 8"]
+    assert abs(row.margin) <= 1, row
+
+
+def test_dvbe_slope_early_within_one_percent(comparison):
+    row = comparison["dVBE slope (uV/K)", "nf(T) and VER"]
+    assert abs(row.margin) <= 1, row
+
+
+def test_offset_gain_within_limit(comparison):
+    row = comparison["A1 offset gain", "A + B/ln 8"]
+    assert abs(row.margin) <= 10, row
+
+
+def test_offset_gain_of_a_alone_within_limit(comparison):
+    row = comparison["A1 offset gain", "A"]
+    assert abs(row.margin) <= 10, row
+
+
+def test_full_offset_gain_is_nearer_than_a_alone(comparison):
+    full = comparison["A1 offset gain", "A + B/ln 8"]
+    alone = comparison["A1 offset gain", "A"]
+    assert abs(full.margin) < abs(alone.margin)
+
+
+# command line
+
+def run_module(*arguments, environment=None):
+    variables = dict(os.environ, PYTHONPATH=str(ROOT / "src"), **(environment or {}))
+    return subprocess.run([sys.executable, "-m", "lucprim.model.hand", *arguments], cwd=ROOT, env=variables,
+                          capture_output=True, text=True)
+
+
+def test_command_prints_the_table():
+    run = run_module()
+    assert run.returncode == 0, run.stderr
+    assert "eq. 3.12 total                               61.3" in run.stdout
+    assert "A1 offset gain = A + B/ln(N) = 4.7658" in run.stdout
+
+
+def test_command_fails_without_ngspice(tmp_path):
+    run = run_module("--compare", environment={"PATH": str(tmp_path)})
+    assert run.returncode == 1
+    assert run.stderr == "hand: error: ngspice is not on PATH\n"
+
+
+def test_command_fails_without_the_kit():
+    variables = {key: value for key, value in os.environ.items() if key != "PDK_ROOT"}
+    run = subprocess.run([sys.executable, "-m", "lucprim.model.hand"], cwd=ROOT,
+                         env=dict(variables, PYTHONPATH=str(ROOT / "src")), capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "PDK_ROOT is not set" in run.stderr

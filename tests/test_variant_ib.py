@@ -1,0 +1,68 @@
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "bandgap"
+
+specification = importlib.util.spec_from_file_location("variant_ib", DESIGN / "variant_ib.py")
+variant_ib = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(variant_ib)
+
+
+def instances(text, pattern):
+    return [line for line in text.splitlines() if re.match(pattern, line)]
+
+
+def test_committed_netlist_is_the_generators_output():
+    generated = variant_ib.variant((DESIGN / "bandgap.spice").read_text())
+    assert (DESIGN / "bandgap_ib.spice").read_text() == generated
+
+
+def test_every_base_goes_through_its_resistor():
+    text = variant_ib.variant((DESIGN / "bandgap.spice").read_text())
+    assert len(instances(text, r"XQ1_\d+ VX1 VB1 VSS VSS npn13G2")) == 16
+    assert len(instances(text, r"XQ2_\d+ VX2 VB2 VE2 VSS npn13G2")) == 128
+    assert not instances(text, r"XQ[12]_\d+ (VX1 VX1|VX2 VX2)")
+    assert len(instances(text, r"XRB1_\d+ ")) == variant_ib.RB1_UNITS
+    assert len(instances(text, r"XRB2_\d+ ")) == variant_ib.RB2_UNITS
+
+
+def test_resistor_chains_run_from_collector_to_base():
+    text = variant_ib.variant((DESIGN / "bandgap.spice").read_text(), rb1_units=3, rb2_units=2)
+    assert instances(text, r"XRB1_\d+ ") == [
+        "XRB1_1 VX1 RB1_1 VSS rhigh w=0.5u l=17u",
+        "XRB1_2 RB1_1 RB1_2 VSS rhigh w=0.5u l=17u",
+        "XRB1_3 RB1_2 VB1 VSS rhigh w=0.5u l=17u",
+    ]
+    assert instances(text, r"XRB2_\d+ ") == [
+        "XRB2_1 VX2 RB2_1 VSS rhigh w=0.5u l=17u",
+        "XRB2_2 RB2_1 VB2 VSS rhigh w=0.5u l=17u",
+    ]
+
+
+def test_r1_and_r2_gain_their_units():
+    text = variant_ib.variant((DESIGN / "bandgap.spice").read_text())
+    assert instances(text, r"XR1 ") == ["XR1 R1S VSS TRIM0 TRIM1 TRIM2 VSS bandgap_r1"]
+    assert len(instances(text, r"XR1S_\d+ VE2 R1S VSS rppd")) == variant_ib.R1_SERIES_UNITS
+    assert instances(text, r"XR2_22 ") == ["XR2_22 R2_21 R2F VSS rppd w=1u l=19u"]
+    assert len(instances(text, r"XR2_F\d+ R2F VSS VSS rppd")) == variant_ib.R2_FOOT_UNITS
+
+
+def test_a_plain_netlist_missing_a_device_fails():
+    plain = (DESIGN / "bandgap.spice").read_text()
+    with pytest.raises(ValueError, match="expected devices"):
+        variant_ib.variant(plain.replace("XQ2_128 VX2 VX2 VE2 VSS npn13G2 Nx=1\n", ""))
+    with pytest.raises(ValueError, match="expected devices"):
+        variant_ib.variant(plain.replace("XR1 VE2 ", "XR1 VX2 "))
+
+
+def test_command_line_refuses_an_empty_chain(tmp_path):
+    result = subprocess.run([sys.executable, str(DESIGN / "variant_ib.py"), "--out", str(tmp_path / "x.spice"),
+                             "--rb2-units", "0"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "x.spice").exists()
