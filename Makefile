@@ -15,7 +15,7 @@ NPN_CELLS := $(CENTROID_CELLS) npn_1x7_plain
 RING_CELLS := ring_vss ring_vdd
 PRIMS := $(NPN_CELLS) $(RING_CELLS)
 
-.PHONY: prims bandgap test unit check-geometry signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model vref-plot study-npn-mc mc clean
+.PHONY: prims bandgap test unit check-geometry signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -89,6 +89,10 @@ study-finger-width:
 	cd $(BUILD)/studies/finger_width && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/ota/finger_width.sp > run.log 2>&1
 	grep -E '^(one_finger_na|four_fingers_na|ten_um_times_four_na) =' $(BUILD)/studies/finger_width/run.log
 
+# the base-current variant on every bench of the plain block; its runs go to build/signoff/bandgap-ib
+bandgap-ib: $(VENV)/installed
+	signoff run signoff/bandgap.toml -D variant=ib --only spec
+
 # the npn pair alone, 200 fixed-seed samples, against the plan's 13.3 mV/sqrt(n)
 study-npn-mc:
 	mkdir -p $(BUILD)/studies/npn_mc
@@ -96,13 +100,24 @@ study-npn-mc:
 	cd $(BUILD)/studies/npn_mc && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/bandgap/npn_mc.sp > run.log 2>&1
 	$(PYTHON) designs/bandgap/npn_mc_report.py $(BUILD)/studies/npn_mc/run.log
 
+# VREF noise against gate area: every variant of noise_study.py on the noise, loop and tc benches at three
+# corners, the committed netlist's noise by device group at tt, and the 100 kOhm resistor hand check
+NOISE_CORES ?= 3
+
+study-noise:
+	$(PYTHON) designs/bandgap/noise_study.py variants --cores $(NOISE_CORES)
+	$(PYTHON) designs/bandgap/noise_study.py groups --table $(BUILD)/noise_study/committed/noise_study/spec/noise_study/tt
+	mkdir -p $(BUILD)/noise_study/resistor
+	cd $(BUILD)/noise_study/resistor && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/designs/bandgap/noise_resistor.sp > run.log 2>&1
+	grep -E '^(vn_uvrms|expected_uvrms) =' $(BUILD)/noise_study/resistor/run.log
+	$(PYTHON) designs/bandgap/noise_study.py groups --table $(BUILD)/noise_study/resistor
+
 # The codes are those that the tc bench chooses at 27 C at each corner. They must be
 # changed here when it chooses others, as the vref_temp bench does not search.
 VREF_TEMP_CONFIG ?= signoff/bandgap.toml
 VREF_TEMP_CODES := tt=4 slow_cold_low=1 fast_hot_high=5
 
 vref-plot: $(VENV)/installed
-	$(PY) -m pip install --quiet '.[plots]'
 	for pair in $(VREF_TEMP_CODES); do \
 	  corner=$${pair%=*}; code=$${pair#*=}; \
 	  signoff sim $(VREF_TEMP_CONFIG) vref_temp --schematic --corner $$corner --out $(BUILD)/vref_temp/$$corner \
@@ -118,7 +133,6 @@ MC_CORES ?= 4
 MC_OUT := $(BUILD)/mc
 
 mc: $(VENV)/installed
-	$(PY) -m pip install --quiet '.[plots]'
 	signoff sim signoff/bandgap.toml mc --schematic --corner tt --samples $(N) -j $(MC_CORES) --out $(MC_OUT)/mc
 	signoff sim signoff/bandgap.toml tc --schematic --corner tt --samples $(N) -j $(MC_CORES) --out $(MC_OUT)/tc
 	$(PY) designs/bandgap/mc_report.py --samples $(N) --mc $(MC_OUT)/mc/spec/mc --tc $(MC_OUT)/tc/spec/tc \

@@ -123,7 +123,7 @@ def test_missing_matplotlib_fails(tmp_path, capsys, monkeypatch):
 
 @pytest.mark.parametrize("case, status", [("inside", 0), ("past", 1)])
 def test_figure_and_verdict(case, status, tmp_path, capsys):
-    pytest.importorskip("matplotlib")
+    import matplotlib  # noqa: F401
     figure = tmp_path / "mc.png"
     assert mc_report.main(arguments(case, case, 3, figure)) == status
     assert 0 < figure.stat().st_size < mc_report.LARGEST_FIGURE_BYTES

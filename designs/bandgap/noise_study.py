@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 STUDY = ROOT / "build" / "noise_study"
 CONFIG = ROOT / "signoff" / "bandgap.toml"
+LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
 CORNERS = ("tt", "slow_cold_low", "fast_hot_high")
 BENCHES = ("noise_study", "noise", "loop", "tc")
 # every corner of a bench must print these, or the study stops
@@ -21,6 +22,8 @@ REQUIRED = {
     "loop": ("pm_deg", "pm_a2_deg"),
     "tc": ("tc_ppm",),
 }
+# rows that the summary judges; the area row needs a layout and is weighed by the gate area added
+JUDGED = ("noise.vn_uvrms", "loop.pm_deg", "loop.pm_a2_deg", "tc.tc_ppm")
 DEAD_MV = 300.0
 
 # The first pattern that a device's name matches decides its group.
@@ -70,6 +73,9 @@ A1_INPUT_32_16 = {"XA1": {"w_input": "32u", "l_input": "16u"}}
 A1_LOAD_40_4 = {"XA1": {"w_load": "40u", "l_load": "4u"}}
 A1_LOAD_80_8 = {"XA1": {"w_load": "80u", "l_load": "8u"}}
 A2_LOAD_10_4 = {"XA2": {"w_load": "10u", "l_load": "4u"}}
+
+# gate area of each OTA device pair as a multiple of w*l: the input pair and the load are four halves of w/2
+OTA_GATES = {"input": 2, "load": 2, "tail": 1, "drive": 1, "sink": 1, "null": 1}
 
 VARIANTS = {
     "committed": {},
@@ -123,12 +129,19 @@ def read_raw(path):
     return names, values
 
 
+def micrometres(value):
+    match = re.fullmatch(r"([0-9]*\.?[0-9]+)u", value)
+    if not match:
+        raise StudyError(f"the size {value} is not in um")
+    return float(match[1])
+
+
 def group_of(device):
     return next(group for group, pattern in GROUPS if re.search(pattern, device))
 
 
 def groups(folder):
-    """Integrated output noise of each group of devices, in uVrms, from the deck's noise_totals.raw.
+    """Integrated output noise of each group of devices, in uVrms, from a run's noise_totals.raw.
 
     ngspice gives each device a total and each of its noise sources a total. The device total of a kit
     OSDI device is not the sum of its sources (it repeats one input-referred source), so only the
@@ -168,15 +181,70 @@ def groups(folder):
     return figures
 
 
-def resize(text, instance, parameters):
-    """The netlist with new key=value parameters on one instance, whose statement may run over + lines."""
-    lines = text.splitlines()
+def table(figures):
+    """Rows of group, total, white and flicker uVrms and share of the output noise power, largest first.
+
+    Groups without noise are left out."""
+    total = figures["total_uvrms"]
+    rows = []
+    for group, _ in GROUPS:
+        noise, white = figures[f"{group}_uvrms"], figures[f"{group}_white_uvrms"]
+        if noise > 0:
+            rows.append((group, noise, white, math.sqrt(max(noise * noise - white * white, 0.0)),
+                         100 * (noise / total) ** 2))
+    rows.sort(key=lambda row: -row[1])
+    lines = [f"{'group':<20}{'uVrms':>9}{'white':>9}{'flicker':>9}{'share %':>9}"]
+    lines += [f"{group:<20}{noise:9.2f}{white:9.2f}{flicker:9.2f}{share:9.1f}"
+              for group, noise, white, flicker, share in rows]
+    lines.append(f"{'total':<20}{total:9.2f}{figures['white_uvrms']:9.2f}{figures['flicker_uvrms']:9.2f}{100.0:9.1f}")
+    return lines
+
+
+def statement(lines, instance):
+    """First and last-plus-one line of an instance's statement, which may run over + lines."""
     start = next((index for index, line in enumerate(lines) if line.split()[:1] == [instance]), None)
     if start is None:
         raise StudyError(f"no instance {instance}")
     end = start + 1
     while end < len(lines) and lines[end].startswith("+"):
         end += 1
+    return start, end
+
+
+def setting(text, instance, key):
+    lines = text.splitlines()
+    start, end = statement(lines, instance)
+    found = [match[1] for line in lines[start:end] for match in re.finditer(rf"\s{key}=(\S+)", line)]
+    if len(found) != 1:
+        raise StudyError(f"{instance} holds {len(found)} settings of {key}")
+    return found[0]
+
+
+def gate_area(text, instance, parameters):
+    """Gate area in um2 of the devices whose sizes the parameters set, with the instance's settings in text."""
+    if set(parameters) == {"w", "l"}:
+        return micrometres(setting(text, instance, "w")) * micrometres(setting(text, instance, "l"))
+    devices = {key.partition("_")[2] for key in parameters}
+    if unknown := sorted(key for key in parameters if key[:2] not in ("w_", "l_") or key[2:] not in OTA_GATES):
+        raise StudyError(f"{instance}: no gate area is known for {', '.join(unknown)}")
+    return sum(OTA_GATES[device] * micrometres(setting(text, instance, f"w_{device}"))
+               * micrometres(setting(text, instance, f"l_{device}")) for device in devices)
+
+
+def added_area(variant):
+    """Gate area in um2 that a variant adds to the committed netlist."""
+    committed = (ROOT / "designs/bandgap/bandgap.spice").read_text()
+    resized = committed
+    for instance, parameters in VARIANTS[variant].items():
+        resized = resize(resized, instance, parameters)
+    return sum(gate_area(resized, instance, parameters) - gate_area(committed, instance, parameters)
+               for instance, parameters in VARIANTS[variant].items())
+
+
+def resize(text, instance, parameters):
+    """The netlist with new key=value parameters on one instance."""
+    lines = text.splitlines()
+    start, end = statement(lines, instance)
     for key, value in parameters.items():
         pattern = re.compile(rf"(\s{key}=)\S+")
         hits = [index for index in range(start, end) if pattern.search(lines[index])]
@@ -216,11 +284,12 @@ def prepare(variant):
     bandgap = (ROOT / "designs/bandgap/bandgap.spice").read_text()
     for instance, parameters in VARIANTS[variant].items():
         bandgap = resize(bandgap, instance, parameters)
-    (folder / "bandgap.spice").write_text(bandgap)
+    origin = f"generated by designs/bandgap/noise_study.py from designs/bandgap/bandgap.spice, variant {variant}"
+    (folder / "bandgap.spice").write_text(f"* {origin}\n{bandgap}")
     cells = {"bandgap": f"{folder.relative_to(ROOT)}/bandgap.spice",
              "bandgap_r1": "designs/bandgap/bandgap_r1.spice",
              "ota": "designs/ota/ota.spice"}
-    parts = [f'include = "signoff/bandgap.limits.toml"\nname = "noise_study_{variant}"\n']
+    parts = [f'# {origin}\ninclude = "signoff/bandgap.limits.toml"\nname = "noise_study_{variant}"\n']
     parts += [toml_table("cell", {"name": name, "layout": "", "schematic": path}) for name, path in cells.items()]
     parts += [toml_table("bench", entry) for entry in bench_entries()]
     config = folder / "study.toml"
@@ -228,7 +297,7 @@ def prepare(variant):
     return config
 
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 
 def faults(output, bench):
@@ -241,9 +310,11 @@ def faults(output, bench):
     return found
 
 
-def read_figures(runs):
-    """Figures printed in the logs of each corner's run folder under runs, by name and corner."""
-    figures = defaultdict(dict)
+def read_figures(runs, bench):
+    """Figures printed in the logs of each corner's run folder under runs, by name and corner.
+
+    Each figure that the study needs must be printed once at every corner as a finite number."""
+    printed = defaultdict(lambda: defaultdict(list))
     for folder in sorted(runs.iterdir()) if runs.is_dir() else []:
         corner = folder.name.split("_vdd_")[0]
         if corner not in CORNERS:
@@ -252,9 +323,22 @@ def read_figures(runs):
             path = folder / log
             lines = path.read_text(errors="replace").splitlines() if path.is_file() else []
             for line in lines:
-                match = FIGURE.match(line.strip())
-                if match:
-                    figures[match[1]].setdefault(corner, float(match[2]))
+                if match := FIGURE.match(line.strip()):
+                    printed[match[1]][corner].append(match[2])
+    figures = defaultdict(dict)
+    for name, corners in printed.items():
+        for corner, words in corners.items():
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                values = []
+            if name in REQUIRED[bench] and (len(words) != 1 or not values or not math.isfinite(values[0])):
+                raise StudyError(f"{bench} printed {name} at {corner} as {' and '.join(words)}; see {runs / corner}")
+            if values and math.isfinite(values[0]):
+                figures[name][corner] = values[0]
+    for name in REQUIRED[bench]:
+        if missing := [corner for corner in CORNERS if corner not in figures.get(name, {})]:
+            raise StudyError(f"{bench} printed no {name} at {', '.join(missing)}; see {runs}")
     return figures
 
 
@@ -267,7 +351,9 @@ def simulate(variant, benches, cores):
     config = prepare(variant)
     figures = {}
     for bench in benches:
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--schematic", "-j", str(cores)]
+        out = STUDY / variant / bench
+        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--schematic", "-j", str(cores),
+                   "--corner", ",".join(CORNERS), "--out", str(out.relative_to(ROOT))]
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         log = STUDY / variant / f"{bench}.log"
         log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
@@ -275,41 +361,68 @@ def simulate(variant, benches, cores):
             raise StudyError(f"{variant}: signoff sim {bench} could not run (exit {result.returncode}); see {log}")
         if broken := faults(result.stdout, bench):
             raise StudyError(f"{variant}: {broken[0]}")
-        runs = ROOT / "build" / "signoff" / f"noise_study_{variant}.sim.{bench}" / "spec" / bench
-        found = read_figures(runs)
-        for name in REQUIRED[bench]:
-            if missing := [corner for corner in CORNERS if corner not in found.get(name, {})]:
-                raise StudyError(f"{variant}: {bench} printed no {name} at {', '.join(missing)}; see {runs}")
+        try:
+            found = read_figures(out / "spec" / bench, bench)
+        except StudyError as error:
+            raise StudyError(f"{variant}: {error}")
         figures.update({(bench, name): values for name, values in found.items()})
-    dead = [corner for corner, value in figures.get(("noise_study", "vref_mv"), {}).items() if value < DEAD_MV]
-    if dead:
-        raise StudyError(f"{variant}: VREF is below {DEAD_MV:g} mV at {', '.join(dead)}, the dead state")
+        if dead := [corner for corner, value in found.get("vref_mv", {}).items() if value < DEAD_MV]:
+            raise StudyError(f"{variant}: VREF is below {DEAD_MV:g} mV at {', '.join(dead)}, the dead state")
     return figures
 
 
-def summary(variant, figures):
-    def corners(bench, name):
-        values = figures.get((bench, name), {})
-        return [values.get(corner) for corner in CORNERS]
+def limits(configs=(LIMITS, CONFIG)):
+    """Bounds of the rows that the study judges, by figure, from the sign-off's own files."""
+    found = {}
+    for config in configs:
+        try:
+            rows = tomllib.loads(Path(config).read_text()).get("spec", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise StudyError(f"cannot read the rows of {config}: {error}")
+        for row in rows:
+            if row.get("figure") in JUDGED:
+                found[row["figure"]] = (row["name"], row.get("min"), row.get("max"))
+    if missing := [figure for figure in JUDGED if figure not in found]:
+        raise StudyError(f"no row holds {', '.join(missing)}")
+    return found
 
-    noise = corners("noise", "vn_uvrms")
-    margins = [value for value in corners("loop", "pm_deg") if value is not None]
-    margins_a2 = [value for value in corners("loop", "pm_a2_deg") if value is not None]
-    drifts = [value for value in corners("tc", "tc_ppm") if value is not None]
-    words = [f"{variant}:"]
-    if all(value is not None for value in noise):
-        words.append("vn_uvrms " + " / ".join(f"{value:.1f}" for value in noise))
-    if margins and margins_a2:
-        words.append(f"pm_deg worst {min(margins):.1f}, pm_a2_deg worst {min(margins_a2):.1f}")
-    if drifts:
-        words.append(f"tc_ppm worst {max(drifts):.1f}")
-    return "  ".join(words)
+
+def missed(figures, bounds):
+    names = []
+    for figure, (name, low, high) in bounds.items():
+        bench, _, key = figure.partition(".")
+        values = figures[(bench, key)].values() if (bench, key) in figures else []
+        if any(low is not None and value < low or high is not None and value > high for value in values):
+            names.append(name)
+    return names
+
+
+SUMMARY = f"{'variant':<16}{'gate um2':>9}{'vn tt':>8}{'vn slow':>8}{'vn fast':>8}{'white tt':>9}" \
+          f"{'pm':>7}{'pm_a2':>7}{'tc':>7}  rows missed"
+
+
+def summary(variant, figures, bounds):
+    """One line of the summary table: noise at each corner, the worst margins and TC, and the rows missed."""
+    def pick(bench, name, choose):
+        values = figures.get((bench, name), {})
+        return f"{choose(values.values()):.1f}" if values else "-"
+
+    noise = figures.get(("noise", "vn_uvrms"), {})
+    white = figures.get(("noise_study", "white_uvrms"), {})
+    words = [f"{variant:<16}{added_area(variant):9.0f}"]
+    words += [f"{noise[corner]:8.1f}" if corner in noise else f"{'-':>8}" for corner in CORNERS]
+    words.append(f"{white['tt']:9.1f}" if "tt" in white else f"{'-':>9}")
+    words += [f"{pick('loop', 'pm_deg', min):>7}", f"{pick('loop', 'pm_a2_deg', min):>7}", f"{pick('tc', 'tc_ppm', max):>7}"]
+    words.append("  " + (", ".join(missed(figures, bounds)) or "none"))
+    return "".join(words)
 
 
 def main():
     parser = argparse.ArgumentParser(description="VREF noise by device group, and resized variants against the rows")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("groups", help="post script of the noise_study bench; reads $SIGNOFF_DIR")
+    split = commands.add_parser("groups", help="noise by device group of one run; the post script of the noise_study bench")
+    split.add_argument("folder", nargs="?", type=Path, help="run folder with noise_totals.raw (default $SIGNOFF_DIR)")
+    split.add_argument("--table", action="store_true", help="a table with shares in place of figures")
     run = commands.add_parser("variants", help="run the benches on scratch copies of the netlist")
     run.add_argument("--variant", action="append", choices=sorted(VARIANTS), help="default: every variant")
     run.add_argument("--bench", action="append", choices=BENCHES, help="default: every bench")
@@ -318,11 +431,19 @@ def main():
 
     try:
         if arguments.command == "groups":
-            if "SIGNOFF_DIR" not in os.environ:
-                raise StudyError("SIGNOFF_DIR is not set; groups runs as the post script of the noise_study bench")
-            for name, value in groups(Path(os.environ["SIGNOFF_DIR"])).items():
-                print(f"{name} = {value:.3f}")
+            folder = arguments.folder or os.environ.get("SIGNOFF_DIR")
+            if not folder:
+                raise StudyError("no run folder given and SIGNOFF_DIR is not set")
+            figures = groups(Path(folder))
+            if arguments.table:
+                print("\n".join(table(figures)))
+            else:
+                for name, value in figures.items():
+                    print(f"{name} = {value:.3f}")
             return
+        if arguments.cores < 1:
+            raise StudyError("--cores must be 1 or more")
+        bounds = limits()
         benches = arguments.bench or list(BENCHES)
         lines = []
         for variant in arguments.variant or list(VARIANTS):
@@ -331,11 +452,11 @@ def main():
             for (bench, name), values in figures.items():
                 print(f"  {bench}.{name}: " + ", ".join(
                     f"{corner} {values[corner]:.4g}" if corner in values else f"{corner} -" for corner in CORNERS))
-            lines.append(summary(variant, figures))
+            lines.append(summary(variant, figures, bounds))
             sys.stdout.flush()
-        print("summary")
-        for line in lines:
-            print("  " + line)
+        print("summary: noise in uVrms, gate area added in um2, margins in deg (worst corner), TC in ppm/C (worst corner)")
+        print(SUMMARY)
+        print("\n".join(lines))
     except StudyError as error:
         sys.exit(f"noise_study: {error}")
 

@@ -13,6 +13,10 @@ Vt2 trim2 0 {vdd*b2}
 op
 let corner = 1000*v(vref)
 echo "vref_corner_code0_mv = $&corner"
+* The first point of each sweep is solved from a cold start, and at the default reltol it
+* lands up to 70 uV off the curve (fast_hot_high, -40 C). The search and the sweeps therefore
+* run at a tighter tolerance.
+option reltol=1e-6
 * the zero-TC VREF at tt, from this bench's vref_zero_tc_mv at tt
 set target = 0.5994
 set code = 0

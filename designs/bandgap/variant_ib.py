@@ -7,14 +7,14 @@ HERE = Path(__file__).resolve().parent
 PLAIN = HERE / "bandgap.spice"
 OUTPUT = HERE / "bandgap_ib.spice"
 
-# rhigh units of about 50.6 kOhm each at tt
+# rhigh units of 55.4 kOhm each at 27 C and typical resistors
 RB_UNIT = "rhigh w=0.5u l=17u"
 RB1_UNITS = 11
 RB2_UNITS = 1
 # rppd units in parallel: in series with R1, they move the zero-TC point back to the middle
 # code, and at the foot of R2 they raise the zero-TC VREF back to the plain block's
 R_UNIT = "rppd w=1u l=19u"
-R1_SERIES_UNIT = "rppd w=1u l=22u"
+R1_SERIES_UNIT = "rppd w=1u l=19u"
 R1_SERIES_UNITS = 3
 R2_FOOT_UNITS = 3
 

@@ -12,7 +12,11 @@ Vt2 trim2 0 {vdd*b2}
 op
 let corner = 1000*v(vref)
 echo "vref_corner_mv = $&corner"
-* 27 C is not on the 5 C grid, so the box TC takes VREF there from a point of its own
+* The sweep's first point is solved from a cold start. At the default reltol it lands up to
+* 70 uV off the curve (fast_hot_high, -40 C), so the tolerance is that of the tc bench.
+option reltol=1e-6
+* 27 C is not on the 5 C grid, so the box TC takes VREF there from a point of its own. It is
+* solved as the tc bench solves it, so that vref_trim_mv matches tc's at the same code.
 option temp=27
 op
 let v27 = v(vref)

@@ -1,0 +1,142 @@
+import importlib.util
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "designs" / "bandgap" / "noise_study.py"
+CASES = Path(__file__).resolve().parent / "cases" / "noise_study"
+
+specification = importlib.util.spec_from_file_location("noise_study", SCRIPT)
+noise_study = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(noise_study)
+
+
+def run_groups(*arguments, environment=None):
+    variables = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    variables.update(environment or {})
+    return subprocess.run([sys.executable, str(SCRIPT), "groups", *map(str, arguments)], cwd=ROOT, env=variables,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_groups_split_sources_and_leave_out_device_totals():
+    figures = noise_study.groups(CASES / "split")
+    expected = {"a1_input": (5.0, 4.0), "vbp_output": (10.0, 8.0), "r2": (1.0, 1.0), "npn": (2.0, 2.0)}
+    for group, _ in noise_study.GROUPS:
+        noise, white = expected.get(group, (0.0, 0.0))
+        assert figures[f"{group}_uvrms"] == pytest.approx(noise)
+        assert figures[f"{group}_white_uvrms"] == pytest.approx(white)
+    assert figures["white_uvrms"] == pytest.approx(math.sqrt(85))
+    assert figures["flicker_uvrms"] == pytest.approx(math.sqrt(45))
+    assert figures["total_uvrms"] == pytest.approx(math.sqrt(130))
+
+
+@pytest.mark.parametrize("case", ["larger_first", "larger_last"])
+def test_table_puts_the_larger_contributor_first(case):
+    figures = noise_study.groups(CASES / case)
+    assert figures["vbp_output_uvrms"] == pytest.approx(4.0)
+    assert figures["a1_input_uvrms"] == pytest.approx(3.0)
+    rows = [line.split() for line in noise_study.table(figures)]
+    assert [row[0] for row in rows] == ["group", "vbp_output", "a1_input", "total"]
+    assert [float(row[4]) for row in rows[1:]] == [64.0, 36.0, 100.0]
+
+
+def test_groups_prints_figures_of_a_named_folder():
+    run = run_groups(CASES / "split")
+    assert run.returncode == 0, run.stderr
+    assert "vbp_output_uvrms = 10.000" in run.stdout.splitlines()
+    assert "total_uvrms = 11.402" in run.stdout.splitlines()
+
+
+@pytest.mark.parametrize("case, problem", [
+    ("missing", "cannot read"),
+    ("garbled", "holds 3 values for 5 names"),
+    ("unsummed", "the sources sum to 5.000 uV, onoise_total is 7.000 uV"),
+])
+def test_groups_fails_on_a_bad_raw_file(case, problem):
+    with pytest.raises(noise_study.StudyError, match=problem):
+        noise_study.groups(CASES / case)
+    run = run_groups(CASES / case)
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert problem in run.stderr
+
+
+def test_groups_fails_without_a_folder():
+    run = run_groups()
+    assert run.returncode != 0
+    assert "SIGNOFF_DIR is not set" in run.stderr
+
+
+def test_figures_are_read_at_every_corner():
+    figures = noise_study.read_figures(CASES / "runs", "noise")
+    assert figures["vn_uvrms"] == {"tt": 131.57578011, "slow_cold_low": 115.8, "fast_hot_high": 157.9}
+
+
+@pytest.mark.parametrize("printed, problem", [
+    (["vn_uvrms = 15.79.0"], "printed vn_uvrms at fast_hot_high as 15.79.0"),
+    (["vn_uvrms = nan"], "printed vn_uvrms at fast_hot_high as nan"),
+    (["vn_uvrms = 157.9", "vn_uvrms = 157.9"], "as 157.9 and 157.9"),
+    ([], "printed no vn_uvrms at fast_hot_high"),
+])
+def test_a_garbled_or_missing_figure_fails(tmp_path, printed, problem):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    log = runs / "fast_hot_high" / "run.log"
+    lines = [line for line in log.read_text().splitlines() if not line.startswith("vn_uvrms")]
+    log.write_text("\n".join(lines + printed) + "\n")
+    with pytest.raises(noise_study.StudyError, match=problem):
+        noise_study.read_figures(runs, "noise")
+
+
+def test_a_missing_run_log_fails(tmp_path):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    (runs / "tt" / "run.log").unlink()
+    with pytest.raises(noise_study.StudyError, match="printed no vn_uvrms at tt"):
+        noise_study.read_figures(runs, "noise")
+
+
+def test_faults_are_told_from_figures():
+    output = "\n".join([
+        "noise tt: vn_1khz_nv=1105.6, vn_uvrms=131.58",
+        "noise fast_hot_high: ngspice stopped: singular matrix; see run.log",
+        "noise_study slow_cold_low: vref_mv=599.1, a1_input_uvrms=40.1 and 34 more",
+        "row noise, missed on the schematic (stretch): 157.9 uV (at most 60) at fast_hot_high",
+    ])
+    assert noise_study.faults(output, "noise") == ["noise fast_hot_high: ngspice stopped: singular matrix; see run.log"]
+    assert noise_study.faults(output, "noise_study") == []
+
+
+def test_resize_changes_only_the_named_settings():
+    committed = (ROOT / "designs" / "bandgap" / "bandgap.spice").read_text()
+    resized = noise_study.resize(committed, "XA1", {"w_load": "40u", "l_load": "4u"})
+    changed = [(old, new) for old, new in zip(committed.splitlines(), resized.splitlines()) if old != new]
+    assert changed == [("+ w_input=16u l_input=8u w_load=20u l_load=2u w_tail=4u l_tail=8u",
+                        "+ w_input=16u l_input=8u w_load=40u l_load=4u w_tail=4u l_tail=8u")]
+    with pytest.raises(noise_study.StudyError, match="no instance XMP9"):
+        noise_study.resize(committed, "XMP9", {"w": "9u"})
+    with pytest.raises(noise_study.StudyError, match="XMP1 holds 0 settings of nf"):
+        noise_study.resize(committed, "XMP1", {"nf": "2"})
+
+
+@pytest.mark.parametrize("variant, area", [
+    ("committed", 0.0),
+    ("vbp_9um", 6 * (9.3 ** 2 - 6.6 ** 2)),
+    ("a1_input_32_16", 2 * (32 * 16 - 16 * 8)),
+    ("a1_load_40_4", 2 * (40 * 4 - 20 * 2)),
+])
+def test_added_gate_area(variant, area):
+    assert noise_study.added_area(variant) == pytest.approx(area)
+
+
+def test_limits_come_from_the_signoff_rows():
+    bounds = noise_study.limits()
+    assert bounds["noise.vn_uvrms"] == ("noise", None, 60)
+    assert bounds["loop.pm_deg"][1] == bounds["loop.pm_a2_deg"][1] == 55
+    assert bounds["tc.tc_ppm"] == ("tc", None, 40)

@@ -13,11 +13,22 @@ lucprim is a Python library of layout primitives for the IHP SG13G2 process (1.2
 
 `make study-cp-mirror` runs the Monte Carlo study of a 4/1 um NMOS mirror that `doc/design_review.rst` cites under S2.
 
+The bandgap's studies and figures run outside CI.
+
+| command | what it does |
+| --- | --- |
+| `make hand-model` | prints the hand model (`lucprim.model.hand`) and its comparison with ngspice |
+| `make vref-plot` | writes `doc/figures/bandgap_vref_temp.png`, VREF against temperature at the three corners |
+| `make mc N=300` | runs the `mc` and `tc` benches over N mismatch samples at tt, prints their statistics and writes `doc/figures/bandgap_mc.png` (`doc/bandgap_mc.md`) |
+| `make study-npn-mc` | runs the Monte Carlo of the npn pair alone (`doc/bandgap_npn_mc.md`) |
+| `make study-noise` | runs the noise study (`doc/bandgap_noise.md`) |
+| `make bandgap-ib` | runs every row on the base-current variant (`doc/bandgap_ib.md`) |
+
 `make bench` compares the run time of `luc prim npn --ratio 1:8 --centroid --units 16` with a bare KLayout script that places the same PCells without routing, and prints the ratio. It is not a test.
 
 ## Tools
 
-The project needs the process kit ihp-sg13g2 under `$PDK_ROOT`, KLayout, Magic, Netgen and ngspice on PATH, Python 3.11 as `python3`, and the sign-off command `signoff`. The Python packages (klayout, pytest) are installed by `make` into `.venv`.
+The project needs the process kit ihp-sg13g2 under `$PDK_ROOT`, KLayout, Magic, Netgen and ngspice on PATH, Python 3.11 as `python3`, and the sign-off command `signoff`. The Python packages (klayout, sympy, matplotlib, pytest) are installed by `make` into `.venv`.
 
 `signoff` judges DRC, LVS, extraction, the specification rows and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, which is not a sign-off.
 
@@ -40,15 +51,7 @@ array.write("build")
 
 ## Bandgap
 
-The bandgap sums a PTAT current and a VBE current into its output resistor R2, with two amplifiers that hold the core and the VBE copy (finding R0 of `doc/design_review.rst`). Its netlists are `designs/bandgap/bandgap.spice` (the block), `designs/bandgap/bandgap_r1.spice` (R1 with its 3-bit trim) and `designs/ota/ota.spice` (the two-stage OTA used as A1 and A2). The benches are ngspice decks under `designs/bandgap/` and are run by `signoff run signoff/bandgap.toml` at tt, slow_cold_low and fast_hot_high. The `loop` bench is `designs/bandgap/loop.py`, which inserts a Tian probe on VBP and VBP4 into the netlist that signoff passes it.
-
-| port | direction | description |
-| --- | --- | --- |
-| VDD | supply | 1.08 to 1.32 V |
-| VSS | supply | ground and substrate |
-| VREF | output | reference voltage, trimmed at 27 C to the code nearest to 599.4 mV (`tc` bench); MOS gates only, at most 20 pF |
-| IPTAT | output | PMOS copy of the core current, 2.28 uA at tt into an NMOS diode (`op` bench) |
-| TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels (`doc/bandgap_trim.md`) |
+The bandgap sums a PTAT current and a VBE current into its output resistor R2, with two amplifiers that hold the core and the VBE copy (finding R0 of `doc/design_review.rst`). Its netlists are `designs/bandgap/bandgap.spice` (the block), `designs/bandgap/bandgap_r1.spice` (R1 with its 3-bit trim) and `designs/ota/ota.spice` (the two-stage OTA used as A1 and A2). The benches are ngspice decks under `designs/bandgap/` and are run by `signoff run signoff/bandgap.toml` at tt, slow_cold_low and fast_hot_high. `doc/bandgap.md` is the block's datasheet, with its ports and the figure of every row. The `loop` bench is `designs/bandgap/loop.py`, which inserts a Tian probe on VBP and VBP4 into the netlist that signoff passes it.
 
 ## Open items
 

@@ -1,0 +1,109 @@
+# Bandgap reference
+
+## Design
+
+The bandgap reference gives 599.4 mV from a 1.2 V supply. It sums a PTAT current and a VBE current into its output resistor R2:
+
+    VREF = (R2/R1)·ΔVBE + (R2/R4)·VBE1
+
+Amplifier A1 holds the collectors of Q1 (16 npn13G2 units) and Q2 (128 units) at the same potential, so that ΔVBE of the 1:8 pair lies across R1 and sets the core current. Amplifier A2 copies VBE1 onto R4. PMOS copies of both currents flow into R2. R1 carries a 3-bit trim that is set once at 27 C. The core current also biases both amplifiers, and a start-up circuit pulls A1's output low until the core current flows. "lucprim architecture", section "Bandgap reference", gives the topology and its design values.
+
+| netlist | contents |
+| --- | --- |
+| `designs/bandgap/bandgap.spice` | the block, subcircuit `bandgap` |
+| `designs/bandgap/bandgap_r1.spice` | R1 with its trim switches (`doc/bandgap_trim.md`) |
+| `designs/ota/ota.spice` | the two-stage OTA, used as A1 and as A2 (`doc/ota.md`) |
+
+The block exists as a schematic only. Its layout is not drawn yet, so no figure below has been signed off, and none includes extraction.
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | supply | ground and substrate |
+| VREF | output | reference voltage, trimmed at 27 C to the code nearest to 599.4 mV (`tc` bench); loads must be MOS gates only, at most 20 pF in total |
+| IPTAT | output | PMOS copy of the core current, 2.28 uA at tt into an NMOS diode (`op` bench) |
+| TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels; TRIM0 is the least significant bit |
+
+## Operating conditions
+
+The block is specified from −40 to 125 C. Sign-off runs each row at the three corners below, which the specification fixes in `signoff/bandgap.limits.toml`.
+
+| corner | MOS | resistors, capacitors, HBT | VDD | temperature |
+| --- | --- | --- | --- | --- |
+| tt | tt | typical | 1.2 V | 27 C |
+| slow_cold_low | ss | wcs | 1.08 V | −40 C |
+| fast_hot_high | ff | bcs | 1.32 V | 125 C |
+
+The tc bench sweeps the temperature from −40 to 125 C at every corner, and the supply-current row is taken at 1.2 V at every corner.
+
+## Performance
+
+The figures come from `signoff run signoff/bandgap.toml` on the schematic netlists of the commit that holds this document, which ended in SIGNOFF OPEN because no layout exists. Each bench is described in "lucprim architecture", section "Specification rows".
+
+| row | limit | tt | slow_cold_low | fast_hot_high | status |
+| --- | --- | --- | --- | --- | --- |
+| TC, box method after trim | at most 40 ppm/C | 11.3 | 22.1 | 11.0 | met on the schematic |
+| supply current at 1.2 V | at most 60 uA | 25.8 | 20.7 | 33.5 | met on the schematic |
+| line, 1.08 to 1.32 V | at most 3 mV | 0.07 | 0.81 | 0.74 | met on the schematic |
+| start-up to 1 % | at most 20 us | 11.5 | 15.8 | 10.4 | met on the schematic |
+| A1 phase margin | at least 55 deg | 68.5 | 93.0 | 63.5 | met on the schematic |
+| A2 phase margin (project row) | at least 55 deg | 70.9 | 82.5 | 70.0 | met on the schematic |
+| spread, σ/mean of untrimmed VREF, 40 samples | at most 0.01 | 0.0076 | 0.0068 | 0.0092 | met on the schematic |
+| PSRR at 1 MHz (stretch) | at least 25 dB | 27.0 | 28.3 | 28.4 | met on the schematic |
+| noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 131.6 | 115.8 | 157.9 | missed |
+| area (stretch) | at most 0.03 mm² | | | | not measured, no layout |
+
+The supply rejection at 1 MHz is the lower of two loads on VREF, 1 pF and 20 pF. The light load sets it, and with 20 pF the rejection is 47.9 dB at tt, 49.7 dB at slow_cold_low and 48.8 dB at fast_hot_high. At DC it is 70.8, 40.9 and 56.5 dB.
+
+The operating point at the middle trim code (code 4) gives the following figures. They come from the `op` bench of the same run.
+
+| quantity | tt | slow_cold_low | fast_hot_high |
+| --- | --- | --- | --- |
+| untrimmed VREF at 1.2 V (mV) | 599.73 | 602.32 | 597.57 |
+| IPTAT at 1.2 V (uA) | 2.28 | 1.61 | 3.36 |
+
+The noise row is missed by a factor of two to three. The noise is mostly flicker noise of the PMOS current sources and of A1's input pair, so a filter capacitor on VREF cannot remove it. The study in `doc/bandgap_noise.md` weighs larger gate area against the phase margins and the area row. Until the row is met it stays in `signoff/pending`.
+
+## Temperature behaviour
+
+![VREF against temperature](figures/bandgap_vref_temp.png)
+
+The figure is written by `make vref-plot`. It runs the `vref_temp` bench at each corner with the code that the `tc` bench chooses there (4 at tt, 1 at slow_cold_low and 5 at fast_hot_high) and plots VREF in steps of 5 C. Its VREF at 27 C equals the tc bench's trimmed VREF at each corner to 1 uV. The box TC on the 5 C grid is 11.5, 22.7 and 11.1 ppm/C, 0.2 to 0.6 ppm/C above the row's figures, since the row takes 12 temperatures in steps of 15 C, as the specification's method states, and that grid misses the minimum of the curve near 100 C. At every corner VREF rises by about 1.1 mV from 105 to 125 C, which is the circuit's own curvature and sets the box TC at tt and fast_hot_high.
+
+The trim table, with VREF at every code and corner, is given in `doc/bandgap_trim.md`.
+
+## Mismatch
+
+The spread row holds σ/mean of the untrimmed VREF at code 4 over 40 fixed-seed samples at each corner. The largest figure, 0.0092 at fast_hot_high, is 8 % below the limit. A σ estimated from 40 samples has a standard error of about 11 %, so another set of seeds may miss the row at that corner.
+
+The long run at tt, `make mc N=300`, is described in `doc/bandgap_mc.md`. It gives the histogram below and the trimmed TC under mismatch, which the project holds to 40 ppm/C at 3σ (finding S1 of `doc/design_review.rst`).
+
+![Monte Carlo at tt](figures/bandgap_mc.png)
+
+The npn pair alone gives σ(VREF) of 3.77 mV at 16 against 128 units, 13 % above the plan's estimate of 3.33 mV (`doc/bandgap_npn_mc.md`).
+
+## Hand model
+
+`lucprim.model.hand` gives the design equations in sympy, and `make hand-model` prints them with their comparison against ngspice at tt. The comparison runs `designs/npn/dvbe_slope.sp` for the ΔVBE slope over −40 to 125 C at 2 uA a side, and `designs/bandgap/offset_gain.sp`, which injects a DC source in series with A1's input, for A1's offset gain at code 4.
+
+| figure | hand form | hand | ngspice | difference |
+| --- | --- | --- | --- | --- |
+| ΔVBE slope (uV/K) | k/q·ln 8 | 179.19 | 194.59 | −7.91 % |
+| ΔVBE slope (uV/K) | nf(T)·k/q·ln 8 | 191.48 | 194.59 | −1.60 % |
+| ΔVBE slope (uV/K) | nf(T) and the reverse Early voltage | 193.49 | 194.59 | −0.56 % |
+| A1 offset gain | A + B/ln 8 | 4.7658 | 4.7367 | +0.61 % |
+| A1 offset gain | A | 4.4898 | 4.7367 | −5.21 % |
+
+Every form lies within 10 % of ngspice, the margin that `tests/test_hand.py` holds. The form with nf(T) alone misses the "within about 1 %" of finding R9 by 0.6 %, and its test is kept as an expected failure. The model gives the reference document's error budget of eq. 3.12 as ±61.3 mV and the ΔVBE slope for an area ratio of 20 as 258.152 uV/K, against the document's 2.58154·10⁻⁴ V/K.
+
+The model's spread budget for this design at 27 C is σ(VREF) = 5.08 mV, a σ/mean of 0.85 %. The spread row's run at tt gives 0.76 %. Note that the operating points of the same run show larger amplifier offsets than the plan's budget. A1's offset, read as v(VX2) − v(VX1) in the `mc` bench, has a σ of 684 uV over the 40 samples at tt against the plan's 490 uV, and A2's, read as v(VR4) − v(VX1), 1.89 mV against 0.8 mV.
+
+## Variant
+
+The base-current variant of "lucprim architecture", section "Base-current variant", is reported in `doc/bandgap_ib.md`. It gains 1 ppm/C at tt and misses the TC row at the two outer corners, so the plain block is the design that is signed off.
+
+## Open items
+
+Every row above that is not met on an extracted layout is listed in `signoff/pending` with its figure. The layout of the block, of R1 and of the OTA is not drawn yet, so DRC, LVS, extraction and the area row have not been run.
