@@ -100,17 +100,18 @@ study-npn-mc:
 	cd $(BUILD)/studies/npn_mc && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/bandgap/npn_mc.sp > run.log 2>&1
 	$(PYTHON) designs/bandgap/npn_mc_report.py $(BUILD)/studies/npn_mc/run.log
 
-# VREF noise against gate area: every variant of noise_study.py on the noise, loop and tc benches at three
-# corners, the committed netlist's noise by device group at tt, and the 100 kOhm resistor hand check
+# VREF noise against gate area: the 100 kOhm resistor hand check through the study's own reading of
+# ngspice's noise totals, then every variant of noise_study.py on the noise, loop and tc benches at three
+# corners, with the committed netlist's noise by device group at tt
 NOISE_CORES ?= 3
 
 study-noise:
-	$(PYTHON) designs/bandgap/noise_study.py variants --cores $(NOISE_CORES)
-	$(PYTHON) designs/bandgap/noise_study.py groups --table $(BUILD)/noise_study/committed/noise_study/spec/noise_study/tt
 	mkdir -p $(BUILD)/noise_study/resistor
+	rm -f $(BUILD)/noise_study/resistor/noise_totals.raw
 	cd $(BUILD)/noise_study/resistor && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/designs/bandgap/noise_resistor.sp > run.log 2>&1
 	grep -E '^(vn_uvrms|expected_uvrms) =' $(BUILD)/noise_study/resistor/run.log
 	$(PYTHON) designs/bandgap/noise_study.py groups --table $(BUILD)/noise_study/resistor
+	$(PYTHON) designs/bandgap/noise_study.py variants --cores $(NOISE_CORES)
 
 # The codes are those that the tc bench chooses at 27 C at each corner. They must be
 # changed here when it chooses others, as the vref_temp bench does not search.

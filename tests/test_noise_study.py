@@ -140,3 +140,17 @@ def test_limits_come_from_the_signoff_rows():
     assert bounds["noise.vn_uvrms"] == ("noise", None, 60)
     assert bounds["loop.pm_deg"][1] == bounds["loop.pm_a2_deg"][1] == 55
     assert bounds["tc.tc_ppm"] == ("tc", None, 40)
+
+
+def test_summary_names_a_failed_bench_and_the_rows_missed():
+    figures = {
+        ("noise", "vn_uvrms"): {"tt": 100.6, "slow_cold_low": 88.6, "fast_hot_high": 120.0},
+        ("noise_study", "white_uvrms"): {"tt": 87.2},
+        ("loop", "pm_deg"): {"tt": 43.9, "slow_cold_low": 67.3},
+        ("loop", "pm_a2_deg"): {"tt": 47.1, "slow_cold_low": 60.8},
+        ("tc", "tc_ppm"): {"tt": 12.3, "slow_cold_low": 19.0, "fast_hot_high": 9.4},
+    }
+    line = noise_study.summary("vbp_9um", figures, {"loop": "loop fast_hot_high: no operating point"},
+                               noise_study.limits())
+    assert line.split() == ["vbp_9um", "258", "100.6", "88.6", "120.0", "87.2", "43.9", "47.1", "19.0",
+                            "noise,", "phase_margin,", "phase_margin_a2;", "loop", "failed"]

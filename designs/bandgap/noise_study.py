@@ -144,8 +144,8 @@ def groups(folder):
     """Integrated output noise of each group of devices, in uVrms, from a run's noise_totals.raw.
 
     ngspice gives each device a total and each of its noise sources a total. The device total of a kit
-    OSDI device is not the sum of its sources (it repeats one input-referred source), so only the
-    sources are summed, in power, and their sum must equal onoise_total."""
+    OSDI device is not the power sum of its sources (for a PSP transistor it is larger by orders of
+    magnitude), so only the sources are summed, in power, and their sum must equal onoise_total."""
     names, values = read_raw(Path(folder) / "noise_totals.raw")
     if "onoise_total" not in names:
         raise StudyError(f"{folder}/noise_totals.raw holds no onoise_total")
@@ -310,10 +310,11 @@ def faults(output, bench):
     return found
 
 
-def read_figures(runs, bench):
+def read_figures(runs, bench, partial=False):
     """Figures printed in the logs of each corner's run folder under runs, by name and corner.
 
-    Each figure that the study needs must be printed once at every corner as a finite number."""
+    Each figure that the study needs must be printed once at every corner as a finite number. After a
+    failed run, partial keeps what the other corners printed, for the summary."""
     printed = defaultdict(lambda: defaultdict(list))
     for folder in sorted(runs.iterdir()) if runs.is_dir() else []:
         corner = folder.name.split("_vdd_")[0]
@@ -332,43 +333,51 @@ def read_figures(runs, bench):
                 values = [float(word) for word in words]
             except ValueError:
                 values = []
-            if name in REQUIRED[bench] and (len(words) != 1 or not values or not math.isfinite(values[0])):
+            if name in REQUIRED[bench] and not partial and (len(words) != 1 or not values or not math.isfinite(values[0])):
                 raise StudyError(f"{bench} printed {name} at {corner} as {' and '.join(words)}; see {runs / corner}")
             if values and math.isfinite(values[0]):
                 figures[name][corner] = values[0]
-    for name in REQUIRED[bench]:
+    for name in REQUIRED[bench] if not partial else ():
         if missing := [corner for corner in CORNERS if corner not in figures.get(name, {})]:
             raise StudyError(f"{bench} printed no {name} at {', '.join(missing)}; see {runs}")
     return figures
 
 
 def simulate(variant, benches, cores):
-    """Runs the benches of one variant with signoff, one at a time, and returns their figures by corner.
+    """Runs the benches of one variant with signoff, one at a time, and returns their figures by corner
+    and the failures of the benches that could not run, by bench.
 
     signoff's summary line shortens long lists, so the figures are read from each run's logs. signoff sim
     exits 1 both for a failed run and for a row that is not met, and a variant may well miss a row, so
     a failed run is told from the summary lines and from figures missing at a corner."""
     config = prepare(variant)
     figures = {}
+    failures = {}
     for bench in benches:
-        out = STUDY / variant / bench
-        command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--schematic", "-j", str(cores),
-                   "--corner", ",".join(CORNERS), "--out", str(out.relative_to(ROOT))]
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        log = STUDY / variant / f"{bench}.log"
-        log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
-        if result.returncode not in (0, 1):
-            raise StudyError(f"{variant}: signoff sim {bench} could not run (exit {result.returncode}); see {log}")
-        if broken := faults(result.stdout, bench):
-            raise StudyError(f"{variant}: {broken[0]}")
         try:
-            found = read_figures(out / "spec" / bench, bench)
+            found = run_bench(variant, config, bench, cores)
         except StudyError as error:
-            raise StudyError(f"{variant}: {error}")
+            failures[bench] = str(error)
+            found = read_figures(STUDY / variant / bench / "spec" / bench, bench, partial=True)
         figures.update({(bench, name): values for name, values in found.items()})
-        if dead := [corner for corner, value in found.get("vref_mv", {}).items() if value < DEAD_MV]:
-            raise StudyError(f"{variant}: VREF is below {DEAD_MV:g} mV at {', '.join(dead)}, the dead state")
-    return figures
+    return figures, failures
+
+
+def run_bench(variant, config, bench, cores):
+    out = STUDY / variant / bench
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--schematic", "-j", str(cores),
+               "--corner", ",".join(CORNERS), "--out", str(out.relative_to(ROOT))]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    log = STUDY / variant / f"{bench}.log"
+    log.write_text(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode not in (0, 1):
+        raise StudyError(f"signoff sim {bench} could not run (exit {result.returncode}); see {log}")
+    if broken := faults(result.stdout, bench):
+        raise StudyError(broken[0])
+    found = read_figures(out / "spec" / bench, bench)
+    if dead := [corner for corner, value in found.get("vref_mv", {}).items() if value < DEAD_MV]:
+        raise StudyError(f"VREF is below {DEAD_MV:g} mV at {', '.join(dead)}, the dead state")
+    return found
 
 
 def limits(configs=(LIMITS, CONFIG)):
@@ -384,7 +393,7 @@ def limits(configs=(LIMITS, CONFIG)):
                 found[row["figure"]] = (row["name"], row.get("min"), row.get("max"))
     if missing := [figure for figure in JUDGED if figure not in found]:
         raise StudyError(f"no row holds {', '.join(missing)}")
-    return found
+    return {figure: found[figure] for figure in JUDGED}
 
 
 def missed(figures, bounds):
@@ -401,8 +410,10 @@ SUMMARY = f"{'variant':<16}{'gate um2':>9}{'vn tt':>8}{'vn slow':>8}{'vn fast':>
           f"{'pm':>7}{'pm_a2':>7}{'tc':>7}  rows missed"
 
 
-def summary(variant, figures, bounds):
-    """One line of the summary table: noise at each corner, the worst margins and TC, and the rows missed."""
+def summary(variant, figures, failures, bounds):
+    """One line of the summary table: noise at each corner, the worst margins and TC, and the rows missed.
+
+    A bench that failed at some corner gives its worst over the corners that ran, and is named."""
     def pick(bench, name, choose):
         values = figures.get((bench, name), {})
         return f"{choose(values.values()):.1f}" if values else "-"
@@ -414,15 +425,17 @@ def summary(variant, figures, bounds):
     words.append(f"{white['tt']:9.1f}" if "tt" in white else f"{'-':>9}")
     words += [f"{pick('loop', 'pm_deg', min):>7}", f"{pick('loop', 'pm_a2_deg', min):>7}", f"{pick('tc', 'tc_ppm', max):>7}"]
     words.append("  " + (", ".join(missed(figures, bounds)) or "none"))
+    if failures:
+        words.append(f"; {', '.join(failures)} failed")
     return "".join(words)
 
 
 def main():
     parser = argparse.ArgumentParser(description="VREF noise by device group, and resized variants against the rows")
     commands = parser.add_subparsers(dest="command", required=True)
-    split = commands.add_parser("groups", help="noise by device group of one run; the post script of the noise_study bench")
-    split.add_argument("folder", nargs="?", type=Path, help="run folder with noise_totals.raw (default $SIGNOFF_DIR)")
-    split.add_argument("--table", action="store_true", help="a table with shares in place of figures")
+    grouping = commands.add_parser("groups", help="noise by device group of one run, also the noise_study bench's post script")
+    grouping.add_argument("folder", nargs="?", type=Path, help="run folder with noise_totals.raw (default $SIGNOFF_DIR)")
+    grouping.add_argument("--table", action="store_true", help="a table with shares in place of figures")
     run = commands.add_parser("variants", help="run the benches on scratch copies of the netlist")
     run.add_argument("--variant", action="append", choices=sorted(VARIANTS), help="default: every variant")
     run.add_argument("--bench", action="append", choices=BENCHES, help="default: every bench")
@@ -445,18 +458,29 @@ def main():
             raise StudyError("--cores must be 1 or more")
         bounds = limits()
         benches = arguments.bench or list(BENCHES)
+        chosen = arguments.variant or list(VARIANTS)
         lines = []
-        for variant in arguments.variant or list(VARIANTS):
-            figures = simulate(variant, benches, arguments.cores)
+        failed = []
+        for variant in chosen:
+            figures, failures = simulate(variant, benches, arguments.cores)
             print(f"variant {variant}")
             for (bench, name), values in figures.items():
                 print(f"  {bench}.{name}: " + ", ".join(
                     f"{corner} {values[corner]:.4g}" if corner in values else f"{corner} -" for corner in CORNERS))
-            lines.append(summary(variant, figures, bounds))
+            for bench, problem in failures.items():
+                print(f"  {bench} failed: {problem}")
+                failed.append(f"{variant} {bench}")
+            lines.append(summary(variant, figures, failures, bounds))
             sys.stdout.flush()
-        print("summary: noise in uVrms, gate area added in um2, margins in deg (worst corner), TC in ppm/C (worst corner)")
+        print("summary: noise in uVrms, gate area added in um2, margins in deg and TC in ppm/C at the worst corner")
         print(SUMMARY)
         print("\n".join(lines))
+        split = STUDY / "committed" / "noise_study" / "spec" / "noise_study" / "tt"
+        if "committed" in chosen and "noise_study" in benches and "committed noise_study" not in failed:
+            print("committed netlist at tt, VREF noise by device group in uVrms, share of the noise power")
+            print("\n".join(table(groups(split))))
+        if failed:
+            raise StudyError(f"benches that could not run: {', '.join(failed)}")
     except StudyError as error:
         sys.exit(f"noise_study: {error}")
 

@@ -64,13 +64,13 @@ The operating point at the middle trim code (code 4) gives the following figures
 | untrimmed VREF at 1.2 V (mV) | 599.73 | 602.32 | 597.57 |
 | IPTAT at 1.2 V (uA) | 2.28 | 1.61 | 3.36 |
 
-The noise row is missed by a factor of two to three. The noise is mostly flicker noise of the PMOS current sources and of A1's input pair, so a filter capacitor on VREF cannot remove it. The study in `doc/bandgap_noise.md` weighs larger gate area against the phase margins and the area row. Until the row is met it stays in `signoff/pending`.
+The noise row is missed by a factor of two to three. At tt, A1's first stage gives 61 % of the noise power, its PMOS load more than its input pair, and the PMOS sources on VBP give 21 %. Flicker noise is 56 % of the power and white noise 44 %, and the white part alone, 87.5 uVrms at tt, lies above the row. Larger gate area therefore cannot meet the row on its own. The study in `doc/bandgap_noise.md` (`make study-noise`) weighs gate area against the phase margins and the area row. Until the row is met it stays in `signoff/pending`.
 
 ## Temperature behaviour
 
 ![VREF against temperature](figures/bandgap_vref_temp.png)
 
-The figure is written by `make vref-plot`. It runs the `vref_temp` bench at each corner with the code that the `tc` bench chooses there (4 at tt, 1 at slow_cold_low and 5 at fast_hot_high) and plots VREF in steps of 5 C. Its VREF at 27 C equals the tc bench's trimmed VREF at each corner to 1 uV. The box TC on the 5 C grid is 11.5, 22.7 and 11.1 ppm/C, 0.2 to 0.6 ppm/C above the row's figures, since the row takes 12 temperatures in steps of 15 C, as the specification's method states, and that grid misses the minimum of the curve near 100 C. At every corner VREF rises by about 1.1 mV from 105 to 125 C, which is the circuit's own curvature and sets the box TC at tt and fast_hot_high.
+The figure is written by `make vref-plot`. It runs the `vref_temp` bench at each corner with the code that the `tc` bench chooses there (4 at tt, 1 at slow_cold_low and 5 at fast_hot_high) and plots VREF in steps of 5 C. Its VREF at 27 C equals the tc bench's trimmed VREF at each corner to the 1 uV that both benches print. The box TC on the 5 C grid is 11.5, 22.7 and 11.1 ppm/C, 0.2 to 0.6 ppm/C above the row's figures, since the row takes 12 temperatures in steps of 15 C, as the specification's method states, and that grid misses the minimum of the curve near 100 C. At every corner VREF rises by about 1.1 mV from 105 to 125 C, and this rise sets the box TC at tt and fast_hot_high. Its cause has not been traced to a device yet.
 
 The trim table, with VREF at every code and corner, is given in `doc/bandgap_trim.md`.
 
