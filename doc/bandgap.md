@@ -76,9 +76,11 @@ The trim table, with VREF at every code and corner, is given in `doc/bandgap_tri
 
 ## Mismatch
 
-The spread row holds σ/mean of the untrimmed VREF at code 4 over 40 fixed-seed samples at each corner. The largest figure, 0.0092 at fast_hot_high, is 8 % below the limit. A σ estimated from 40 samples has a standard error of about 11 %, so another set of seeds may miss the row at that corner.
+The spread row holds σ/mean of the untrimmed VREF at code 4 over 40 fixed-seed samples at each corner. The largest figure, 0.0092 at fast_hot_high, is 8 % below the limit. A σ estimated from 40 samples has a standard error of about 11 %, and 300 samples give larger figures. The `mc` bench over 300 samples gives 0.0093 at tt (`make mc N=300`) and 0.0112 at fast_hot_high (`signoff sim signoff/bandgap.toml mc --schematic --corner fast_hot_high --samples 300`), which is past the limit. The block therefore meets the row only with the 40 seeds that the row names, and the miss at 300 samples is listed in `signoff/pending`.
 
-The long run at tt, `make mc N=300`, is described in `doc/bandgap_mc.md`. It gives the histogram below and the trimmed TC under mismatch, which the project holds to 40 ppm/C at 3σ (finding S1 of `doc/design_review.rst`).
+The amplifier offsets exceed the plan's budget. Over the 300 samples at tt, A1's offset, read as v(VX2) − v(VX1), has a σ of 697 uV against 490 uV, and A2's, read as v(VR4) − v(VX1), 1.91 mV against 0.8 mV. Two scratch runs at fast_hot_high with 300 samples show how far the first-stage loads reach. With A1's load at 40/4 um in place of 20/2 um, A1's σ falls to 565 uV and σ/mean to 0.0105. With A2's load at 10/4 um as well, σ/mean is 0.0104. Neither meets the limit, and the committed design is unchanged. The scratch netlists differ from `designs/bandgap/bandgap.spice` in those two parameters only and were not kept.
+
+The long run at tt, `make mc N=300`, is described in `doc/bandgap_mc.md`. It gives the histogram below and the trimmed TC under mismatch, which the project holds to 40 ppm/C at 3σ (finding S1 of `doc/design_review.rst`). The trimmed TC has a mean of 19.5 ppm/C and a σ of 8.6 ppm/C, so mean + 3σ is 45.4 ppm/C and misses the project's row. Of the 300 samples, 13 lie above 40 ppm/C and 141 trim to code 0 or code 7, because the untrimmed 3σ of 16.7 mV is about twice the 8.6 mV that the trim spans.
 
 ![Monte Carlo at tt](figures/bandgap_mc.png)
 
@@ -98,7 +100,7 @@ The npn pair alone gives σ(VREF) of 3.77 mV at 16 against 128 units, 13 % above
 
 Every form lies within 10 % of ngspice, the margin that `tests/test_hand.py` holds. The form with nf(T) alone misses the "within about 1 %" of finding R9 by 0.6 %, and its test is kept as an expected failure. The model gives the reference document's error budget of eq. 3.12 as ±61.3 mV and the ΔVBE slope for an area ratio of 20 as 258.152 uV/K, against the document's 2.58154·10⁻⁴ V/K.
 
-The model's spread budget for this design at 27 C is σ(VREF) = 5.08 mV, a σ/mean of 0.85 %. The spread row's run at tt gives 0.76 %. Note that the operating points of the same run show larger amplifier offsets than the plan's budget. A1's offset, read as v(VX2) − v(VX1) in the `mc` bench, has a σ of 684 uV over the 40 samples at tt against the plan's 490 uV, and A2's, read as v(VR4) − v(VX1), 1.89 mV against 0.8 mV.
+The model's spread budget for this design at 27 C is σ(VREF) = 5.08 mV, a σ/mean of 0.85 %. The spread row's run at tt gives 0.76 % over 40 samples, and `make mc N=300` gives 0.93 %, above the model, mostly because the amplifier offsets exceed the plan's budget (see Mismatch).
 
 ## Variant
 
