@@ -122,7 +122,7 @@ vref-plot: $(VENV)/installed
 	for pair in $(VREF_TEMP_CODES); do \
 	  corner=$${pair%=*}; code=$${pair#*=}; \
 	  signoff sim $(VREF_TEMP_CONFIG) vref_temp --schematic --corner $$corner --out $(BUILD)/vref_temp/$$corner \
-	    --at b0=$$((code & 1)) --at b1=$$((code >> 1 & 1)) --at b2=$$((code >> 2 & 1)); \
+	    --at b0=$$((code & 1)) --at b1=$$((code >> 1 & 1)) --at b2=$$((code >> 2 & 1)) || exit 1; \
 	done
 	$(PY) designs/bandgap/plot_vref_temp.py --out doc/figures/bandgap_vref_temp.png \
 	  $(foreach pair,$(VREF_TEMP_CODES),--corner $(word 1,$(subst =, ,$(pair))) $(BUILD)/vref_temp/$(word 1,$(subst =, ,$(pair)))/spec/vref_temp/*/vref_temp.dat)
