@@ -260,37 +260,21 @@ def comparison(design):
     return {(row.figure, row.form): row for row in hand.compare(ROOT, design=design)}
 
 
-def test_dvbe_slope_plain_within_limit(comparison):
-    row = comparison["dVBE slope (uV/K)", "k/q ln 8"]
-    assert abs(row.margin) <= 10, row
+NF_ALONE_MISS = pytest.mark.xfail(strict=True, reason="expected miss: nf(T) alone gives 191.5 uV/K against ngspice's "
+                                  "194.6 uV/K, 1.6 % low; the form with the card's VER of 5.3 V as well lies 0.56 % low")
 
 
-def test_dvbe_slope_emission_within_limit(comparison):
-    row = comparison["dVBE slope (uV/K)", "nf(T) k/q ln 8"]
-    assert abs(row.margin) <= 10, row
-
-
-@pytest.mark.xfail(strict=True, reason="expected miss: nf(T) alone gives 191.5 uV/K against ngspice's 194.6 uV/K, "
-                   "1.6 % low; the card's VER of 5.3 V accounts for 1.0 % (the nf(T) and VER form lies 0.56 % low), "
-                   "and the rest went away in a scratch run with the card's ibcip and ibcnp set to zero")
-def test_dvbe_slope_emission_within_one_percent(comparison):
-    row = comparison["dVBE slope (uV/K)", "nf(T) k/q ln 8"]
-    assert abs(row.margin) <= 1, row
-
-
-def test_dvbe_slope_early_within_one_percent(comparison):
-    row = comparison["dVBE slope (uV/K)", "nf(T) and VER"]
-    assert abs(row.margin) <= 1, row
-
-
-def test_offset_gain_within_limit(comparison):
-    row = comparison["A1 offset gain", "A + B/ln 8"]
-    assert abs(row.margin) <= 10, row
-
-
-def test_offset_gain_of_a_alone_within_limit(comparison):
-    row = comparison["A1 offset gain", "A"]
-    assert abs(row.margin) <= 10, row
+@pytest.mark.parametrize("figure, form, limit", [
+    ("dVBE slope (uV/K)", "k/q ln 8", 10),
+    ("dVBE slope (uV/K)", "nf(T) k/q ln 8", 10),
+    pytest.param("dVBE slope (uV/K)", "nf(T) k/q ln 8", 1, marks=NF_ALONE_MISS),
+    ("dVBE slope (uV/K)", "nf(T) and VER", 1),
+    ("A1 offset gain", "A + B/ln 8", 10),
+    ("A1 offset gain", "A", 10),
+])
+def test_hand_form_against_ngspice(comparison, figure, form, limit):
+    row = comparison[figure, form]
+    assert abs(row.margin) <= limit, row
 
 
 def test_full_offset_gain_is_nearer_than_a_alone(comparison):
