@@ -13,9 +13,12 @@ SOURCES := $(shell find src -name '*.py') pyproject.toml
 CENTROID_CELLS := npn_1x8 npn_4x32 npn_9x72 npn_16x128 npn_1x8_cb
 NPN_CELLS := $(CENTROID_CELLS) npn_1x7_plain
 RING_CELLS := ring_vss ring_vdd
-PRIMS := $(NPN_CELLS) $(RING_CELLS)
+MIRROR_CELLS := mirror_pmos_1_1_2_w4_l1 mirror_nmos_1_4_w2_l2 mirror_nmos_2_1_1_w0p5_l0p13
+PAIR_CENTROID_CELLS := pair_nmos_abba_4_w2_l1 pair_nmos_quad_2_w1_l0p13 pair_pmos_quad_4_w2_l2
+PAIR_CELLS := $(PAIR_CENTROID_CELLS) pair_pmos_abab_3_w4_l0p5
+PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 
-.PHONY: prims bandgap test unit check-geometry signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc clean
+.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -41,10 +44,31 @@ $(BUILD)/ring_vss.gds: $(VENV)/installed
 $(BUILD)/ring_vdd.gds: $(VENV)/installed
 	$(LUC) prim ring --net VDD --box 0,0,20,20 --out $(BUILD)
 
+$(BUILD)/mirror_pmos_1_1_2_w4_l1.gds: $(VENV)/installed
+	$(LUC) prim mirror --dev sg13_lv_pmos --w 4 --l 1 --ratio 1:1:2 --dummies 1 --out $(BUILD)
+$(BUILD)/mirror_nmos_1_4_w2_l2.gds: $(VENV)/installed
+	$(LUC) prim mirror --dev sg13_lv_nmos --w 2 --l 2 --ratio 1:4 --dummies 2 --out $(BUILD)
+$(BUILD)/mirror_nmos_2_1_1_w0p5_l0p13.gds: $(VENV)/installed
+	$(LUC) prim mirror --dev sg13_lv_nmos --w 0.5 --l 0.13 --ratio 2:1:1 --dummies 0 --out $(BUILD)
+$(BUILD)/pair_nmos_abba_4_w2_l1.gds: $(VENV)/installed
+	$(LUC) prim pair --dev sg13_lv_nmos --w 2 --l 1 --fingers 4 --style abba --out $(BUILD)
+$(BUILD)/pair_pmos_abab_3_w4_l0p5.gds: $(VENV)/installed
+	$(LUC) prim pair --dev sg13_lv_pmos --w 4 --l 0.5 --fingers 3 --style abab --dummies 2 --out $(BUILD)
+$(BUILD)/pair_nmos_quad_2_w1_l0p13.gds: $(VENV)/installed
+	$(LUC) prim pair --dev sg13_lv_nmos --w 1 --l 0.13 --fingers 2 --style quad --dummies 0 --out $(BUILD)
+$(BUILD)/pair_pmos_quad_4_w2_l2.gds: $(VENV)/installed
+	$(LUC) prim pair --dev sg13_lv_pmos --w 2 --l 2 --fingers 4 --style quad --dummies 1 --out $(BUILD)
+
 check-geometry: prims
 	for cell in $(CENTROID_CELLS); do $(LUC) check npn $(BUILD)/$$cell.gds; done
 	$(LUC) check ring $(BUILD)/ring_vss.gds --box 0,0,20,20 --net VSS
 	$(LUC) check ring $(BUILD)/ring_vdd.gds --box 0,0,20,20 --net VDD
+	for cell in $(MIRROR_CELLS); do $(LUC) check mirror $(BUILD)/$$cell.gds; done
+	for cell in $(PAIR_CENTROID_CELLS); do $(LUC) check pair $(BUILD)/$$cell.gds; done
+
+# margins to LU.b and the wide-metal spacing rules on every primitive cell
+check-rules: prims
+	$(LUC) check rules $(PRIMS:%=$(BUILD)/%.gds)
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q
@@ -63,7 +87,7 @@ trim-table:
 study-ota-null:
 	signoff sim signoff/bandgap.toml null --schematic
 
-test: prims unit check-geometry signoff bandgap
+test: prims unit check-geometry check-rules signoff bandgap
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

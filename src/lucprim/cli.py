@@ -50,28 +50,53 @@ def parser():
     ring.add_argument("--width", type=float, default=1.0, help="tap width in um")
     ring.add_argument("--tap", choices=("ptap1", "ntap1"), help="tap device, where the net's name does not tell")
 
-    for sub in (npn, ring):
+    mirror = prims.add_parser("mirror", help="MOS current mirror: unit devices in one row, centroids on the reference's")
+    mirror.add_argument("--dev", default="sg13_lv_pmos", help="sg13_lv_nmos or sg13_lv_pmos (default sg13_lv_pmos)")
+    mirror.add_argument("--w", default="4", help="unit gate width in um (default 4)")
+    mirror.add_argument("--l", default="1", help="unit gate length in um (default 1)")
+    mirror.add_argument("--ratio", default="1:1", help="units of the reference, then of each output (default 1:1)")
+    mirror.add_argument("--dummies", type=_count, default=1, help="dummy units at each end of the row (default 1)")
+
+    pair = prims.add_parser("pair", help="matched MOS pair with a common source")
+    pair.add_argument("--dev", default="sg13_lv_nmos", help="sg13_lv_nmos or sg13_lv_pmos (default sg13_lv_nmos)")
+    pair.add_argument("--w", default="2", help="unit gate width in um (default 2)")
+    pair.add_argument("--l", default="1", help="unit gate length in um (default 1)")
+    pair.add_argument("--fingers", type=_count, default=2, help="unit devices in each half (default 2)")
+    pair.add_argument("--style", default="abba", help="abab, abba or quad (default abba)")
+    pair.add_argument("--dummies", type=_count, default=1, help="dummy units at each end of every row (default 1)")
+
+    for sub in (npn, ring, mirror, pair):
         sub.add_argument("--name", help="cell name (default from the parameters)")
         sub.add_argument("--out", default="build", help="output folder (default build)")
         sub.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
 
     check = commands.add_parser("check", help="the project's own geometric checks on a GDS")
-    check.add_argument("arguments", nargs=argparse.REMAINDER, help="npn GDS | ring GDS [--box ...] [--net ...]")
+    check.add_argument("arguments", nargs=argparse.REMAINDER,
+                       help="npn GDS | ring GDS [--box ...] [--net ...] | mirror GDS | pair GDS | rules GDS ...")
     return top
 
 
 def main(argv=None):
     arguments = parser().parse_args(argv)
     if arguments.command == "check":
+        if arguments.arguments[:1] == ["rules"]:
+            from .checks import rules
+            return rules.main(arguments.arguments[1:])
         from .checks import geometry
         return geometry.main(arguments.arguments)
     from .kit import Kit
-    from .prims import Npn, Ring
+    from .prims import Mirror, Npn, Pair, Ring
     try:
         kit = Kit(arguments.kit)
         if arguments.primitive == "npn":
             cell = Npn(ratio=arguments.ratio, centroid=arguments.centroid, units=arguments.units,
                        tie=arguments.tie, dev=arguments.dev, name=arguments.name, kit=kit)
+        elif arguments.primitive == "mirror":
+            cell = Mirror(dev=arguments.dev, w=arguments.w, l=arguments.l, ratio=arguments.ratio,
+                          dummies=arguments.dummies, name=arguments.name, kit=kit)
+        elif arguments.primitive == "pair":
+            cell = Pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
+                        style=arguments.style, dummies=arguments.dummies, name=arguments.name, kit=kit)
         else:
             cell = Ring(net=arguments.net, box=arguments.box, width=arguments.width, tap=arguments.tap,
                         name=arguments.name, kit=kit)

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from collections import Counter
 from dataclasses import dataclass
@@ -11,7 +12,7 @@ import klayout.db as db
 
 from ..kit import Kit, KitError
 
-LAYER_NAMES = ("Activ", "pSD", "NWell", "Cont", "TRANS", "EmWind", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+LAYER_NAMES = ("Activ", "GatPoly", "pSD", "NWell", "Cont", "TRANS", "EmWind", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 LABEL_PURPOSES = ("text", "pin")
@@ -91,17 +92,22 @@ class _Design:
 
 
 class _Nets:
-    """Connectivity of the metal stack, with the set of labels that each net carries."""
+    """Connectivity of the metal stack, with the set of labels that each net carries.
 
-    def __init__(self, design):
+    With devices, source and drain (Activ minus GatPoly) join Metal1 through Cont. GatPoly stays out, so that
+    gates do not short sources to drains and a Cont on a poly head touches Metal1 only.
+    """
+
+    def __init__(self, design, devices=False):
         self.extractor = db.LayoutToNetlist(design.top.name, design.dbu)
         self.layers = {}
-        for name in STACK:
-            shapes = design.region(name).dup()
+        chain = [("Diffusion", design.region("Activ") - design.region("GatPoly")), ("Cont", design.region("Cont").dup())] if devices else []
+        chain += [(name, design.region(name).dup()) for name in STACK]
+        for name, shapes in chain:
             self.extractor.register(shapes, name)
             self.extractor.connect(shapes)
             self.layers[name] = shapes
-        for lower, upper in zip(STACK, STACK[1:]):
+        for (lower, _), (upper, _) in zip(chain, chain[1:]):
             self.extractor.connect(self.layers[lower], self.layers[upper])
         self.extractor.extract_netlist()
         # labels are probed rather than connected, because the extractor joins several labels of one net into one name
@@ -201,6 +207,15 @@ def _units_text(count):
     return f"{count} unit" if count == 1 else f"{count} units"
 
 
+def _worst_axis(dx, dy):
+    offsets = f"(dx {_dbu_text(dx)}, dy {_dbu_text(dy)} dbu)"
+    if abs(dx) > abs(dy):
+        return f"worst axis x {offsets}"
+    if abs(dy) > abs(dx):
+        return f"worst axis y {offsets}"
+    return f"x and y equal {offsets}"
+
+
 def _centroid_result(design, nets, units, q1, q2, tolerance):
     first = [unit for unit in units if q1 in unit.labels]
     second = [unit for unit in units if q2 in unit.labels]
@@ -214,12 +229,7 @@ def _centroid_result(design, nets, units, q1, q2, tolerance):
     dx, dy = x2 - x1, y2 - y1
     square = dx * dx + dy * dy
     distance = math.sqrt(square)
-    if abs(dx) > abs(dy):
-        worst = f"worst axis x (dx {_dbu_text(dx)}, dy {_dbu_text(dy)} dbu)"
-    elif abs(dy) > abs(dx):
-        worst = f"worst axis y (dx {_dbu_text(dx)}, dy {_dbu_text(dy)} dbu)"
-    else:
-        worst = f"x and y equal (dx {_dbu_text(dx)}, dy {_dbu_text(dy)} dbu)"
+    worst = _worst_axis(dx, dy)
     places = (
         f"Q1 ({_units_text(len(first))}) at ({float(x1) * design.dbu:.4f}, {float(y1) * design.dbu:.4f}) um, "
         f"Q2 ({_units_text(len(second))}) at ({float(x2) * design.dbu:.4f}, {float(y2) * design.dbu:.4f}) um"
@@ -403,6 +413,144 @@ def check_ring(path, box=None, net=None):
     return _ring_result(design, protected, net, "ring.guard_ring")
 
 
+@dataclass
+class _Channel:
+    box: db.Box
+    sides: tuple  # the asked names on each source or drain net beside the channel
+
+    @property
+    def names(self):
+        return frozenset().union(*self.sides)
+
+    @property
+    def between(self):
+        return len({side for side in self.sides if side}) > 1
+
+
+def _beside(box):
+    """Strips 2 dbu wide along the four edges of a channel, outside it, so that their centres fall on whole dbu."""
+    return (
+        db.Box(box.left - 2, box.bottom, box.left, box.top),
+        db.Box(box.right, box.bottom, box.right + 2, box.top),
+        db.Box(box.left, box.bottom - 2, box.right, box.bottom),
+        db.Box(box.left, box.top, box.right, box.top + 2),
+    )
+
+
+def _channels(design, nets, asked):
+    """One channel per polygon of GatPoly AND Activ, with the asked names found on the source and drain nets beside it."""
+    gates = (design.region("GatPoly") & design.region("Activ")).merged()
+    if gates.is_empty():
+        raise GeometryError(f"{design.path}: no channels (no GatPoly over Activ)")
+    diffusion = design.region("Activ") - design.region("GatPoly")
+    channels = []
+    for polygon in gates.each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise GeometryError(f"{design.path}: channel at {design.box_um(box)} um is not a rectangle")
+        sides = []
+        for strip in _beside(box):
+            for piece in (db.Region(strip) & diffusion).decompose_convex_to_region().each():
+                centre = piece.bbox().center()
+                sides.append(nets.labels_at("Diffusion", db.Point(centre.x, centre.y)) & asked)
+        channels.append(_Channel(box, tuple(sides)))
+    for name in sorted(asked):
+        if not any(name in channel.names for channel in channels):
+            raise GeometryError(f"{design.path}: no channel beside net {name}")
+    return channels
+
+
+def _gate_centroid(channels):
+    # Box.area() is a float, so areas are taken from the integer sides
+    areas = [channel.box.width() * channel.box.height() for channel in channels]
+    total = 2 * sum(areas)
+    x = Fraction(sum(area * (channel.box.left + channel.box.right) for area, channel in zip(areas, channels)), total)
+    y = Fraction(sum(area * (channel.box.bottom + channel.box.top) for area, channel in zip(areas, channels)), total)
+    return x, y
+
+
+def _channels_text(count):
+    return f"{count} channel" if count == 1 else f"{count} channels"
+
+
+def _gate_result(design, nets, channels, asked, first, second, tolerance, name):
+    """Gate centroids of two branches, failed by a short or by a channel between two asked nets that touches either branch.
+
+    A channel beside several asked names counts in each of their branches, so that a short still gives figures.
+    """
+    faults = []
+    where = None
+    shorts = sorted({tuple(sorted((own, other))) for own in (first, second) for other in asked if other != own and nets.shorted(own, other)})
+    faults += [f"nets {one} and {two} are shorted" for one, two in shorts]
+    between = [channel for channel in channels if channel.between and channel.names & {first, second}]
+    if between:
+        box = between[0].box
+        where = design.um(Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2))
+        pair = " and ".join(sorted(between[0].names))
+        count = "a channel lies" if len(between) == 1 else f"{len(between)} channels lie"
+        faults.append(f"{count} between two asked nets, first at {where} um between {pair}")
+    members = {branch: [channel for channel in channels if branch in channel.names] for branch in (first, second)}
+    x1, y1 = _gate_centroid(members[first])
+    x2, y2 = _gate_centroid(members[second])
+    dx, dy = x2 - x1, y2 - y1
+    square = dx * dx + dy * dy
+    distance = math.sqrt(square)
+    places = ", ".join(
+        f"{branch} ({_channels_text(len(members[branch]))}) at ({float(x) * design.dbu:.4f}, {float(y) * design.dbu:.4f}) um"
+        for branch, x, y in ((first, x1, y1), (second, x2, y2))
+    )
+    text = f"{first} and {second} gate centroids {_dbu_text(distance)} dbu apart (limit {tolerance} dbu); {places}; {_worst_axis(dx, dy)}"
+    if faults:
+        text = f"{'; '.join(faults)}; {text}"
+    passed = not faults and square <= Fraction(tolerance) ** 2
+    return Result(name, passed, distance, tolerance, where or design.um(x2, y2), text)
+
+
+def _output_labels(design, reference):
+    found = {text.string for metal in METALS for text in design.labels(metal).each()}
+    outputs = sorted((name for name in found if re.fullmatch(r"D[1-9][0-9]*", name) and name != reference), key=lambda name: int(name[1:]))
+    if not outputs:
+        raise GeometryError(f"{design.path}: no output labels D1, D2, ... on the layout")
+    return outputs
+
+
+def _parse_outputs(outputs):
+    if isinstance(outputs, str):
+        outputs = outputs.split(",")
+    outputs = [name.strip() for name in outputs]
+    if not outputs or not all(outputs):
+        raise GeometryError(f"malformed output list {','.join(outputs)!r}: expected net names such as D1,D2")
+    if len(set(outputs)) != len(outputs):
+        raise GeometryError(f"output list {','.join(outputs)} names a net twice")
+    return outputs
+
+
+def check_mirror(path, reference="D0", outputs=None, tolerance_dbu=1):
+    """Gate centroid of each mirror output against the reference's; outputs None takes every D1, D2, ... label."""
+    if outputs is not None:
+        outputs = _parse_outputs(outputs)
+        if reference in outputs:
+            raise GeometryError(f"output {reference} is the reference")
+    design = _Design(path)
+    if outputs is None:
+        outputs = _output_labels(design, reference)
+    nets = _Nets(design, devices=True)
+    asked = frozenset([reference, *outputs])
+    channels = _channels(design, nets, asked)
+    return [_gate_result(design, nets, channels, asked, reference, output, tolerance_dbu, "mirror.centroid") for output in outputs]
+
+
+def check_pair(path, a="DA", b="DB", tolerance_dbu=1):
+    """Gate centroids of the two halves of a differential pair."""
+    if a == b:
+        raise GeometryError(f"both halves of the pair are on net {a}")
+    design = _Design(path)
+    nets = _Nets(design, devices=True)
+    asked = frozenset((a, b))
+    channels = _channels(design, nets, asked)
+    return _gate_result(design, nets, channels, asked, a, b, tolerance_dbu, "pair.centroid")
+
+
 class _ArgumentParser(argparse.ArgumentParser):
     def error(self, message):
         raise GeometryError(" ".join(message.split()))
@@ -419,12 +567,24 @@ def main(argv=None):
     ring.add_argument("gds")
     ring.add_argument("--box", help="x1,y1,x2,y2 in um; write --box=... when x1 is negative")
     ring.add_argument("--net", help="the label the ring must carry")
+    mirror = commands.add_parser("mirror", help="gate centroids of a MOS current mirror")
+    mirror.add_argument("gds")
+    mirror.add_argument("--reference", default="D0", help="net label of the reference drain")
+    mirror.add_argument("--outputs", help="output drain labels, as D1,D2; by default every D1, D2, ... label on the layout")
+    pair = commands.add_parser("pair", help="gate centroids of a MOS differential pair")
+    pair.add_argument("gds")
+    pair.add_argument("--a", default="DA", help="net label of one half's drains")
+    pair.add_argument("--b", default="DB", help="net label of the other half's drains")
     try:
         options = parser.parse_args(argv)
         if options.command == "npn":
             results = check_npn(options.gds, options.q1, options.q2)
-        else:
+        elif options.command == "ring":
             results = [check_ring(options.gds, options.box, options.net)]
+        elif options.command == "mirror":
+            results = check_mirror(options.gds, options.reference, options.outputs)
+        else:
+            results = [check_pair(options.gds, options.a, options.b)]
     except (GeometryError, KitError) as error:
         print(f"geometry: error: {error}", file=sys.stderr)
         return 2

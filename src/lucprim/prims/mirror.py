@@ -1,0 +1,74 @@
+import re
+
+from ..cell import Cell, CellError
+from ..kit import Kit
+from .mos import DUMMY, MAX_DUMMIES, MAX_UNITS, count, device, device_line, draw_units, name_part, size
+
+MAX_BRANCHES = 8
+
+
+def parse_ratio(ratio):
+    """Unit counts of the reference and each output, from a text such as '1:1:2'."""
+    text = str(ratio).strip()
+    if not re.fullmatch(r"\d+(\s*:\s*\d+)+", text):
+        raise CellError(f"ratio {ratio!r} is not of the form R:N1[:N2...] with whole numbers")
+    counts = [int(part) for part in text.split(":")]
+    if any(value == 0 for value in counts):
+        raise CellError(f"ratio {ratio}: every count must be at least 1")
+    if len(counts) > MAX_BRANCHES:
+        raise CellError(f"ratio {ratio}: at most {MAX_BRANCHES} branches (a reference and {MAX_BRANCHES - 1} outputs)")
+    return counts
+
+
+def arrangement(counts):
+    """Branch indices along the row, mirror-symmetric so that every branch's centroid is the row's centre.
+
+    A symmetric row holds at most one branch with an odd count, at its centre; where more are odd, every
+    count is doubled. Returns the order and the multiplier.
+    """
+    factor = 1 if sum(value % 2 for value in counts) <= 1 else 2
+    counts = [value * factor for value in counts]
+    if sum(counts) > MAX_UNITS:
+        raise CellError(f"{sum(counts)} units in all, more than {MAX_UNITS}")
+    middle = [index for index, value in enumerate(counts) if value % 2]
+    keys = []
+    for branch, value in enumerate(counts):
+        half = value // 2
+        keys += [((step + 0.5) / half, branch) for step in range(half)]
+    left = [branch for _, branch in sorted(keys)]
+    return left + middle + left[::-1], factor
+
+
+class Mirror(Cell):
+    """Unit MOS devices in one row, a reference D0 and outputs D1..Dn sharing gate G and source S."""
+
+    def __init__(self, dev="sg13_lv_pmos", w=4, l=1, ratio="1:1", dummies=1, name=None, kit=None):
+        info = device(dev)
+        kit = kit or Kit()
+        w = size(kit, dev, "w", w)
+        l = size(kit, dev, "l", l)
+        counts = parse_ratio(ratio)
+        dummies = count("dummies", dummies, 0, MAX_DUMMIES)
+        order, factor = arrangement(counts)
+        drains = [f"D{index}" for index in range(len(counts))]
+        roles = [DUMMY] * dummies + [drains[branch] for branch in order] + [DUMMY] * dummies
+        name = name or f"mirror_{info['kind']}_{'_'.join(map(str, counts))}_w{name_part(w)}_l{name_part(l)}"
+        bulk = info["bulk"]
+        nets = {drain: (drain, "G", "S") for drain in drains}
+        layout, pins, places, pitch = draw_units(kit, name, dev, w, l, [roles], nets, ["G"], "S", drains)
+
+        lines = [f".subckt {name} {' '.join(drains)} G S {bulk}"]
+        serial = {}
+        for role in roles:
+            serial[role] = serial.get(role, 0) + 1
+            if role == DUMMY:
+                lines.append(device_line(f"DUMMY_{serial[role]}", bulk, bulk, bulk, bulk, dev, w, l))
+            else:
+                lines.append(device_line(f"{role}_{serial[role]}", role, "G", "S", bulk, dev, w, l))
+        lines.append(f".ends {name}")
+        super().__init__(name, layout, "\n".join(lines) + "\n", pins)
+        self.roles = roles
+        self.units = {drain: counts[index] * factor for index, drain in enumerate(drains)}
+        self.factor = factor
+        self.pitch = pitch
+        self.places = places

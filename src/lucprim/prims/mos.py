@@ -1,0 +1,306 @@
+import math
+import re
+
+import klayout.db as db
+
+from ..cell import CellError, Pin
+from ..pcell import run_pcells
+from ..route import Drawing
+from .ring import copy_cell, draw_ring, tile_variant
+
+DEVICES = {
+    "sg13_lv_nmos": {"pcell": "nmos", "kind": "nmos", "bulk": "VSS", "tap": "ptap1"},
+    "sg13_lv_pmos": {"pcell": "pmos", "kind": "pmos", "bulk": "VDD", "tap": "ntap1"},
+}
+DUMMY = "dummy"
+MAX_UNITS = 64  # devices in one cell, dummies left out
+MAX_DUMMIES = 8
+UNIT_GAP = 0.3
+STRAP_CLEARANCE = 0.7  # from the PCell's gate end to the first strap's centre
+STRAP_PITCH = 0.6
+STRAP_WIDTH = 0.26
+HEAD_WIDTH = 0.3
+TRACK_CLEARANCE = 0.5
+TRACK_WIDTH = 0.3  # below the 0.39 um at which the wide-metal spacing rule starts on Metal2
+TRACK_PITCH = 0.56
+JOIN_WIDTH = 0.3
+DRAIN_JOIN_PITCH = 0.7
+DRAIN_JOIN_PAD = 0.2
+STRAP_MIN_LENGTH = 0.6  # keeps a one-gate strap above the Metal1 minimum area
+STACK_PAD_WIDTH = 0.3
+STACK_PAD_LENGTH = 0.5  # a via pad alone is below the Metal2 minimum area
+RING_CLEARANCE = 1.0
+RING_WIDTH = 1.0
+IMPLANT_MARGIN = 0.3
+TIE_OVERLAP = 0.5
+
+
+def _microns(text):
+    return float(str(text).strip().rstrip("u"))
+
+
+def device(dev):
+    if dev not in DEVICES:
+        raise CellError(f"unknown device {dev}: use {' or '.join(DEVICES)}")
+    return DEVICES[dev]
+
+
+def size(kit, dev, key, value):
+    """A gate width or length in um, from a number or a string such as '2u', inside the kit's range."""
+    text = str(value).strip()
+    match = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)\s*(?:u|um)?", text)
+    if isinstance(value, bool) or not match:
+        raise CellError(f"{key} {value!r} is not a length in um")
+    number = float(match.group(1))
+    pcell = device(dev)["pcell"]
+    low = _microns(kit.rules[f"{pcell}_min{key.upper()}"])
+    high = _microns(kit.rules[f"{pcell}_max{key.upper()}"])
+    if not low - 1e-9 <= number <= high + 1e-9:
+        raise CellError(f"{key} {number:g} um is outside the kit's range for {dev} ({low:g} to {high:g} um)")
+    # the kit's PCell draws a narrow finger without contacts unless it lies on a 10 nm step
+    step = 0.01 if key == "w" and number < 0.3 else kit.rule("grid")
+    if abs(number / step - round(number / step)) > 1e-6:
+        raise CellError(f"{key} {number:g} um is not a multiple of {step:g} um")
+    return round(number, 3)
+
+
+def count(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise CellError(f"{name} {value!r} is not a whole number")
+    if not low <= value <= high:
+        raise CellError(f"{name} {value} is outside {low} to {high}")
+    return value
+
+
+def size_text(value):
+    return f"{value:g}u"
+
+
+def name_part(value):
+    return f"{value:g}".replace(".", "p")
+
+
+def unit_geometry(kit, layout, cell):
+    """Activ outline, gate stripe and the two Metal1 bars of the kit's one-finger MOS cell."""
+    def region(name):
+        index = layout.find_layer(*kit.layer(name))
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
+
+    activ = region("Activ").merged()
+    gates = list(region("GatPoly").merged().each())
+    bars = sorted({polygon.bbox() for polygon in region("Metal1").merged().each()}, key=lambda box: box.left)
+    if activ.count() != 1 or len(gates) != 1 or len(bars) != 2:
+        raise CellError("the kit's MOS cell is not drawn as expected (one Activ, one gate stripe, two Metal1 bars)")
+    dbu = layout.dbu
+    return {
+        "activ": activ.bbox().to_dtype(dbu),
+        "gate": gates[0].bbox().to_dtype(dbu),
+        "source": bars[0].to_dtype(dbu),
+        "drain": bars[1].to_dtype(dbu),
+    }
+
+
+class Row:
+    """Where one row of units lies and which way its straps and tracks face."""
+
+    def __init__(self, roles, bottom, facing):
+        self.roles = roles
+        self.bottom = bottom
+        self.facing = facing  # +1: straps above and tracks below, -1: the reverse
+
+
+def track_plan(rows, source, drains):
+    """Metal2 tracks from the top down, each a net and the rows it serves.
+
+    One row has its source track nearest and its drain tracks below. Two rows share the source track
+    between them, and each row has drain tracks of its own, since a drain bar of the upper row and one
+    of the lower row can lie at the same x.
+    """
+    if rows == 1:
+        return [(source, {0})] + [(drain, {0}) for drain in drains]
+    return [(drain, {0}) for drain in drains] + [(source, {0, 1})] + [(drain, {1}) for drain in drains[::-1]]
+
+
+def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
+    """Rows of one-finger units with gate straps, Metal2 source and drain tracks, dummies tied to a tap ring.
+
+    rows holds one or two lists of roles; nets maps a role to its (drain, gate, source) nets. The second
+    row, if any, is mirrored in y below the first.
+    Returns the layout, the pins, the unit places (role, x, y of the channel's centre) and the pitch.
+    """
+    info = device(dev)
+    bulk = info["bulk"]
+    pieces = run_pcells(kit, {f"{name}_unit": (info["pcell"], {"w": size_text(w), "l": size_text(l), "ng": 1}),
+                              **tile_variant(name, info["tap"], RING_WIDTH)})
+    layout = db.Layout()
+    layout.dbu = pieces.dbu
+    top = layout.create_cell(name)
+    unit = copy_cell(pieces, f"{name}_unit", layout)
+    tile = copy_cell(pieces, f"{name}_tap", layout)
+    geometry = unit_geometry(kit, layout, unit)
+    draw = Drawing(kit, layout, top)
+    grid = kit.rule("grid")
+
+    def snap(value):
+        return round(math.ceil(value / grid - 1e-9) * grid, 3)
+
+    activ, gate = geometry["activ"], geometry["gate"]
+    if abs(activ.bottom) > 1e-9 or abs(geometry["source"].bottom - geometry["drain"].bottom) > 1e-9:
+        raise CellError("the kit's MOS cell is not drawn as expected (Activ from y = 0, bars of equal length)")
+    pitch = snap(activ.width() + UNIT_GAP)
+    plan = track_plan(len(rows), source, drains)
+    track_span = 2 * TRACK_CLEARANCE + TRACK_WIDTH + (len(plan) - 1) * TRACK_PITCH
+    track_ys = [round(-(TRACK_CLEARANCE + TRACK_WIDTH / 2 + index * TRACK_PITCH), 3) for index in range(len(plan))]
+    placed = [Row(rows[0], 0.0, 1)]
+    if len(rows) == 2:
+        placed.append(Row(rows[1], round(-track_span - activ.height(), 3), -1))
+    elif len(rows) != 1:
+        raise CellError("a MOS primitive has one or two rows")
+
+    bars = {"S": [], "D": []}
+    gates = []
+    places = []
+    for row in placed:
+        for column, role in enumerate(row.roles):
+            x = round(column * pitch, 3)
+            if row.facing > 0:
+                transform = db.DTrans(x, row.bottom)
+            else:
+                transform = db.DTrans(db.DTrans.M0, x, row.bottom + activ.height())
+            top.insert(db.DCellInstArray(unit.cell_index(), transform))
+            # the gate's outer end and the bars' inner ends, as placed
+            gate_end = row.bottom + gate.top if row.facing > 0 else row.bottom + activ.height() - gate.top
+            bar_end = row.bottom + geometry["source"].bottom
+            if row.facing < 0:
+                bar_end = row.bottom + activ.height() - geometry["source"].bottom
+            gate_x = round(x + gate.center().x, 3)
+            places.append((role, gate_x, round(row.bottom + activ.height() / 2, 3)))
+            source_x = round(x + geometry["source"].center().x, 3)
+            drain_x = round(x + geometry["drain"].center().x, 3)
+            drain, gate_net, source = (None, None, None) if role == DUMMY else nets[role]
+            gates.append((gate_net, gate_x, gate_end, row))
+            bars["S"].append((source, source_x, bar_end, row, x))
+            bars["D"].append((drain, drain_x, bar_end, row, x))
+
+    bar_width = geometry["source"].width()
+    active_xs = [x for net, x, _, _, _ in bars["S"] + bars["D"] if net is not None]
+    if not active_xs:
+        raise CellError("a MOS primitive needs at least one unit that is not a dummy")
+
+    # source and drain tracks
+    pad = draw.pad("Metal1", "Metal2")
+    track_low, track_high = min(active_xs) - pad, max(active_xs) + pad
+    join_xs = {}
+    if len(placed) == 2:
+        # the upper and lower track of each drain meet on Metal3 beyond the tracks' ends, alternating sides
+        for index, drain in enumerate(drains):
+            step = (index // 2 + 1) * DRAIN_JOIN_PITCH
+            join_xs[drain] = round(track_low - step if index % 2 == 0 else track_high + step, 3)
+    pins = []
+    labelled = set()
+    for (net, served), y in zip(plan, track_ys):
+        low = min(track_low, join_xs.get(net, track_low) - DRAIN_JOIN_PAD)
+        high = max(track_high, join_xs.get(net, track_high) + DRAIN_JOIN_PAD)
+        draw.rect("Metal2", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        if net in labelled:
+            continue
+        labelled.add(net)
+        box = draw.pin("Metal2", net, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+        pins.append(Pin(net, "Metal2", box, "inout"))
+    for net, x in join_xs.items():
+        ys = [y for (track, _), y in zip(plan, track_ys) if track == net]
+        for y in ys:
+            draw.via("Metal2", "Metal3", x, y)
+        draw.rect("Metal3", x - JOIN_WIDTH / 2, min(ys), x + JOIN_WIDTH / 2, max(ys))
+    for net, x, edge, row, _ in bars["S"] + bars["D"]:
+        if net is None:
+            continue
+        row_index = placed.index(row)
+        y = next(y for (track, served), y in zip(plan, track_ys) if track == net and row_index in served)
+        draw.rect("Metal1", x - bar_width / 2, min(edge, y), x + bar_width / 2, max(edge, y))
+        draw.via("Metal1", "Metal2", x, y)
+
+    # gate heads and straps
+    strap_ys = {}
+    for row in placed:
+        edge = row.bottom + activ.height() if row.facing > 0 else row.bottom
+        reach = gate.top - activ.height()
+        for index, net in enumerate(gate_order):
+            strap_ys[(net, id(row))] = round(edge + row.facing * (reach + STRAP_CLEARANCE + index * STRAP_PITCH), 3)
+        strap_ys[(None, id(row))] = strap_ys[(gate_order[0], id(row))]
+    contact = kit.rule("Cnt_a") / 2
+    head_width = max(HEAD_WIDTH, l)
+    for net, x, end, row in gates:
+        y = strap_ys[(net, id(row))]
+        draw.rect("GatPoly", x - l / 2, end, x + l / 2, y)
+        draw.rect("GatPoly", x - head_width / 2, y - HEAD_WIDTH / 2, x + head_width / 2, y + HEAD_WIDTH / 2)
+        draw.rect("Cont", x - contact, y - contact, x + contact, y + contact)
+        if net is None:
+            draw.rect("Metal1", x - STRAP_WIDTH / 2, y - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2, y + STRAP_WIDTH / 2)
+    joins = {}
+    if len(placed) == 2:
+        for net in gate_order:
+            joins[net] = min(x for gate_net, x, _, row in gates if gate_net == net and row is placed[0])
+    strap_boxes = {}
+    for (net, key), y in strap_ys.items():
+        xs = [x for gate_net, x, _, row in gates if gate_net == net and id(row) == key]
+        if net is None or not xs:
+            continue
+        xs.append(joins.get(net, xs[0]))
+        low, high = min(xs) - STRAP_WIDTH / 2, max(xs) + STRAP_WIDTH / 2
+        if high - low < STRAP_MIN_LENGTH:
+            middle = (low + high) / 2
+            low, high = middle - STRAP_MIN_LENGTH / 2, middle + STRAP_MIN_LENGTH / 2
+        strap_boxes[(net, key)] = draw.rect("Metal1", low, y - STRAP_WIDTH / 2, high, y + STRAP_WIDTH / 2)
+    for net in gate_order:
+        box = strap_boxes[(net, id(placed[0]))]
+        box = draw.pin("Metal1", net, box.left, box.bottom, box.right, box.top)
+        pins.append(Pin(net, "Metal1", box, "input"))
+
+    # gate joins between the two rows, on Metal3 over the tracks
+    for net, x in joins.items():
+        upper, lower = strap_ys[(net, id(placed[0]))], strap_ys[(net, id(placed[1]))]
+        for y in (upper, lower):
+            draw.stack("Metal1", "Metal3", x, y)
+            draw.rect("Metal2", x - STACK_PAD_WIDTH / 2, y - STACK_PAD_LENGTH / 2, x + STACK_PAD_WIDTH / 2, y + STACK_PAD_LENGTH / 2)
+        draw.rect("Metal3", x - JOIN_WIDTH / 2, lower, x + JOIN_WIDTH / 2, upper)
+
+    # implants and well
+    inside = top.dbbox()
+    if info["kind"] == "pmos":
+        draw.rect("pSD", *_grown(inside, IMPLANT_MARGIN))
+
+    # tap ring and dummy ties
+    inner = _grown(inside, RING_CLEARANCE)
+    outer = _grown(db.DBox(*inner), RING_WIDTH)
+    ring_pin = draw_ring(draw, tile, info["tap"], outer, RING_WIDTH, bulk)
+    if info["kind"] == "pmos":
+        draw.rect("NWell", *_grown(db.DBox(*outer), kit.rule("NW_e")))
+    for net, x, end, row in gates:
+        if net is None:
+            y = strap_ys[(None, id(row))]
+            ring_edge = inner[3] + TIE_OVERLAP if row.facing > 0 else inner[1] - TIE_OVERLAP
+            draw.rect("Metal1", x - STRAP_WIDTH / 2, y, x + STRAP_WIDTH / 2, ring_edge)
+    for row in placed:
+        dummy_bars = [(x, unit_x) for net, x, _, bar_row, unit_x in bars["S"] + bars["D"] if net is None and bar_row is row]
+        if not dummy_bars:
+            continue
+        middle = row.bottom + activ.height() / 2
+        half = STRAP_WIDTH / 2
+        active_units = [unit_x for net, _, _, bar_row, unit_x in bars["S"] if net is not None and bar_row is row]
+        left = [x for x, unit_x in dummy_bars if unit_x < min(active_units)]
+        right = [x for x, unit_x in dummy_bars if unit_x > max(active_units)]
+        if left:
+            draw.rect("Metal1", inner[0] - TIE_OVERLAP, middle - half, max(left) + bar_width / 2, middle + half)
+        if right:
+            draw.rect("Metal1", min(right) - bar_width / 2, middle - half, inner[2] + TIE_OVERLAP, middle + half)
+    pins.append(ring_pin)
+    return layout, pins, places, pitch
+
+
+def _grown(box, margin):
+    return (round(box.left - margin, 3), round(box.bottom - margin, 3), round(box.right + margin, 3), round(box.top + margin, 3))
+
+
+def device_line(instance, drain, gate, source, bulk, dev, w, l):
+    return f"X{instance} {drain} {gate} {source} {bulk} {dev} w={size_text(w)} l={size_text(l)} ng=1"

@@ -1,0 +1,54 @@
+from ..cell import Cell, CellError
+from ..kit import Kit
+from .mos import DUMMY, MAX_DUMMIES, MAX_UNITS, count, device, device_line, draw_units, name_part, size
+
+STYLES = ("abab", "abba", "quad")
+
+
+def arrangement(style, fingers):
+    """Rows of 'A' and 'B' units, before dummies are added at the row ends."""
+    if style not in STYLES:
+        raise CellError(f"unknown style {style!r}: use {', '.join(STYLES)}")
+    fingers = count("fingers", fingers, 1, MAX_UNITS // 2)
+    if style == "abab":
+        return [["A", "B"] * fingers]
+    if fingers % 2:
+        raise CellError(f"fingers {fingers}: style {style} needs an even count for a common centroid")
+    if style == "abba":
+        return [["A", "B", "B", "A"] * (fingers // 2)]
+    return [["A", "B"] * (fingers // 2), ["B", "A"] * (fingers // 2)]
+
+
+class Pair(Cell):
+    """Two matched devices A and B of equal unit fingers with a common source S."""
+
+    def __init__(self, dev="sg13_lv_nmos", w=2, l=1, fingers=2, style="abba", dummies=1, name=None, kit=None):
+        info = device(dev)
+        kit = kit or Kit()
+        w = size(kit, dev, "w", w)
+        l = size(kit, dev, "l", l)
+        rows = arrangement(style, fingers)
+        dummies = count("dummies", dummies, 0, MAX_DUMMIES)
+        rows = [[DUMMY] * dummies + row + [DUMMY] * dummies for row in rows]
+        name = name or f"pair_{info['kind']}_{style}_{fingers}_w{name_part(w)}_l{name_part(l)}"
+        bulk = info["bulk"]
+        nets = {"A": ("DA", "GA", "S"), "B": ("DB", "GB", "S")}
+        layout, pins, places, pitch = draw_units(kit, name, dev, w, l, rows, nets, ["GA", "GB"], "S", ["DA", "DB"])
+
+        lines = [f".subckt {name} DA DB GA GB S {bulk}"]
+        serial = {}
+        for row in rows:
+            for role in row:
+                serial[role] = serial.get(role, 0) + 1
+                if role == DUMMY:
+                    lines.append(device_line(f"DUMMY_{serial[role]}", bulk, bulk, bulk, bulk, dev, w, l))
+                else:
+                    drain, gate, source = nets[role]
+                    lines.append(device_line(f"{role}_{serial[role]}", drain, gate, source, bulk, dev, w, l))
+        lines.append(f".ends {name}")
+        super().__init__(name, layout, "\n".join(lines) + "\n", pins)
+        self.rows = rows
+        self.style = style
+        self.fingers = fingers
+        self.pitch = pitch
+        self.places = places

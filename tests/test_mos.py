@@ -1,0 +1,179 @@
+import json
+import os
+from fractions import Fraction
+
+import klayout.db as db
+import pytest
+
+from lucprim import CellError, Mirror, Pair
+from lucprim.prims import mirror, pair
+from lucprim.prims.mos import DUMMY
+
+from test_cli import assert_one_line_error, luc
+
+
+def centroid(roles, name):
+    places = [index for index, role in enumerate(roles) if role == name]
+    return Fraction(sum(places), len(places))
+
+
+@pytest.mark.parametrize("ratio, factor", [
+    ("1:1", 2), ("1:2", 1), ("1:1:2", 2), ("2:1:1", 2), ("1:4", 1), ("3:2:2", 1), ("1:2:3:4", 2), ("5:3", 2),
+])
+def test_mirror_rows_share_one_centroid(ratio, factor):
+    counts = mirror.parse_ratio(ratio)
+    order, multiplier = mirror.arrangement(counts)
+    assert multiplier == factor
+    assert [order.count(branch) for branch in range(len(counts))] == [value * factor for value in counts]
+    middle = Fraction(len(order) - 1, 2)
+    for branch in range(len(counts)):
+        assert centroid(order, branch) == middle
+
+
+def test_mirror_branches_interleaved():
+    order, _ = mirror.arrangement([1, 1, 2])
+    assert order == [2, 0, 1, 2, 2, 1, 0, 2]
+
+
+@pytest.mark.parametrize("ratio, problem", [
+    ("1:0:2", "at least 1"), ("0:1", "at least 1"), ("1", "R:N1"), ("1-2", "R:N1"), ("a:b", "R:N1"),
+    ("1:1:1:1:1:1:1:1:1", "at most 8"),
+])
+def test_mirror_bad_ratio(ratio, problem):
+    with pytest.raises(CellError, match=problem):
+        mirror.arrangement(mirror.parse_ratio(ratio))
+
+
+def test_mirror_too_many_units():
+    with pytest.raises(CellError, match="more than 64"):
+        mirror.arrangement(mirror.parse_ratio("16:16:16:18"))
+
+
+@pytest.mark.parametrize("style, fingers, rows", [
+    ("abab", 3, ["ABABAB"]),
+    ("abba", 2, ["ABBA"]),
+    ("abba", 4, ["ABBAABBA"]),
+    ("quad", 2, ["AB", "BA"]),
+    ("quad", 4, ["ABAB", "BABA"]),
+])
+def test_pair_arrangement(style, fingers, rows):
+    assert ["".join(row) for row in pair.arrangement(style, fingers)] == rows
+
+
+@pytest.mark.parametrize("style", ["abba", "quad"])
+def test_pair_common_centroid(style):
+    rows = pair.arrangement(style, 4)
+    for name in "AB":
+        xs = [Fraction(column) for row in rows for column, role in enumerate(row) if role == name]
+        ys = [Fraction(index) for index, row in enumerate(rows) for role in row if role == name]
+        assert sum(xs) / len(xs) == Fraction(len(rows[0]) - 1, 2)
+        assert sum(ys) / len(ys) == Fraction(len(rows) - 1, 2)
+
+
+@pytest.mark.parametrize("style, fingers, problem", [
+    ("abba", 3, "even"), ("quad", 1, "even"), ("abcd", 2, "unknown style"), ("abab", 0, "outside 1 to 32"),
+    ("abab", 33, "outside 1 to 32"),
+])
+def test_pair_bad_arrangement(style, fingers, problem):
+    with pytest.raises(CellError, match=problem):
+        pair.arrangement(style, fingers)
+
+
+@pytest.fixture(scope="module")
+def example_mirror(kit, tmp_path_factory):
+    cell = Mirror(dev="sg13_lv_pmos", w=4, l=1, ratio="1:1:2", dummies=1, kit=kit)
+    return cell, cell.write(tmp_path_factory.mktemp("mirror"))
+
+
+@pytest.fixture(scope="module")
+def quad_pair(kit, tmp_path_factory):
+    cell = Pair(dev="sg13_lv_nmos", w="1u", l="0.13u", fingers=2, style="quad", dummies=0, kit=kit)
+    return cell, cell.write(tmp_path_factory.mktemp("pair"))
+
+
+def instances(spice):
+    return [line.split() for line in spice.splitlines() if line.startswith("X")]
+
+
+def test_mirror_netlist(example_mirror):
+    cell, (gds, spice, pins) = example_mirror
+    text = spice.read_text()
+    assert text.splitlines()[0].split()[2:] == ["D0", "D1", "D2", "G", "S", "VDD"]
+    lines = instances(text)
+    assert len(lines) == len(cell.roles) == 10
+    drains = [line[1] for line in lines]
+    assert (drains.count("D0"), drains.count("D1"), drains.count("D2"), drains.count("VDD")) == (2, 2, 4, 2)
+    assert all(line[5:] == ["sg13_lv_pmos", "w=4u", "l=1u", "ng=1"] for line in lines)
+    assert all(line[1:5] == ["VDD"] * 4 for line in lines if line[1] == "VDD")
+    assert "m=" not in text
+
+
+def test_mirror_pins(example_mirror):
+    cell, (gds, spice, pins) = example_mirror
+    table = {pin["name"]: pin for pin in json.loads(pins.read_text())["pins"]}
+    assert set(table) == {"D0", "D1", "D2", "G", "S", "VDD"}
+    assert {table[name]["layer"] for name in ("D0", "D1", "D2", "S")} == {"Metal2"}
+    assert table["G"]["layer"] == "Metal1"
+
+
+def test_mirror_rows_of_units(example_mirror, kit):
+    cell, (gds, spice, pins) = example_mirror
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    gates = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("GatPoly")))) & \
+        db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
+    channels = sorted(polygon.bbox() for polygon in gates.merged().each())
+    assert len(channels) == 10
+    assert len({(box.width(), box.height(), box.bottom) for box in channels}) == 1
+    steps = {second.left - first.left for first, second in zip(channels, channels[1:])}
+    assert steps == {round(cell.pitch / layout.dbu)}
+    assert [role for role in cell.roles if role == DUMMY] == [cell.roles[0], cell.roles[-1]]
+
+
+def test_quad_pair_netlist(quad_pair):
+    cell, (gds, spice, pins) = quad_pair
+    text = spice.read_text()
+    assert text.splitlines()[0].split()[2:] == ["DA", "DB", "GA", "GB", "S", "VSS"]
+    lines = instances(text)
+    assert sorted(line[1:5] for line in lines) == [["DA", "GA", "S", "VSS"]] * 2 + [["DB", "GB", "S", "VSS"]] * 2
+    assert [["".join(role[0] for role in row)] for row in cell.rows] == [["AB"], ["BA"]]
+
+
+@pytest.mark.parametrize("arguments, problem", [
+    (["prim", "mirror", "--ratio", "1:0:2"], "at least 1"),
+    (["prim", "mirror", "--ratio", "1/2"], "1/2"),
+    (["prim", "mirror", "--dev", "sg13_hv_nmos"], "unknown device sg13_hv_nmos"),
+    (["prim", "mirror", "--w", "0.1"], "w 0.1 um is outside"),
+    (["prim", "mirror", "--l", "0.12"], "l 0.12 um is outside"),
+    (["prim", "mirror", "--w", "10.5"], "w 10.5 um is outside"),
+    (["prim", "mirror", "--w", "0.155"], "not a multiple of 0.01"),
+    (["prim", "mirror", "--l", "1.002"], "not a multiple of 0.005"),
+    (["prim", "mirror", "--w", "4x"], "4x"),
+    (["prim", "mirror", "--dummies", "-1"], "dummies -1"),
+    (["prim", "mirror", "--dummies", "9"], "dummies 9"),
+    (["prim", "mirror", "--ratio", "16:16:16:18"], "more than 64"),
+    (["prim", "mirror", "--kit", "nokit"], "nokit"),
+    (["prim", "pair", "--style", "abba", "--fingers", "3"], "even"),
+    (["prim", "pair", "--style", "quad", "--fingers", "3"], "even"),
+    (["prim", "pair", "--style", "aabb"], "aabb"),
+    (["prim", "pair", "--fingers", "0"], "fingers 0"),
+    (["prim", "pair", "--dev", "nokit_nmos"], "unknown device"),
+    (["prim", "pair", "--l", "0.1"], "l 0.1 um is outside"),
+])
+def test_bad_input(tmp_path, arguments, problem):
+    run = luc(tmp_path, *arguments, "--out", str(tmp_path / "out"))
+    assert_one_line_error(run, problem)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("arguments, name", [
+    (["prim", "mirror", "--dev", "sg13_lv_pmos", "--w", "4", "--l", "1", "--ratio", "1:1:2", "--dummies", "1"],
+     "mirror_pmos_1_1_2_w4_l1"),
+    (["prim", "pair", "--dev", "sg13_lv_nmos", "--w", "2", "--l", "1", "--fingers", "4", "--style", "abba"],
+     "pair_nmos_abba_4_w2_l1"),
+])
+def test_examples_write_three_files(tmp_path, arguments, name):
+    run = luc(tmp_path, *arguments, "--out", str(tmp_path / "out"))
+    assert run.returncode == 0, run.stderr
+    assert sorted(os.listdir(tmp_path / "out")) == [f"{name}.gds", f"{name}.pins.json", f"{name}.spice"]

@@ -7,7 +7,7 @@ lucprim is a Python library of layout primitives for the IHP SG13G2 process (1.2
 | command | what it does |
 | --- | --- |
 | `make bandgap` | sets up `.venv` if it is missing, writes every primitive cell into `build/`, and runs `signoff run signoff/bandgap.toml` on the bandgap schematic |
-| `make test` | does the same, then runs the unit tests, the project's geometric checks and `signoff run signoff/primitives.toml`, and prints `signoff/pending` |
+| `make test` | does the same, then runs the unit tests, the project's geometric checks and rule margins, and `signoff run signoff/primitives.toml`, and prints `signoff/pending` |
 
 `make prims` writes the primitive cells alone. `make trim-table` prints the figures of the bandgap's trim table (`doc/bandgap_trim.md`). `make study-finger-width` runs the deck behind finding D1 of `doc/design_review.rst`.
 
@@ -38,16 +38,20 @@ The project needs the process kit ihp-sg13g2 under `$PDK_ROOT`, KLayout, Magic, 
 | --- | --- | --- |
 | npn | `luc prim npn --ratio 1:8 --centroid [--units N] [--tie]` | npn13G2 unit devices in a common centroid with a dummy ring, a substrate tap mesh and a ptap1 guard ring |
 | ring | `luc prim ring --net VSS [--box x1,y1,x2,y2] [--width W]` | a closed ptap1 ring, or an ntap1 ring in an NWell for a supply net, with Metal1 and a label of its net |
+| mirror | `luc prim mirror --dev sg13_lv_pmos --w 4 --l 1 --ratio 1:1:2 --dummies 1` | one row of MOS units, mirror-symmetric so that every output's gate centroid lies on the reference's, with dummies and a tap ring |
+| pair | `luc prim pair --dev sg13_lv_nmos --w 2 --l 1 --fingers 4 --style abba` | a matched MOS pair with a common source, as abab, abba or a cross-quad (quad), with dummies and a tap ring |
 
 The same cells are available from Python:
 
 ```python
-from lucprim import Npn
+from lucprim import Npn, Pair
 array = Npn(ratio="1:8", centroid=True, units=16, tie=True)
 array.write("build")
+diff = Pair(dev="sg13_lv_nmos", w="2u", l="1u", fingers=4, style="abba")
+diff.write("build")
 ```
 
-`doc/primitives.md` describes the cells, their ports and their figures. `luc check npn GDS` and `luc check ring GDS` run the project's own geometric checks, which signoff does not make.
+`doc/primitives.md` describes the cells, their ports and their figures. `luc check npn|ring|mirror|pair GDS` runs the project's own geometric checks, and `luc check rules GDS ...` measures the margins to the kit's LU.b and wide-metal spacing rules. signoff makes neither.
 
 ## Bandgap
 

@@ -51,9 +51,73 @@ The ring primitive draws a closed tap ring whose inner edge is the given box (`-
 | --- | --- | --- | --- |
 | net name | Metal1 | supply | a labelled piece of the ring at the middle of its bottom side |
 
+## mirror
+
+### Structure
+
+The mirror primitive places one-finger units of sg13_lv_nmos or sg13_lv_pmos in one row. Each unit is drawn by the kit's nmos or pmos PCell with ng = 1, and every unit has the same orientation, with its source bar on the left and its drain bar on the right. The pitch is the unit's Activ width plus 0.3 um.
+
+`--ratio R:N1:N2...` gives the unit counts of the reference D0 and of each output D1, D2 and so on. The row is mirror-symmetric about its centre, so that every output's gate centroid lies on the reference's. A symmetric row can hold at most one branch with an odd count, at its centre. Where more counts are odd, every count is doubled. The example `--ratio 1:1:2` therefore draws 2, 2 and 4 units, in the order D2 D0 D1 D2 D2 D1 D0 D2. `--dummies N` adds N dummy units at each end of the row. A dummy has its gate, drain, source and bulk on the bulk net.
+
+A tap ring 1 um wide and 1 um clear of the devices, straps and tracks encloses the row. It is ptap1 on VSS for NMOS, and ntap1 on VDD for PMOS, where one NWell covers the whole cell and one pSD covers the row.
+
+### Routing
+
+| level | use |
+| --- | --- |
+| GatPoly | each gate continued past the PCell's end to a contact head |
+| Metal1 | the PCell's source and drain bars, continued to their tracks; the gate strap over the contact heads; dummy ties to the ring |
+| Metal2 | tracks below the row, 0.3 um wide at a 0.56 um pitch: S nearest the row, then D0, D1 and so on |
+
+The tracks are 0.3 um wide, which keeps them below the 0.39 um width at which the wide-metal spacing rule applies on Metal2. The gate strap spans the active units only, and each dummy gate has its own contact head tied to the ring on Metal1.
+
+### Ports
+
+| port | layer | direction | description |
+| --- | --- | --- | --- |
+| D0 | Metal2 | inout | drain of the reference |
+| D1, D2, ... | Metal2 | inout | drain of each output |
+| G | Metal1 | input | common gate |
+| S | Metal2 | inout | common source |
+| VSS or VDD | Metal1 | supply | the ring, the bulk of every unit and every dummy terminal (VSS for NMOS, VDD for PMOS) |
+
+The reference is not diode-connected in the cell, because the bandgap drives its PMOS sources from A1's output. D0 must be joined to G at the level above where a diode-connected reference is wanted. The netlist has one kit device line for each unit, dummies included, with ng = 1 and no `m=`.
+
+## pair
+
+The pair primitive draws two devices, A and B, each as `--fingers` one-finger units, with a common source. It uses the same units, tracks, ring and dummies as the mirror. `Pair(dev="sg13_lv_nmos", w="2u", l="1u", fingers=4, style="abba")` and `luc prim pair --dev sg13_lv_nmos --w 2 --l 1 --fingers 4 --style abba` give the same cell.
+
+| style | rows | fingers | centroid |
+| --- | --- | --- | --- |
+| abab | one row, A B repeated | any count | A lies one pitch left of B |
+| abba | one row, A B B A repeated | even | common |
+| quad | two rows, A B ... above and B A ... below | even | common in x and y |
+
+In one row, the gate straps GA and GB lie above the row, GB the farther, and the tracks S, DA and DB lie below it. In the cross-quad, the second row is mirrored in y below the first. The two rows share the source track between them, and each row has DA and DB tracks of its own, because a drain bar of the upper row and one of the lower row lie at the same x. The two DA tracks are joined on Metal3 beyond the left end of the tracks and the two DB tracks beyond the right end. The gate straps of the two rows are joined on Metal3 over the tracks.
+
+| port | layer | direction | description |
+| --- | --- | --- | --- |
+| DA, DB | Metal2 | inout | drains of A and B |
+| GA, GB | Metal1 | input | gates of A and B |
+| S | Metal2 | inout | common source |
+| VSS or VDD | Metal1 | supply | as for the mirror |
+
+## Parameters and bounds
+
+Each bad parameter is refused with one line that names it, a non-zero exit and no files, before KLayout is started.
+
+| parameter | bound |
+| --- | --- |
+| `--dev` | sg13_lv_nmos or sg13_lv_pmos |
+| `--w`, `--l` | within the kit's range for the device, read from its technology parameters (0.15 to 10 um and 0.13 to 10 um); on the kit's 5 nm grid, and on a 10 nm step for a width below 0.3 um, where the kit's PCell draws no contacts otherwise |
+| `--ratio` | whole counts of at least 1, at most 8 branches, at most 64 units after doubling |
+| `--fingers` | 1 to 32, even for abba and quad |
+| `--style` | abab, abba or quad |
+| `--dummies` | 0 to 8 at each end of a row |
+
 ## Cells signed off
 
-The cells below are built by `make prims` and judged by `signoff run signoff/primitives.toml`. The figures are from that run on 2026-12-25.
+The cells below are built by `make prims` and judged by `signoff run signoff/primitives.toml`. The figures are from that run on 2026-12-25. The device counts include the dummies.
 
 | cell | command | size (um) | area (um²) | wiring (fF) | DRC | LVS |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -65,17 +129,72 @@ The cells below are built by `make prims` and judged by `signoff run signoff/pri
 | npn_1x7_plain | `luc prim npn --ratio 1:7` | 39.8 x 35.6 | 1417 | 29.3 | pass | pass, 25 devices |
 | ring_vss | `luc prim ring --net VSS` | 22.1 x 22.1 | 487 | 0 | pass | open |
 | ring_vdd | `luc prim ring --net VDD` | 22.5 x 22.5 | 505 | 5.9 | pass | open |
+| mirror_pmos_1_1_2_w4_l1 | `luc prim mirror --dev sg13_lv_pmos --w 4 --l 1 --ratio 1:1:2 --dummies 1` | 24.6 x 12.0 | 295 | 27.2 | pass | pass, 10 devices |
+| mirror_nmos_1_4_w2_l2 | `luc prim mirror --dev sg13_lv_nmos --w 2 --l 2 --ratio 1:4 --dummies 2` | 30.6 x 9.0 | 276 | 15.3 | pass | pass, 9 devices |
+| mirror_nmos_2_1_1_w0p5_l0p13 | `luc prim mirror --dev sg13_lv_nmos --w 0.5 --l 0.13 --ratio 2:1:1 --dummies 0` | 13.0 x 8.1 | 105 | 10.9 | pass | pass, 8 devices |
+| pair_nmos_abba_4_w2_l1 | `luc prim pair --dev sg13_lv_nmos --w 2 --l 1 --fingers 4 --style abba` | 23.6 x 9.6 | 226 | 18.9 | pass | pass, 10 devices |
+| pair_pmos_abab_3_w4_l0p5 | `luc prim pair --dev sg13_lv_pmos --w 4 --l 0.5 --fingers 3 --style abab --dummies 2` | 19.6 x 12.0 | 236 | 15.7 | pass | pass, 10 devices |
+| pair_nmos_quad_2_w1_l0p13 | `luc prim pair --dev sg13_lv_nmos --w 1 --l 0.13 --fingers 2 --style quad --dummies 0` | 7.8 x 13.1 | 101 | 7.2 | pass | pass, 4 devices |
+| pair_pmos_quad_4_w2_l2 | `luc prim pair --dev sg13_lv_pmos --w 2 --l 2 --fingers 4 --style quad --dummies 1` | 22.7 x 15.5 | 351 | 29.6 | pass | pass, 12 devices |
+
+## Mirror and pair benches
+
+Two benches of `signoff/primitives.toml` run on the extracted mirror and pair cells at the three corners. The rows are the project's own. They catch wiring faults that leave DRC and LVS clean, such as a unit drawn in the wrong branch.
+
+| row | bench | method | limit | worst |
+| --- | --- | --- | --- | --- |
+| mirror_pmos_1_1_2_error | `designs/mos/mirror_ratio.sp` | reference diode-connected at 5 uA, each output held at the reference's drain voltage; worst \|I(Dk)/(rk·Iref) − 1\| | 1 % | 0.0014 % |
+| mirror_nmos_1_4_error | same, 2 uA | | 1 % | 0.0013 % |
+| mirror_nmos_2_1_1_error | same, 10 uA | | 1 % | 0.00001 % |
+| pair_*_balance | `designs/mos/pair_split.sp` | 10 uA tail, equal gates, drains held; \|IA − IB\|/(IA + IB) | 0.1 % | below 1e-12 % |
+| pair_*_split | same | 10 mV between the gates, turning A on harder; (IA − IB)/(IA + IB) | 0.02 to 0.3 | 0.079 (nmos abba), 0.085 (nmos quad), 0.080 (pmos abab), 0.045 (pmos quad) |
+
+The split is about (gm/I)·ΔV/2, so 0.02 to 0.3 holds gm/I between 4 and 60 per volt. Swapped gates or drains give a negative split. The figures are from the run named under Cells signed off. The nominal balance and ratio are exact to numerical noise, because the units are identical and carry no mismatch in these runs.
 
 Note that signoff's LVS refuses a cell whose schematic holds no device, and a lone ring has none because ptap1 and ntap1 are wires to it. The two lone rings therefore stay open in `signoff/pending` with a reason that starts with 'tool:'. The ring check of `luc check ring` stands in for them.
 
 ## Geometric checks
 
-`luc check npn GDS` and `luc check ring GDS` are the project's own checks. signoff does not make them. Both read the GDS and the kit's layer table. Units are assigned to Q1 and Q2 by tracing each emitter through the metal stack to a labelled pin.
+`luc check npn|ring|mirror|pair GDS` are the project's own checks. signoff does not make them. They read the GDS and the kit's layer table. npn units are assigned to Q1 and Q2 by tracing each emitter through the metal stack to a labelled pin. A MOS channel (GatPoly over Activ) is assigned to the drain label found on the source or drain beside it, traced through Cont and the metal stack. GatPoly is left out of that connectivity, so a gate does not join its source to its drain.
 
 | check | passes when |
 | --- | --- |
 | npn.centroid | the emitter centroids of Q1 and Q2 lie within 1 database unit of each other |
 | npn.dummies | every position of the grid's outer ring holds a unit that belongs to neither Q1 nor Q2 |
+| mirror.centroid | for each output, its gate centroid lies within 1 database unit of the reference's, and neither net is shorted to another drain net or shares a channel with one |
+| pair.centroid | the gate centroids of DA and DB lie within 1 database unit of each other, on the same terms |
 | npn.guard_ring, ring.guard_ring | one closed tap loop with exactly one hole encloses the protected box, carries contacts, has a closed Metal1 loop over it and a Metal1 label of its net |
 
-The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid). `make test` runs the npn check on every centroid cell above and the ring check on both rings. The plain cell npn_1x7_plain has no common centroid by design and is left out of the npn check. The planted fault `guard_ring_deleted` in `signoff/primitives.toml` removes the guard ring from the npn primitive, and this check must fail on the result.
+The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid, no channel beside an asked net). `make test` runs the npn check on every centroid cell above, the ring check on both rings, the mirror check on every mirror and the pair check on every abba and quad pair. The plain cell npn_1x7_plain and the abab pair have no common centroid by design and are left out. On pair_pmos_abab_3_w4_l0p5 the pair check reports the halves 1.48 um apart, one unit pitch.
+
+Two planted faults of `signoff/primitives.toml` test these checks. `guard_ring_deleted` removes the guard ring from the npn primitive, and `mirror_row_not_mirrored` repeats the left half of a mirror's row instead of mirroring it. `make check-geometry` must fail on each.
+
+## Rule margins
+
+`luc check rules GDS ...` (`lucprim.checks.rules`) measures the margin to two kit rules that the kit's DRC deck skips in the precheck mode that signoff runs. Every value is read from the kit's rule tables. The script prints one line for each rule and layer, and fails on a negative margin or a file it cannot read (exit 1 and 2).
+
+| rule | measured figure | limit |
+| --- | --- | --- |
+| LU.b | the largest distance from any point of N+ Activ outside NWell (Activ not under pSD) to the nearest substrate tie (Activ under pSD outside NWell, with a Cont) | 20 um |
+| M1.e | the smallest Metal1 space beside a part wider than 0.3 um, over a parallel run above 1 um | 0.22 um |
+| M2.e to M5.e | the same on Metal2 to Metal5, beside a part wider than 0.39 um | 0.24 um |
+| M1.f to M5.f | the same beside a part wider than 10 um, over a run above 10 um | 0.6 um |
+| TM2.bR | the same on TopMetal2, beside a part wider than 5 um, over a run above 50 um | 5 um |
+
+The LU.b distance is found by bisection on a Minkowski sum of the ties with a polygon inscribed in a circle, so it is never below the true distance and less than 0.01 um above it. Spaces are measured up to 2 um beyond each rule, and a rule with no neighbour that near is reported as a margin of at least 2 um. Note that the script's LU.b is stricter than the deck's, which flags only N+ shapes that do not touch the grown tie region at all and counts a tie without a contact.
+
+`make test` runs the script on every primitive cell. The margins below are from `make check-rules` on 2026-12-25. No cell has a Metal2 to Metal5 part wider than 0.39 um, except the npn arrays' emitter pads on Metal2, which have no neighbour within 2.24 um over a run above 1 um. No cell has a part wider than 10 um or any TopMetal2.
+
+| cell | LU.b margin (um) | M1.e margin (um) | M2.e margin (um) |
+| --- | --- | --- | --- |
+| npn_1x8, npn_4x32, npn_9x72, npn_16x128, npn_1x8_cb, npn_1x7_plain | 17.900 | 0.890 | at least 2.000 |
+| ring_vss, ring_vdd | no N+ area | at least 2.000 | no wide part |
+| mirror_pmos_1_1_2_w4_l1 | no N+ area | 0.800 | no wide part |
+| mirror_nmos_1_4_w2_l2 | 16.525 | 0.800 | no wide part |
+| mirror_nmos_2_1_1_w0p5_l0p13 | 17.470 | 0.800 | no wide part |
+| pair_nmos_abba_4_w2_l1 | 16.225 | 0.800 | no wide part |
+| pair_pmos_abab_3_w4_l0p5 | no N+ area | 0.800 | no wide part |
+| pair_nmos_quad_2_w1_l0p13 | 17.295 | 0.900 | no wide part |
+| pair_pmos_quad_4_w2_l2 | no N+ area | 0.900 | no wide part |
+
+On npn_1x8 both worst margins were measured by hand from the drawn shapes, listed with klayout.db. The worst Metal1 space lies between the guard ring's inner left edge at x = −15.750 um and the vertical substrate-grid strap whose left edge is at x = −14.640 um, which is 1.110 um. The script gives 1.110 um. The worst LU.b point is the bottom edge of a unit's N+ strip at y = −11.440 um, inside a p+ tie ring whose hole reaches y = −9.340 um above it, which is 2.100 um. The script gives 2.100 um.
