@@ -18,7 +18,7 @@ PAIR_CENTROID_CELLS := pair_nmos_abba_4_w2_l1 pair_nmos_quad_2_w1_l0p13 pair_pmo
 PAIR_CELLS := $(PAIR_CENTROID_CELLS) pair_pmos_abab_3_w4_l0p5
 PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
 
-.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc clean
+.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -162,6 +162,13 @@ mc: $(VENV)/installed
 	signoff sim signoff/bandgap.toml tc --schematic --corner tt --samples $(N) -j $(MC_CORES) --out $(MC_OUT)/tc
 	$(PY) designs/bandgap/mc_report.py --samples $(N) --mc $(MC_OUT)/mc/spec/mc --tc $(MC_OUT)/tc/spec/tc \
 	  --figure doc/figures/bandgap_mc.png
+
+# the mirror bench over fixed-seed mismatch samples at tt, against a hand estimate from the kit's mismatch parameters
+MIRROR_N ?= 200
+
+study-mirror-mc: prims
+	signoff sim signoff/primitives.toml mirror --corner tt --samples $(MIRROR_N) -j $(MC_CORES) --out $(BUILD)/studies/mirror_mc
+	$(PY) designs/mos/mirror_mc_report.py --bench $(BUILD)/studies/mirror_mc/spec/mirror --samples $(MIRROR_N) --cells $(BUILD)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,9 +1,10 @@
-import random
 
 import klayout.db as db
 import pytest
 
 from lucprim.checks.geometry import GeometryError, layers, check_npn, check_ring, main
+
+from helpers import broken_gds
 
 PITCH = 1000  # dbu, units 1 um apart
 RING_GAP = 1300  # from the outermost emitter centres to the ring's inner edge
@@ -218,21 +219,8 @@ def test_uneven_grid_raises(tmp_path):
         check_npn(draw(tmp_path / "a.gds", ["DD.DD", "D1.2D", "D2.1D", "DD.DD"]))
 
 
-def broken_files(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(random.Random(1).randbytes(4096))
-    empty = tmp_path / "empty.gds"
-    empty.write_bytes(b"")
-    layout = db.Layout()
-    for name in ("first", "second"):
-        shape(layout, layout.create_cell(name), "Metal1", db.Box(0, 0, 100, 100))
-    two_tops = tmp_path / "two_tops.gds"
-    layout.write(str(two_tops))
-    return [tmp_path / "missing.gds", garbled, empty, two_tops]
-
-
 def test_unreadable_files_raise(tmp_path):
-    for path in broken_files(tmp_path):
+    for path in broken_gds(tmp_path, layers()["Metal1"]):
         with pytest.raises(GeometryError):
             check_npn(path)
         with pytest.raises(GeometryError):
@@ -240,7 +228,7 @@ def test_unreadable_files_raise(tmp_path):
 
 
 def test_main_exit_codes(tmp_path, capsys):
-    for path in broken_files(tmp_path):
+    for path in broken_gds(tmp_path, layers()["Metal1"]):
         assert main(["npn", str(path)]) == 2
         error = capsys.readouterr().err
         assert error.startswith("geometry: error: ") and error.count("\n") == 1

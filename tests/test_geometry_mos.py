@@ -1,9 +1,10 @@
-import random
 
 import klayout.db as db
 import pytest
 
 from lucprim.checks.geometry import GeometryError, check_mirror, check_pair, layers, main
+
+from helpers import broken_gds
 
 PITCH = 1200  # dbu between unit centres in a row
 ROW_OFFSET = 3000  # dbu from the first row's channels down to the mirrored second row's
@@ -238,16 +239,8 @@ def test_non_rectangular_channel_raises(tmp_path):
         check_mirror(draw(tmp_path / "a.gds", MIRROR_112, extra=extra))
 
 
-def broken_files(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(random.Random(2).randbytes(4096))
-    empty = tmp_path / "empty.gds"
-    empty.write_bytes(b"")
-    return [tmp_path / "missing.gds", empty, garbled]
-
-
 def test_unreadable_files_raise(tmp_path, capsys):
-    for path in broken_files(tmp_path):
+    for path in broken_gds(tmp_path, layers()["Metal1"]):
         with pytest.raises(GeometryError):
             check_mirror(path)
         with pytest.raises(GeometryError):

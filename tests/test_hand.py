@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import subprocess
@@ -8,13 +7,12 @@ from pathlib import Path
 import pytest
 import sympy as sp
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # the working tree's module, whether or not the environment's copy of lucprim has been reinstalled since
-specification = importlib.util.spec_from_file_location("hand", ROOT / "src" / "lucprim" / "model" / "hand.py")
-hand = importlib.util.module_from_spec(specification)
-sys.modules["hand"] = hand
-specification.loader.exec_module(hand)
+hand = load_script(ROOT / "src" / "lucprim" / "model" / "hand.py", "hand")
 
 CASES = Path(__file__).resolve().parent / "cases" / "hand"
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19

@@ -1,5 +1,4 @@
 import cmath
-import importlib.util
 import math
 import os
 import re
@@ -10,16 +9,15 @@ from pathlib import Path
 
 import pytest
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "designs" / "bandgap" / "loop.py"
 CASES = Path(__file__).resolve().parent / "cases" / "loop"
 MODELS = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"),
           ("cornerCAP.lib", "cap_typ"), ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
 
-specification = importlib.util.spec_from_file_location("loop", SCRIPT)
-loop = importlib.util.module_from_spec(specification)
-sys.modules["loop"] = loop
-specification.loader.exec_module(loop)
+loop = load_script(SCRIPT, "loop")
 
 
 @pytest.fixture

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -6,14 +5,13 @@ from types import SimpleNamespace
 
 import pytest
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "designs" / "bandgap" / "mc_report.py"
 CASES = Path(__file__).resolve().parent / "cases" / "mc_report"
 
-specification = importlib.util.spec_from_file_location("mc_report", SCRIPT)
-mc_report = importlib.util.module_from_spec(specification)
-sys.modules["mc_report"] = mc_report
-specification.loader.exec_module(mc_report)
+mc_report = load_script(SCRIPT, "mc_report")
 
 
 def summary_of(case):

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import shutil
@@ -8,13 +7,13 @@ from pathlib import Path
 
 import pytest
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "designs" / "bandgap" / "noise_study.py"
 CASES = Path(__file__).resolve().parent / "cases" / "noise_study"
 
-specification = importlib.util.spec_from_file_location("noise_study", SCRIPT)
-noise_study = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(noise_study)
+noise_study = load_script(SCRIPT, "noise_study")
 
 
 def run_groups(*arguments, environment=None):

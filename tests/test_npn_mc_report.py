@@ -1,18 +1,16 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "designs" / "bandgap" / "npn_mc_report.py"
 CASES = Path(__file__).resolve().parent / "cases" / "npn_mc"
 
-specification = importlib.util.spec_from_file_location("npn_mc_report", SCRIPT)
-npn_mc_report = importlib.util.module_from_spec(specification)
-sys.modules["npn_mc_report"] = npn_mc_report
-specification.loader.exec_module(npn_mc_report)
+npn_mc_report = load_script(SCRIPT, "npn_mc_report")
 
 
 def test_reads_the_figures():

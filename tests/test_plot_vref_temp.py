@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import subprocess
 import sys
@@ -8,15 +7,14 @@ import pytest
 from matplotlib import pyplot
 from PIL import Image
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "designs" / "bandgap" / "plot_vref_temp.py"
 CASES = Path(__file__).resolve().parent / "cases" / "vref_temp"
 FIGURE = ROOT / "doc" / "figures" / "bandgap_vref_temp.png"
 
-specification = importlib.util.spec_from_file_location("plot_vref_temp", SCRIPT)
-plot_vref_temp = importlib.util.module_from_spec(specification)
-sys.modules["plot_vref_temp"] = plot_vref_temp
-specification.loader.exec_module(plot_vref_temp)
+plot_vref_temp = load_script(SCRIPT, "plot_vref_temp")
 
 
 def test_reads_a_sweep():

@@ -1,11 +1,12 @@
 import math
-import random
 
 import klayout.db as db
 import pytest
 
 from lucprim.checks.rules import RulesError, check, main, summary
 from lucprim.kit import Kit
+
+from helpers import broken_gds
 
 WIDE_M1 = 0.4  # um, above M1_e_w
 WIDE_MN = 0.4  # um, above Mn_e_w
@@ -232,21 +233,8 @@ def test_lub_without_nplus_is_not_applicable(tmp_path, cover):
     assert result.text == "n/a: no N+ area outside NWell"
 
 
-def broken_files(tmp_path):
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(random.Random(2).randbytes(4096))
-    empty = tmp_path / "empty.gds"
-    empty.write_bytes(b"")
-    layout = db.Layout()
-    for name in ("first", "second"):
-        layout.create_cell(name).shapes(layout.layer(*Kit().layer("Metal1"))).insert(db.Box(0, 0, 100, 100))
-    two_tops = tmp_path / "two_tops.gds"
-    layout.write(str(two_tops))
-    return [tmp_path / "missing.gds", empty, garbled, two_tops]
-
-
 def test_unreadable_files_raise(tmp_path):
-    for path in broken_files(tmp_path):
+    for path in broken_gds(tmp_path, Kit().layer("Metal1")):
         with pytest.raises(RulesError):
             check(path)
 
@@ -260,7 +248,7 @@ def test_main_exit_codes(tmp_path, capsys):
     assert len(out) == 1 + 12 + 1 + 1
     assert main([str(bad)]) == 1
     assert capsys.readouterr().out.splitlines()[-1] == "RULES FAIL"
-    for path in broken_files(tmp_path):
+    for path in broken_gds(tmp_path, Kit().layer("Metal1")):
         assert main([str(path)]) == 2
         captured = capsys.readouterr()
         assert captured.err.startswith("rules: error: ") and captured.err.count("\n") == 1

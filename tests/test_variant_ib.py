@@ -1,4 +1,3 @@
-import importlib.util
 import re
 import subprocess
 import sys
@@ -6,12 +5,12 @@ from pathlib import Path
 
 import pytest
 
+from helpers import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "bandgap"
 
-specification = importlib.util.spec_from_file_location("variant_ib", DESIGN / "variant_ib.py")
-variant_ib = importlib.util.module_from_spec(specification)
-specification.loader.exec_module(variant_ib)
+variant_ib = load_script(DESIGN / "variant_ib.py", "variant_ib")
 
 
 def instances(text, pattern):

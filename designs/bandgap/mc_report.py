@@ -1,11 +1,13 @@
 import argparse
-import math
 import re
 import statistics
 import sys
 from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
+
+from lucprim.figures import FigureError as ReportError
+from lucprim.figures import number, parse_figures, sample_logs
 
 TARGET_MV = 599.4
 TC_LIMIT_PPM = 40.0
@@ -14,13 +16,8 @@ END_CODES = (0, 7)
 MIDDLE_CODE = 4
 MC_NAMES = ("vref", "offset_a1_uv", "offset_a2_uv")
 TC_NAMES = ("trim_code", "vref_trim_mv", "tc_ppm")
-SAMPLE_FOLDER = re.compile(r"tt_sample_(\d+)")
 CODE_LINE = re.compile(r"code (\d+): vref\(27 C\) (\S+) V, box TC (\S+) ppm/C, .*")
 LARGEST_FIGURE_BYTES = 100_000
-
-
-class ReportError(Exception):
-    pass
 
 
 @dataclass
@@ -33,29 +30,6 @@ class Sample:
     vref_trim_mv: float
     tc_ppm: float
     vref_by_code: dict
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ReportError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise ReportError(f"{where}: '{text}' is not a finite number")
-    return value
-
-
-def parse_figures(text, names, where):
-    """The value of each 'name = value' line whose name is one of names. Each must be printed once."""
-    found = {name: [] for name in names}
-    for line in text.splitlines():
-        name, equals, value = line.partition("=")
-        if equals and name.strip() in found:
-            found[name.strip()].append(number(value.strip(), f"{where}, {name.strip()}"))
-    for name, values in found.items():
-        if len(values) != 1:
-            raise ReportError(f"{where}: {name} is printed {len(values)} times, not once")
-    return {name: values[0] for name, values in found.items()}
 
 
 def parse_codes(text, where):
@@ -75,26 +49,6 @@ def parse_codes(text, where):
     if missing := [code for code in CODES if code not in vrefs]:
         raise ReportError(f"{where}: no line for code {', '.join(map(str, missing))}")
     return vrefs
-
-
-def sample_logs(folder, samples):
-    """The run.log of each of the bench's samples, numbered from 1."""
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise ReportError(f"there is no folder {folder}")
-    found = sorted(int(match[1]) for entry in folder.iterdir()
-                   if entry.is_dir() and (match := SAMPLE_FOLDER.fullmatch(entry.name)))
-    if len(found) != samples:
-        raise ReportError(f"{folder} holds {len(found)} samples, not {samples}")
-    logs = {}
-    for sample in range(1, samples + 1):
-        log = folder / f"tt_sample_{sample}" / "run.log"
-        if sample not in found:
-            raise ReportError(f"{folder} has no folder tt_sample_{sample}")
-        if not log.is_file():
-            raise ReportError(f"there is no {log}")
-        logs[sample] = log
-    return logs
 
 
 def read_samples(mc_folder, tc_folder, samples):

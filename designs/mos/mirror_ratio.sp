@@ -31,5 +31,17 @@ let mirror_nmos_1_4_error_pct = 100 * abs(nmos_d1 - 1)
 let mirror_nmos_2_1_1_error_pct = 100 * max(abs(short_d1 - 1), abs(short_d2 - 1))
 print pmos_d1 pmos_d2 nmos_d1 short_d1 short_d2
 print mirror_pmos_1_1_2_error_pct mirror_nmos_1_4_error_pct mirror_nmos_2_1_1_error_pct
+* gm/I of the reference, as the change of ln(I) over the change of its gate voltage for 1 % more current
+let pmos_gate = v(pd0)
+let nmos_gate = v(nd0)
+let short_gate = v(sd0)
+alter ip dc = 5.05u
+alter in dc = 2.02u
+alter is dc = 10.1u
+op
+let pmos_gm_over_i = ln(1.01) / (op1.pmos_gate - v(pd0))
+let nmos_gm_over_i = ln(1.01) / (v(nd0) - op1.nmos_gate)
+let short_gm_over_i = ln(1.01) / (v(sd0) - op1.short_gate)
+print pmos_gm_over_i nmos_gm_over_i short_gm_over_i
 .endc
 .end

@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kit import Kit, KitError
+from .gds import read_one_top
 
 LAYER_NAMES = ("Activ", "GatPoly", "pSD", "NWell", "Cont", "TRANS", "EmWind", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
@@ -48,24 +49,8 @@ class _Design:
     """One GDS file read into a layout with exactly one top cell; shapes are read through the hierarchy."""
 
     def __init__(self, path):
-        path = Path(path)
-        if not path.is_file():
-            raise GeometryError(f"no such file: {path}")
-        if path.stat().st_size == 0:
-            raise GeometryError(f"empty file: {path}")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            message = str(error).splitlines()[0] if str(error) else "unknown reason"
-            raise GeometryError(f"cannot read {path}: {message}") from None
-        tops = self.layout.top_cells()
-        if len(tops) != 1:
-            raise GeometryError(f"{path}: {len(tops)} top cells, expected exactly one")
-        self.top = tops[0]
-        if self.top.bbox().empty():
-            raise GeometryError(f"{path}: top cell {self.top.name} has no shapes")
-        self.path = path
+        self.layout, self.top = read_one_top(path, GeometryError)
+        self.path = Path(path)
         self.dbu = self.layout.dbu
         self._regions = {}
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kit import Kit, KitError
+from .gds import read_one_top
 
 TOLERANCE = 0.01  # um, by which an LU.b distance may come out above the true one
 SEARCH = 2.0  # um beyond each spacing rule within which the smallest space is measured
@@ -84,24 +85,8 @@ class _Design:
     """One GDS file read into a layout with exactly one top cell; shapes are read through the hierarchy."""
 
     def __init__(self, path, limits):
-        path = Path(path)
-        if not path.is_file():
-            raise RulesError(f"no such file: {path}")
-        if path.stat().st_size == 0:
-            raise RulesError(f"empty file: {path}")
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            message = str(error).splitlines()[0] if str(error) else "unknown reason"
-            raise RulesError(f"cannot read {path}: {message}") from None
-        tops = self.layout.top_cells()
-        if len(tops) != 1:
-            raise RulesError(f"{path}: {len(tops)} top cells, expected exactly one")
-        self.top = tops[0]
-        if self.top.bbox().empty():
-            raise RulesError(f"{path}: top cell {self.top.name} has no shapes")
-        self.path = path
+        self.layout, self.top = read_one_top(path, RulesError)
+        self.path = Path(path)
         self.dbu = self.layout.dbu
         self.limits = limits
         self._regions = {}

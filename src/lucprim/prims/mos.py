@@ -5,8 +5,7 @@ import klayout.db as db
 
 from ..cell import CellError, Pin
 from ..pcell import run_pcells
-from ..route import Drawing
-from .ring import copy_cell, draw_ring, tile_variant
+from .ring import assemble, draw_ring, tile_variant
 
 DEVICES = {
     "sg13_lv_nmos": {"pcell": "nmos", "kind": "nmos", "bulk": "VSS", "tap": "ptap1"},
@@ -132,13 +131,8 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
     bulk = info["bulk"]
     pieces = run_pcells(kit, {f"{name}_unit": (info["pcell"], {"w": size_text(w), "l": size_text(l), "ng": 1}),
                               **tile_variant(name, info["tap"], RING_WIDTH)})
-    layout = db.Layout()
-    layout.dbu = pieces.dbu
-    top = layout.create_cell(name)
-    unit = copy_cell(pieces, f"{name}_unit", layout)
-    tile = copy_cell(pieces, f"{name}_tap", layout)
+    layout, top, draw, (unit, tile) = assemble(kit, pieces, name, [f"{name}_unit", f"{name}_tap"])
     geometry = unit_geometry(kit, layout, unit)
-    draw = Drawing(kit, layout, top)
     grid = kit.rule("grid")
 
     def snap(value):

@@ -6,8 +6,7 @@ import klayout.db as db
 from ..cell import Cell, CellError, Pin
 from ..kit import Kit
 from ..pcell import run_pcells
-from ..route import Drawing
-from .ring import copy_cell, draw_ring, tile_variant
+from .ring import assemble, draw_ring, tile_variant
 
 DEVICES = ("npn13G2",)
 DUMMY = "D"
@@ -115,13 +114,8 @@ class Npn(Cell):
         variants = {f"{name}_unit": (dev, {"Nx": 1, "le": "0.9u", "we": "0.07u"})}
         variants.update(tile_variant(name, "ptap1", RING_WIDTH))
         pieces = run_pcells(kit, variants)
-        layout = db.Layout()
-        layout.dbu = pieces.dbu
-        top = layout.create_cell(name)
-        unit = copy_cell(pieces, f"{name}_unit", layout)
-        tile = copy_cell(pieces, f"{name}_tap", layout)
+        layout, top, draw, (unit, tile) = assemble(kit, pieces, name, [f"{name}_unit", f"{name}_tap"])
         geometry = unit_geometry(kit, layout, unit)
-        draw = Drawing(kit, layout, top)
 
         outer, hole = geometry["outer"], geometry["hole"]
         ring_width = hole.left - outer.left

@@ -93,6 +93,15 @@ def copy_cell(source_layout, name, target_layout):
     return target
 
 
+def assemble(kit, pieces, name, parts):
+    """A new layout with an empty top cell, a Drawing on it, and a copy of each named PCell piece."""
+    layout = db.Layout()
+    layout.dbu = pieces.dbu
+    top = layout.create_cell(name)
+    copies = [copy_cell(pieces, part, layout) for part in parts]
+    return layout, top, Drawing(kit, layout, top), copies
+
+
 class Ring(Cell):
     """A closed tap ring whose inner edge is the given box, Metal1 over the tap, labelled with its net."""
 
@@ -104,11 +113,7 @@ class Ring(Cell):
             raise CellError(f"ring box {box} is empty")
         name = name or f"ring_{net.lower()}"
         pieces = run_pcells(kit, tile_variant(name, tap, width))
-        layout = db.Layout()
-        layout.dbu = pieces.dbu
-        top = layout.create_cell(name)
-        tile = copy_cell(pieces, f"{name}_tap", layout)
-        draw = Drawing(kit, layout, top)
+        layout, top, draw, (tile,) = assemble(kit, pieces, name, [f"{name}_tap"])
         pin = draw_ring(draw, tile, tap, (x1 - width, y1 - width, x2 + width, y2 + width), width, net)
         spice = f".subckt {name} {net}\n.ends {name}\n"
         super().__init__(name, layout, spice, [pin])

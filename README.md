@@ -13,7 +13,7 @@ lucprim is a Python library of layout primitives for the IHP SG13G2 process (1.2
 
 `make study-cp-mirror` runs the Monte Carlo study of a 4/1 um NMOS mirror that `doc/design_review.rst` cites under S2.
 
-The bandgap's studies and figures run outside CI.
+The bandgap's and the primitives' studies and figures run outside CI.
 
 | command | what it does |
 | --- | --- |
@@ -23,6 +23,7 @@ The bandgap's studies and figures run outside CI.
 | `make study-npn-mc` | runs the Monte Carlo of the npn pair alone (`doc/bandgap_npn_mc.md`) |
 | `make study-noise` | runs the noise study (`doc/bandgap_noise.md`) |
 | `make bandgap-ib` | runs every row on the base-current variant (`doc/bandgap_ib.md`) |
+| `make study-mirror-mc` | runs the mirror bench over 200 mismatch samples at tt and compares each ratio's spread with a hand estimate (`doc/primitives.md`) |
 
 `make bench` compares the run time of `luc prim npn --ratio 1:8 --centroid --units 16` with a bare KLayout script that places the same PCells without routing, and prints the ratio. It is not a test.
 

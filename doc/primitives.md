@@ -83,6 +83,26 @@ The tracks are 0.3 um wide, which keeps them below the 0.39 um width at which th
 
 The reference is not diode-connected in the cell, because the bandgap drives its PMOS sources from A1's output. D0 must be joined to G at the level above where a diode-connected reference is wanted. The netlist has one kit device line for each unit, dummies included, with ng = 1 and no `m=`.
 
+### Matching
+
+The spread of each output's ratio to the reference comes from the kit's mismatch model, which gives every unit its own threshold, mobility, W and L. The threshold and mobility spreads scale as the inverse root of the unit's area, and the W and L spreads are fixed amounts. For an output of n units against a reference of n0 units, a hand estimate is
+
+    σ(I/(r·Iref)) = √((1/n + 1/n0) · ((gm/I · AVT)² / WL + Aβ² / WL + (σW/W)² + (σL/L)²))
+
+with AVT, Aβ, σW and σL read from the kit's mismatch parameters (3.9 mV·um, 0.5 %·um, 4 nm and 2 nm for sg13_lv_nmos, and 2.2 mV·um, 0.33 %·um, 4 nm and 2 nm for sg13_lv_pmos). gm/I is the reference's, taken by the mirror bench from the change of its gate voltage for 1 % more current.
+
+`make study-mirror-mc` runs the mirror bench on the extracted cells over 200 fixed-seed mismatch samples at tt, and `designs/mos/mirror_mc_report.py` sets the spread beside the hand estimate. The figures below are from that run on 2026-12-25.
+
+| cell | output | units against reference | gm/I (1/V) | σ, Monte Carlo | σ, hand | ratio |
+| --- | --- | --- | --- | --- | --- | --- |
+| mirror_pmos_1_1_2_w4_l1 | D1 | 2 against 2 | 13.70 | 1.65 % | 1.53 % | 1.07 |
+| mirror_pmos_1_1_2_w4_l1 | D2 | 4 against 2 | 13.70 | 1.36 % | 1.33 % | 1.02 |
+| mirror_nmos_1_4_w2_l2 | D1 | 4 against 1 | 14.97 | 3.19 % | 3.28 % | 0.97 |
+| mirror_nmos_2_1_1_w0p5_l0p13 | D1 | 2 against 4 | 16.03 | 20.06 % | 21.36 % | 0.94 |
+| mirror_nmos_2_1_1_w0p5_l0p13 | D2 | 2 against 4 | 16.03 | 19.95 % | 21.36 % | 0.93 |
+
+The hand estimate lies within 7 % of the Monte Carlo spread. The rows of `signoff/primitives.toml` hold the nominal ratio only. The mismatch spread is not a row, because the limit that a block needs depends on its sizes and its budget.
+
 ## pair
 
 The pair primitive draws two devices, A and B, each as `--fingers` one-finger units, with a common source. It uses the same units, tracks, ring and dummies as the mirror. `Pair(dev="sg13_lv_nmos", w="2u", l="1u", fingers=4, style="abba")` and `luc prim pair --dev sg13_lv_nmos --w 2 --l 1 --fingers 4 --style abba` give the same cell.
