@@ -217,4 +217,4 @@ The LU.b distance is found by bisection on a Minkowski sum of the ties with a po
 | pair_nmos_quad_2_w1_l0p13 | 17.295 | 0.900 | no wide part |
 | pair_pmos_quad_4_w2_l2 | no N+ area | 0.900 | no wide part |
 
-On npn_1x8 both worst margins were measured by hand from the drawn shapes, listed with klayout.db. The worst Metal1 space lies between the guard ring's inner left edge at x = −15.750 um and the vertical substrate-grid strap whose left edge is at x = −14.640 um, which is 1.110 um. The script gives 1.110 um. The worst LU.b point is the bottom edge of a unit's N+ strip at y = −11.440 um, inside a p+ tie ring whose hole reaches y = −9.340 um above it, which is 2.100 um. The script gives 2.100 um.
+On npn_1x8 both worst margins were also worked out with plain arithmetic from the coordinates of the drawn shapes, listed with klayout.db, independently of the script's method. The worst Metal1 space lies between the guard ring's inner left edge at x = −15.750 um and the vertical substrate-grid strap whose left edge is at x = −14.640 um, which is 1.110 um. The script gives 1.110 um. The worst LU.b point is the bottom edge of a unit's N+ strip at y = −11.440 um, inside a p+ tie ring whose hole reaches y = −9.340 um above it, which is 2.100 um. The script gives 2.100 um.
