@@ -2,7 +2,7 @@ import re
 
 from ..cell import Cell, CellError
 from ..kit import Kit
-from .mos import DUMMY, MAX_DUMMIES, MAX_UNITS, count, device, device_line, draw_units, name_part, size
+from .mos import DUMMY, MAX_DUMMIES, MAX_UNITS, count, device, draw_units, name_part, netlist, size
 
 MAX_BRANCHES = 8
 
@@ -55,20 +55,10 @@ class Mirror(Cell):
         name = name or f"mirror_{info['kind']}_{'_'.join(map(str, counts))}_w{name_part(w)}_l{name_part(l)}"
         bulk = info["bulk"]
         nets = {drain: (drain, "G", "S") for drain in drains}
-        layout, pins, places, pitch = draw_units(kit, name, dev, w, l, [roles], nets, ["G"], "S", drains)
-
-        lines = [f".subckt {name} {' '.join(drains)} G S {bulk}"]
-        serial = {}
-        for role in roles:
-            serial[role] = serial.get(role, 0) + 1
-            if role == DUMMY:
-                lines.append(device_line(f"DUMMY_{serial[role]}", bulk, bulk, bulk, bulk, dev, w, l))
-            else:
-                lines.append(device_line(f"{role}_{serial[role]}", role, "G", "S", bulk, dev, w, l))
-        lines.append(f".ends {name}")
-        super().__init__(name, layout, "\n".join(lines) + "\n", pins)
+        layout, pins, pitch = draw_units(kit, name, dev, w, l, [roles], nets, ["G"], "S", drains)
+        spice = netlist(name, drains + ["G", "S", bulk], [roles], nets, bulk, dev, w, l)
+        super().__init__(name, layout, spice, pins)
         self.roles = roles
         self.units = {drain: counts[index] * factor for index, drain in enumerate(drains)}
         self.factor = factor
         self.pitch = pitch
-        self.places = places

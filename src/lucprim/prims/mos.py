@@ -125,7 +125,7 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
 
     rows holds one or two lists of roles; nets maps a role to its (drain, gate, source) nets. The second
     row, if any, is mirrored in y below the first.
-    Returns the layout, the pins, the unit places (role, x, y of the channel's centre) and the pitch.
+    Returns the layout, the pins and the unit pitch.
     """
     info = device(dev)
     bulk = info["bulk"]
@@ -153,7 +153,6 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
 
     bars = {"S": [], "D": []}
     gates = []
-    places = []
     for row in placed:
         for column, role in enumerate(row.roles):
             x = round(column * pitch, 3)
@@ -168,7 +167,6 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
             if row.facing < 0:
                 bar_end = row.bottom + activ.height() - geometry["source"].bottom
             gate_x = round(x + gate.center().x, 3)
-            places.append((role, gate_x, round(row.bottom + activ.height() / 2, 3)))
             source_x = round(x + geometry["source"].center().x, 3)
             drain_x = round(x + geometry["drain"].center().x, 3)
             drain, gate_net, source = (None, None, None) if role == DUMMY else nets[role]
@@ -289,12 +287,24 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
         if right:
             draw.rect("Metal1", min(right) - bar_width / 2, middle - half, inner[2] + TIE_OVERLAP, middle + half)
     pins.append(ring_pin)
-    return layout, pins, places, pitch
+    return layout, pins, pitch
 
 
 def _grown(box, margin):
     return (round(box.left - margin, 3), round(box.bottom - margin, 3), round(box.right + margin, 3), round(box.top + margin, 3))
 
 
-def device_line(instance, drain, gate, source, bulk, dev, w, l):
-    return f"X{instance} {drain} {gate} {source} {bulk} {dev} w={size_text(w)} l={size_text(l)} ng=1"
+def netlist(name, ports, rows, nets, bulk, dev, w, l):
+    """The subcircuit: one kit device line for each unit, numbered within its role, dummies with every terminal on bulk."""
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    serial = {}
+    for row in rows:
+        for role in row:
+            serial[role] = serial.get(role, 0) + 1
+            if role == DUMMY:
+                instance, (drain, gate, source) = f"DUMMY_{serial[role]}", (bulk, bulk, bulk)
+            else:
+                instance, (drain, gate, source) = f"{role}_{serial[role]}", nets[role]
+            lines.append(f"X{instance} {drain} {gate} {source} {bulk} {dev} w={size_text(w)} l={size_text(l)} ng=1")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"

@@ -1,6 +1,6 @@
 from ..cell import Cell, CellError
 from ..kit import Kit
-from .mos import DUMMY, MAX_DUMMIES, MAX_UNITS, count, device, device_line, draw_units, name_part, size
+from .mos import DUMMY, MAX_DUMMIES, MAX_UNITS, count, device, draw_units, name_part, netlist, size
 
 STYLES = ("abab", "abba", "quad")
 
@@ -33,22 +33,10 @@ class Pair(Cell):
         name = name or f"pair_{info['kind']}_{style}_{fingers}_w{name_part(w)}_l{name_part(l)}"
         bulk = info["bulk"]
         nets = {"A": ("DA", "GA", "S"), "B": ("DB", "GB", "S")}
-        layout, pins, places, pitch = draw_units(kit, name, dev, w, l, rows, nets, ["GA", "GB"], "S", ["DA", "DB"])
-
-        lines = [f".subckt {name} DA DB GA GB S {bulk}"]
-        serial = {}
-        for row in rows:
-            for role in row:
-                serial[role] = serial.get(role, 0) + 1
-                if role == DUMMY:
-                    lines.append(device_line(f"DUMMY_{serial[role]}", bulk, bulk, bulk, bulk, dev, w, l))
-                else:
-                    drain, gate, source = nets[role]
-                    lines.append(device_line(f"{role}_{serial[role]}", drain, gate, source, bulk, dev, w, l))
-        lines.append(f".ends {name}")
-        super().__init__(name, layout, "\n".join(lines) + "\n", pins)
+        layout, pins, pitch = draw_units(kit, name, dev, w, l, rows, nets, ["GA", "GB"], "S", ["DA", "DB"])
+        spice = netlist(name, ["DA", "DB", "GA", "GB", "S", bulk], rows, nets, bulk, dev, w, l)
+        super().__init__(name, layout, spice, pins)
         self.rows = rows
         self.style = style
         self.fingers = fingers
         self.pitch = pitch
-        self.places = places
