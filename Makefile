@@ -16,9 +16,10 @@ RING_CELLS := ring_vss ring_vdd
 MIRROR_CELLS := mirror_pmos_1_1_2_w4_l1 mirror_nmos_1_4_w2_l2 mirror_nmos_2_1_1_w0p5_l0p13
 PAIR_CENTROID_CELLS := pair_nmos_abba_4_w2_l1 pair_nmos_quad_2_w1_l0p13 pair_pmos_quad_4_w2_l2
 PAIR_CELLS := $(PAIR_CENTROID_CELLS) pair_pmos_abab_3_w4_l0p5
-PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS)
+RES_CELLS := res_rppd_5k_12_t3 res_rppd_2k_2_5
+PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS) $(RES_CELLS)
 
-.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc clean
+.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-switch-ron clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -58,6 +59,10 @@ $(BUILD)/pair_nmos_quad_2_w1_l0p13.gds: $(VENV)/installed
 	$(LUC) prim pair --dev sg13_lv_nmos --w 1 --l 0.13 --fingers 2 --style quad --dummies 0 --out $(BUILD)
 $(BUILD)/pair_pmos_quad_4_w2_l2.gds: $(VENV)/installed
 	$(LUC) prim pair --dev sg13_lv_pmos --w 2 --l 2 --fingers 4 --style quad --dummies 1 --out $(BUILD)
+$(BUILD)/res_rppd_5k_12_t3.gds: $(VENV)/installed
+	$(LUC) prim res --dev rppd --unit 5k --series 12 --trim 3 --out $(BUILD)
+$(BUILD)/res_rppd_2k_2_5.gds: $(VENV)/installed
+	$(LUC) prim res --dev rppd --unit 2k --resistors 2:5 --out $(BUILD)
 
 check-geometry: prims
 	for cell in $(CENTROID_CELLS); do $(LUC) check npn $(BUILD)/$$cell.gds; done
@@ -169,6 +174,19 @@ MIRROR_N ?= 200
 study-mirror-mc: prims
 	signoff sim signoff/primitives.toml mirror --corner tt --samples $(MIRROR_N) -j $(MC_CORES) --out $(BUILD)/studies/mirror_mc
 	$(PY) designs/mos/mirror_mc_report.py --bench $(BUILD)/studies/mirror_mc/spec/mirror --samples $(MIRROR_N) --cells $(BUILD)
+
+# the trim switch's on-resistance at the three corners, behind SWITCH_RON_WIDTH in lucprim.prims.res
+SWITCH_CORNERS := tt:mos_tt:27:1.2 slow_cold_low:mos_ss:-40:1.08 fast_hot_high:mos_ff:125:1.32
+
+study-switch-ron:
+	for corner in $(SWITCH_CORNERS); do \
+	  IFS=: read -r name library temperature supply <<< "$$corner"; \
+	  folder=$(BUILD)/studies/switch_ron/$$name; mkdir -p $$folder; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$folder/; \
+	  printf '.lib cornerMOSlv.lib %s\n.temp %s\n.param vg=%s\n' $$library $$temperature $$supply > $$folder/corner.inc; \
+	  (cd $$folder && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/res/switch_ron.sp > run.log 2>&1) || exit 1; \
+	  echo "$$name $$(grep -E '^ron_width_ohm_um =' $$folder/run.log)"; \
+	done
 
 clean:
 	rm -rf $(BUILD)

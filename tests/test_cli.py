@@ -34,11 +34,54 @@ def assert_one_line_error(run, problem):
     (["prim", "ring", "--net", "VSS", "--width", "0.1"], "0.1"),
     (["prim", "ring", "--net", "VSS", "--box", "1,2,3"], "1,2,3"),
     (["prim", "ring", "--net", "VSS", "--kit", "nokit"], "nokit"),
+    (["prim", "npn", "--kit", "nokit"], "unknown kit nokit"),
 ])
 def test_bad_input(tmp_path, arguments, problem):
     run = luc(tmp_path, *arguments, "--out", str(tmp_path / "out"))
     assert_one_line_error(run, problem)
     assert list(tmp_path.iterdir()) == []
+
+
+def without_klayout(folder):
+    """The environment with a PATH that holds no klayout, so a cell that reaches the PCells fails there."""
+    empty = folder / "bin"
+    empty.mkdir()
+    return dict(os.environ, PATH=str(empty))
+
+
+@pytest.mark.parametrize("arguments, problem", [
+    (["prim", "npn", "--ratio", "1:10000"], "ratio 1:10000 with units 1 gives 10001 devices in Q1 and Q2, more than 10000"),
+    (["prim", "npn", "--ratio", "1:1", "--units", "5001"], "units 5001 gives 10002 devices"),
+    (["prim", "npn", "--ratio", "1:8", "--centroid", "--units", "1156"], "units 1156 gives 10404 devices"),
+    (["prim", "npn", "--units", "1000000000000"], "units 1000000000000 gives"),
+    (["prim", "npn", "--ratio", "1:" + "9" * 5000], "ratio has a count of more than 4300 digits"),
+    (["prim", "ring", "--net", "VSS", "--width", "10.005"], "ring width 10.005 um is above the maximum of 10 um"),
+    (["prim", "ring", "--net", "VDD", "--width", "inf"], "ring width inf is not a finite number"),
+    (["prim", "ring", "--net", "VSS", "--width", "nan"], "ring width nan is not a finite number"),
+    (["prim", "ring", "--net", "VSS", "--box", "0,0,960.005,20"], "side 960.005 um is above the maximum of 960 um"),
+    (["prim", "ring", "--net", "VSS", "--box", "0,0,20,1000.005"], "coordinate 1000.005 um lies outside -1000 to 1000 um"),
+    (["prim", "ring", "--net", "VSS", "--box", "0,0,20,inf"], "coordinate inf is not a finite number"),
+    (["prim", "ring", "--net", "VSS", "--box", "nan,0,20,20"], "coordinate nan is not a finite number"),
+    (["prim", "ring", "--net", "VSS", "--box", "0,0,20,1e400"], "coordinate inf is not a finite number"),
+    (["prim", "mirror", "--ratio", "32:33"], "ratio 32:33 needs 65 units in all, more than 64"),
+    (["prim", "mirror", "--w", "10.005"], "w 10.005 um is outside the kit's range"),
+    (["prim", "mirror", "--l", "10.005"], "l 10.005 um is outside the kit's range"),
+    (["prim", "mirror", "--dummies", "9"], "dummies 9 is outside 0 to 8"),
+    (["prim", "pair", "--fingers", "33"], "fingers 33 is outside 1 to 32"),
+    (["prim", "pair", "--dummies", "9"], "dummies 9 is outside 0 to 8"),
+    (["prim", "pair", "--w", "10.005"], "w 10.005 um is outside the kit's range"),
+])
+def test_bound_refused_before_klayout(tmp_path, arguments, problem):
+    environment = without_klayout(tmp_path)
+    run = luc(tmp_path, *arguments, "--out", str(tmp_path / "out"), environment=environment)
+    assert_one_line_error(run, problem)
+    assert list(tmp_path.iterdir()) == [tmp_path / "bin"]
+
+
+def test_klayout_missing_is_reported(tmp_path):
+    run = luc(tmp_path, "prim", "ring", "--net", "VSS", "--out", str(tmp_path / "out"), environment=without_klayout(tmp_path))
+    assert_one_line_error(run, "klayout is not on PATH")
+    assert list(tmp_path.iterdir()) == [tmp_path / "bin"]
 
 
 def test_pdk_root_unset(tmp_path):

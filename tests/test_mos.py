@@ -6,8 +6,8 @@ import klayout.db as db
 import pytest
 
 from lucprim import CellError, Mirror, Pair
-from lucprim.prims import mirror, pair
-from lucprim.prims.mos import DUMMY
+from lucprim.prims import mirror, mos, pair
+from lucprim.prims.mos import DUMMY, MAX_DUMMIES, count, size
 
 from test_cli import assert_one_line_error, luc
 
@@ -49,6 +49,36 @@ def test_mirror_too_many_units():
         mirror.arrangement(mirror.parse_ratio("16:16:16:18"))
 
 
+@pytest.mark.parametrize("ratio, units", [("32:32", 64), ("2:2:2:2:2:2:2:50", 64), ("1:1:1:1:1:1:1:1", 16), ("31:1", 64)])
+def test_mirror_ratio_at_bound(ratio, units):
+    order, _ = mirror.arrangement(mirror.parse_ratio(ratio))
+    assert len(order) == units
+
+
+@pytest.mark.parametrize("ratio, problem", [
+    ("32:33", "ratio 32:33 needs 65 units in all, more than 64"),
+    ("31:1:1", "ratio 31:1:1 needs 66 units in all, more than 64"),
+    ("1:" + "9" * 5000, "more than 4300 digits, above the bound of 64 units"),
+])
+def test_mirror_ratio_past_bound(ratio, problem):
+    with pytest.raises(CellError, match=problem):
+        mirror.arrangement(mirror.parse_ratio(ratio))
+
+
+@pytest.mark.parametrize("dev", ["sg13_lv_nmos", "sg13_lv_pmos"])
+@pytest.mark.parametrize("key", ["w", "l"])
+def test_size_at_bound(kit, dev, key):
+    assert size(kit, dev, key, "10") == 10
+    with pytest.raises(CellError, match=f"{key} 10.005 um is outside the kit's range for {dev} "):
+        size(kit, dev, key, "10.005")
+
+
+def test_dummies_at_bound():
+    assert count("dummies", MAX_DUMMIES, 0, MAX_DUMMIES) == 8
+    with pytest.raises(CellError, match="dummies 9 is outside 0 to 8"):
+        count("dummies", MAX_DUMMIES + 1, 0, MAX_DUMMIES)
+
+
 @pytest.mark.parametrize("style, fingers, rows", [
     ("abab", 3, ["ABABAB"]),
     ("abba", 2, ["ABBA"]),
@@ -77,6 +107,32 @@ def test_pair_common_centroid(style):
 def test_pair_bad_arrangement(style, fingers, problem):
     with pytest.raises(CellError, match=problem):
         pair.arrangement(style, fingers)
+
+
+@pytest.mark.parametrize("style, length", [("abab", 64), ("abba", 64), ("quad", 32)])
+def test_pair_fingers_at_bound(style, length):
+    rows = pair.arrangement(style, 32)
+    assert sum(map(len, rows)) == 64
+    assert {len(row) for row in rows} == {length}
+
+
+@pytest.mark.parametrize("primitive, options", [
+    (Mirror, {"ratio": "32:33"}),
+    (Mirror, {"w": "10.005"}),
+    (Mirror, {"l": "10.005"}),
+    (Mirror, {"dummies": 9}),
+    (Mirror, {"ratio": "1:1:1:1:1:1:1:1:1"}),
+    (Pair, {"fingers": 33}),
+    (Pair, {"dummies": 9}),
+    (Pair, {"w": "10.005"}),
+    (Pair, {"l": "10.005"}),
+])
+def test_refused_before_klayout(kit, monkeypatch, primitive, options):
+    def no_klayout(*arguments):
+        raise AssertionError("run_pcells was called")
+    monkeypatch.setattr(mos, "run_pcells", no_klayout)
+    with pytest.raises(CellError):
+        primitive(kit=kit, **options)
 
 
 @pytest.fixture(scope="module")
@@ -160,6 +216,7 @@ def test_quad_pair_netlist(quad_pair):
     (["prim", "pair", "--fingers", "0"], "fingers 0"),
     (["prim", "pair", "--dev", "nokit_nmos"], "unknown device"),
     (["prim", "pair", "--l", "0.1"], "l 0.1 um is outside"),
+    (["prim", "pair", "--kit", "nokit"], "unknown kit nokit"),
 ])
 def test_bad_input(tmp_path, arguments, problem):
     run = luc(tmp_path, *arguments, "--out", str(tmp_path / "out"))

@@ -3,8 +3,9 @@ import json
 import klayout.db as db
 import pytest
 
-from lucprim import CellError
-from lucprim.prims.npn import netlist, pattern
+from lucprim import CellError, Npn
+from lucprim.prims import npn
+from lucprim.prims.npn import MAX_DEVICES, netlist, pattern
 
 PORTS = ["C1", "B1", "E1", "C2", "B2", "E2", "VSS"]
 TIED_PORTS = ["C1", "E1", "C2", "E2", "VSS"]
@@ -70,6 +71,48 @@ def test_plain_1_7():
 def test_pattern_errors(ratio, centroid, units, message):
     with pytest.raises(CellError, match=message):
         pattern(ratio, centroid=centroid, units=units)
+
+
+@pytest.mark.parametrize("ratio, centroid, units, side", [
+    ("1:9999", False, 1, 102),
+    ("1:1", False, 5000, 102),
+    ("1:8", True, 1089, 101),
+    ("1:9800", True, 1, 101),
+])
+def test_pattern_at_bound(ratio, centroid, units, side):
+    rows = pattern(ratio, centroid=centroid, units=units)
+    assert (len(rows), len(rows[0])) == (side, side)
+    assert count(rows, "Q1") + count(rows, "Q2") <= MAX_DEVICES
+    assert dummy_ring(rows)
+
+
+@pytest.mark.parametrize("ratio, centroid, units, message", [
+    ("1:10000", False, 1, "ratio 1:10000 with units 1 gives 10001 devices"),
+    ("1:1", False, 5001, "units 5001 gives 10002 devices"),
+    ("1:8", True, 1156, "units 1156 gives 10404 devices"),
+    ("1:10200", True, 1, "ratio 1:10200"),
+    ("1:8", False, 10 ** 12, "more than 10000"),
+    ("1:8", True, 10 ** 12, "more than 10000"),
+    ("1:" + "9" * 5000, False, 1, "more than 4300 digits"),
+])
+def test_pattern_past_bound(ratio, centroid, units, message):
+    with pytest.raises(CellError, match=message):
+        pattern(ratio, centroid=centroid, units=units)
+
+
+@pytest.mark.parametrize("options", [
+    {"ratio": "1:10000", "centroid": False},
+    {"ratio": "1:8", "centroid": True, "units": 1156},
+    {"ratio": "1:8", "centroid": True, "units": 0},
+    {"ratio": "1:7", "centroid": True},
+    {"dev": "npn13G2_x"},
+])
+def test_refused_before_klayout(kit, monkeypatch, options):
+    def no_klayout(*arguments):
+        raise AssertionError("run_pcells was called")
+    monkeypatch.setattr(npn, "run_pcells", no_klayout)
+    with pytest.raises(CellError):
+        Npn(kit=kit, **options)
 
 
 def test_spice_one_line_per_unit(npn_centroid):

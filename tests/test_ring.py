@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from lucprim import CellError, Ring
-from lucprim.prims.ring import check_ring_options
+from lucprim.prims import ring
+from lucprim.prims.ring import check_ring_box, check_ring_options
 
 
 def layers(kit, path):
@@ -60,3 +61,67 @@ def test_width_at_minimum(kit):
 def test_empty_box(kit, box):
     with pytest.raises(CellError, match="is empty"):
         Ring(net="VSS", box=box, kit=kit)
+
+
+@pytest.mark.parametrize("net, tap", [("VSS", "ptap1"), ("VDD", "ntap1")])
+def test_width_at_maximum(kit, net, tap):
+    assert check_ring_options(kit, net, None, 10.0) == tap
+
+
+@pytest.mark.parametrize("width, message", [
+    (10.005, "ring width 10.005 um is above the maximum of 10 um"),
+    (1e9, "above the maximum of 10 um"),
+    (float("inf"), "ring width inf is not a finite number"),
+    (float("nan"), "ring width nan is not a finite number"),
+    ("1", "ring width '1' is not a finite number"),
+    (None, "ring width None is not a finite number"),
+    (True, "ring width True is not a finite number"),
+])
+def test_width_refused(kit, width, message):
+    with pytest.raises(CellError, match=message):
+        check_ring_options(kit, "VSS", None, width)
+
+
+@pytest.mark.parametrize("box", [
+    (0, 0, 960, 960),
+    (-1000, -1000, -40, -40),
+    (40, 40, 1000, 1000),
+    (-1000, 999, -40, 1000),
+])
+def test_box_at_bounds(box):
+    assert check_ring_box(box) == tuple(float(value) for value in box)
+
+
+@pytest.mark.parametrize("box, message", [
+    ((0, 0, 960.005, 20), "side 960.005 um is above the maximum of 960 um"),
+    ((0, 0, 20, 960.005), "side 960.005 um is above the maximum of 960 um"),
+    ((0, 0, 20, 1000.005), "coordinate 1000.005 um lies outside -1000 to 1000 um"),
+    ((-1000.005, 0, 20, 20), "coordinate -1000.005 um lies outside"),
+    ((0, 0, 20, float("inf")), "coordinate inf is not a finite number"),
+    ((float("-inf"), 0, 20, 20), "coordinate -inf is not a finite number"),
+    ((float("nan"), 0, 20, 20), "coordinate nan is not a finite number"),
+    ((1, 2, 3), "is not four numbers"),
+    ((1, 2, 3, 4, 5), "is not four numbers"),
+    (("a", 0, 20, 20), "is not four numbers"),
+    ("0,0,20,20", "is not four numbers"),
+    (None, "is not four numbers"),
+])
+def test_box_refused(box, message):
+    with pytest.raises(CellError, match=message):
+        check_ring_box(box)
+
+
+@pytest.mark.parametrize("options", [
+    {"width": 10.005},
+    {"width": float("nan")},
+    {"box": (0, 0, 960.005, 20)},
+    {"box": (0, 0, 20, float("inf"))},
+    {"box": (0, 0, 20, 1000.005)},
+    {"box": (5, 5, 0, 0)},
+])
+def test_refused_before_klayout(kit, monkeypatch, options):
+    def no_klayout(*arguments):
+        raise AssertionError("run_pcells was called")
+    monkeypatch.setattr(ring, "run_pcells", no_klayout)
+    with pytest.raises(CellError):
+        Ring(net="VSS", kit=kit, **options)

@@ -25,12 +25,18 @@ class Pin:
             raise CellError(f"pin {self.name}: unknown direction {self.direction}")
 
 
+def check_name(name):
+    """A cell name that GDS, SPICE and file names all accept; primitives call it before KLayout starts."""
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise CellError(f"cell name {name!r} is not a plain identifier")
+    return name
+
+
 class Cell:
     """One top cell in a klayout.db.Layout, its SPICE subcircuit and its pins."""
 
     def __init__(self, name, layout, spice, pins):
-        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
-            raise CellError(f"cell name {name!r} is not a plain identifier")
+        check_name(name)
         tops = layout.top_cells()
         if len(tops) != 1:
             raise CellError(f"cell {name}: the layout has {len(tops)} top cells, not one")

@@ -65,7 +65,22 @@ def parser():
     pair.add_argument("--style", default="abba", help="abab, abba or quad (default abba)")
     pair.add_argument("--dummies", type=_count, default=1, help="dummy units at each end of every row (default 1)")
 
-    for sub in (npn, ring, mirror, pair):
+    res = prims.add_parser("res", help="rppd resistor bank of equal units, interdigitated, with an NMOS-switched trim")
+    res.add_argument("--dev", default="rppd", help="kit resistor (rppd)")
+    res.add_argument("--unit", default="5k", help="resistance of one unit, such as 5k or 2500 (default 5k)")
+    res.add_argument("--w", default="1", help="unit width in um (default 1)")
+    res.add_argument("--series", type=_count, help="units in series, for one resistor")
+    res.add_argument("--resistors", help="units of each resistor, such as 2:5, interdigitated in one bank")
+    res.add_argument("--trim", type=_count, default=0, help="trim bits on the first resistor (default 0)")
+    res.add_argument("--step", default="1%", help="mean change of the trimmed resistor for one code step (default 1%%)")
+
+    cap = prims.add_parser("cap", help="square cap_cmim array with a dummy ring, one capacitor or two in common centroid")
+    cap.add_argument("--dev", default="cap_cmim", help="kit capacitor (cap_cmim)")
+    cap.add_argument("--units", type=_count, default=16, help="active units, a square count (default 16)")
+    cap.add_argument("--unit", default="100f", help="capacitance of one unit, such as 100f (default 100f)")
+    cap.add_argument("--ratio", help="units of two capacitors, such as 1:3, in common centroid")
+
+    for sub in (npn, ring, mirror, pair, res, cap):
         sub.add_argument("--name", help="cell name (default from the parameters)")
         sub.add_argument("--out", default="build", help="output folder (default build)")
         sub.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
@@ -85,7 +100,7 @@ def main(argv=None):
         from .checks import geometry
         return geometry.main(arguments.arguments)
     from .kit import Kit
-    from .prims import Mirror, Npn, Pair, Ring
+    from .prims import Cap, Mirror, Npn, Pair, Res, Ring
     try:
         kit = Kit(arguments.kit)
         if arguments.primitive == "npn":
@@ -97,6 +112,13 @@ def main(argv=None):
         elif arguments.primitive == "pair":
             cell = Pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
                         style=arguments.style, dummies=arguments.dummies, name=arguments.name, kit=kit)
+        elif arguments.primitive == "res":
+            cell = Res(dev=arguments.dev, unit=arguments.unit, w=arguments.w, series=arguments.series,
+                       resistors=arguments.resistors, trim=arguments.trim, step=arguments.step,
+                       name=arguments.name, kit=kit)
+        elif arguments.primitive == "cap":
+            cell = Cap(dev=arguments.dev, units=arguments.units, unit=arguments.unit, ratio=arguments.ratio,
+                       name=arguments.name, kit=kit)
         else:
             cell = Ring(net=arguments.net, box=arguments.box, width=arguments.width, tap=arguments.tap,
                         name=arguments.name, kit=kit)
@@ -105,6 +127,8 @@ def main(argv=None):
         print(f"luc: error: {error}", file=sys.stderr)
         return 1
     print(" ".join(str(path) for path in paths))
+    for line in getattr(cell, "report", ()):
+        print(line)
     return 0
 
 

@@ -54,5 +54,9 @@ class Drawing:
         self.cell.shapes(self.index(layer, "text")).insert(db.DText(name, box.center().x, box.center().y))
         return tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top))
 
+    def label(self, layer, name, x, y):
+        """A text label of a net on the metal's label purpose, without a pin shape."""
+        self.cell.shapes(self.index(layer, "label")).insert(db.DText(name, x, y))
+
     def place(self, child, x, y):
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))

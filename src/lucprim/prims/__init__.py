@@ -1,6 +1,8 @@
+from .cap import Cap
 from .mirror import Mirror
 from .npn import Npn
 from .pair import Pair
+from .res import Res
 from .ring import Ring
 
-__all__ = ["Mirror", "Npn", "Pair", "Ring"]
+__all__ = ["Cap", "Mirror", "Npn", "Pair", "Res", "Ring"]

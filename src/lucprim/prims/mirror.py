@@ -1,6 +1,6 @@
 import re
 
-from ..cell import Cell, CellError
+from ..cell import Cell, CellError, check_name
 from ..kit import Kit
 from .mos import DUMMY, MAX_DUMMIES, MAX_UNITS, count, device, draw_units, name_part, netlist, size
 
@@ -12,7 +12,11 @@ def parse_ratio(ratio):
     text = str(ratio).strip()
     if not re.fullmatch(r"\d+(\s*:\s*\d+)+", text):
         raise CellError(f"ratio {ratio!r} is not of the form R:N1[:N2...] with whole numbers")
-    counts = [int(part) for part in text.split(":")]
+    try:
+        counts = [int(part) for part in text.split(":")]
+    except ValueError:
+        # int() refuses a text of more than 4300 digits
+        raise CellError(f"ratio has a count of more than 4300 digits, above the bound of {MAX_UNITS} units") from None
     if any(value == 0 for value in counts):
         raise CellError(f"ratio {ratio}: every count must be at least 1")
     if len(counts) > MAX_BRANCHES:
@@ -27,9 +31,10 @@ def arrangement(counts):
     count is doubled. Returns the order and the multiplier.
     """
     factor = 1 if sum(value % 2 for value in counts) <= 1 else 2
+    ratio = ":".join(map(str, counts))
     counts = [value * factor for value in counts]
     if sum(counts) > MAX_UNITS:
-        raise CellError(f"{sum(counts)} units in all, more than {MAX_UNITS}")
+        raise CellError(f"ratio {ratio} needs {sum(counts)} units in all, more than {MAX_UNITS}")
     middle = [index for index, value in enumerate(counts) if value % 2]
     keys = []
     for branch, value in enumerate(counts):
@@ -52,7 +57,7 @@ class Mirror(Cell):
         order, factor = arrangement(counts)
         drains = [f"D{index}" for index in range(len(counts))]
         roles = [DUMMY] * dummies + [drains[branch] for branch in order] + [DUMMY] * dummies
-        name = name or f"mirror_{info['kind']}_{'_'.join(map(str, counts))}_w{name_part(w)}_l{name_part(l)}"
+        name = check_name(name or f"mirror_{info['kind']}_{'_'.join(map(str, counts))}_w{name_part(w)}_l{name_part(l)}")
         bulk = info["bulk"]
         nets = {drain: (drain, "G", "S") for drain in drains}
         layout, pins, pitch = draw_units(kit, name, dev, w, l, [roles], nets, ["G"], "S", drains)

@@ -3,7 +3,7 @@ import re
 
 import klayout.db as db
 
-from ..cell import Cell, CellError, Pin
+from ..cell import Cell, CellError, Pin, check_name
 from ..kit import Kit
 from ..pcell import run_pcells
 from .ring import assemble, draw_ring, tile_variant
@@ -20,13 +20,19 @@ BUS_WIDTH = 0.38  # below the 0.39 um at which the wide-metal spacing rule start
 BUS_PITCH = 0.88
 BUS_CLEARANCE = 1.0
 BUS_MIN_LENGTH = 1.0
+# 100 x 100 places at the PCell's 5.8 x 6.21 um pitch, so a cell side of at most 0.64 mm
+MAX_DEVICES = 10000
 
 
 def parse_ratio(ratio):
     match = re.fullmatch(r"\s*(-?\d+)\s*:\s*(-?\d+)\s*", str(ratio))
     if not match:
         raise CellError(f"ratio {ratio!r} is not of the form M:N")
-    first, second = int(match.group(1)), int(match.group(2))
+    try:
+        first, second = int(match.group(1)), int(match.group(2))
+    except ValueError:
+        # int() refuses a text of more than 4300 digits
+        raise CellError(f"ratio has a count of more than 4300 digits, above the bound of {MAX_DEVICES} devices") from None
     if first <= 0 or second <= 0:
         raise CellError(f"ratio {ratio}: both counts must be positive")
     return first, second
@@ -37,6 +43,10 @@ def pattern(ratio="1:8", centroid=True, units=1):
     first, second = parse_ratio(ratio)
     if isinstance(units, bool) or not isinstance(units, int) or units <= 0:
         raise CellError(f"units must be a positive count, not {units}")
+    # the rows below are built in full, so a huge count must be refused before them
+    total = (first + second) * units
+    if total > MAX_DEVICES:
+        raise CellError(f"ratio {first}:{second} with units {units} gives {total} devices in Q1 and Q2, more than {MAX_DEVICES}")
     if centroid:
         side = math.isqrt(first + second)
         if first != 1 or side * side != first + second or side % 2 == 0:
@@ -109,7 +119,7 @@ class Npn(Cell):
         rows = pattern(ratio, centroid, units)
         kit = kit or Kit()
         count = {key: sum(row.count(key) for row in rows) for key in ("Q1", "Q2", DUMMY)}
-        name = name or f"npn_{count['Q1']}x{count['Q2']}" + ("_cb" if tie else "") + ("" if centroid else "_plain")
+        name = check_name(name or f"npn_{count['Q1']}x{count['Q2']}" + ("_cb" if tie else "") + ("" if centroid else "_plain"))
 
         variants = {f"{name}_unit": (dev, {"Nx": 1, "le": "0.9u", "we": "0.07u"})}
         variants.update(tile_variant(name, "ptap1", RING_WIDTH))

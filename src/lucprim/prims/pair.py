@@ -1,4 +1,4 @@
-from ..cell import Cell, CellError
+from ..cell import Cell, CellError, check_name
 from ..kit import Kit
 from .mos import DUMMY, MAX_DUMMIES, MAX_UNITS, count, device, draw_units, name_part, netlist, size
 
@@ -30,7 +30,7 @@ class Pair(Cell):
         rows = arrangement(style, fingers)
         dummies = count("dummies", dummies, 0, MAX_DUMMIES)
         rows = [[DUMMY] * dummies + row + [DUMMY] * dummies for row in rows]
-        name = name or f"pair_{info['kind']}_{style}_{fingers}_w{name_part(w)}_l{name_part(l)}"
+        name = check_name(name or f"pair_{info['kind']}_{style}_{fingers}_w{name_part(w)}_l{name_part(l)}")
         bulk = info["bulk"]
         nets = {"A": ("DA", "GA", "S"), "B": ("DB", "GB", "S")}
         layout, pins, pitch = draw_units(kit, name, dev, w, l, rows, nets, ["GA", "GB"], "S", ["DA", "DB"])

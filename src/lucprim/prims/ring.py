@@ -1,8 +1,10 @@
+import math
+import numbers
 import re
 
 import klayout.db as db
 
-from ..cell import Cell, CellError, Pin
+from ..cell import Cell, CellError, Pin, check_name
 from ..kit import Kit
 from ..pcell import run_pcells
 from ..route import Drawing
@@ -11,6 +13,11 @@ GROUND_NETS = ("VSS", "GND", "VSUB")
 SUPPLY_NETS = ("VDD", "VCC")
 TAPS = ("ptap1", "ntap1")
 TILE_GAP = 0.1  # keeps the contact arrays of neighbouring tap tiles 0.24 um apart
+MAX_WIDTH = 10.0
+# two ring sides of the largest width make 980 um, and the NWell's margin keeps the cell below 1 mm
+MAX_BOX_SIDE = 960.0
+# keeps the ring well inside the 2.1 mm that a 32-bit coordinate reaches at the 1 nm database unit
+MAX_COORDINATE = 1000.0
 
 
 def tap_for(net):
@@ -29,12 +36,35 @@ def check_ring_options(kit, net, tap, width):
     tap = tap or tap_for(net)
     if tap not in TAPS:
         raise CellError(f"unknown tap {tap}: use {' or '.join(TAPS)}")
+    if isinstance(width, bool) or not isinstance(width, numbers.Real) or not math.isfinite(width):
+        raise CellError(f"ring width {width!r} is not a finite number of um")
     minimum = float(kit.rules[f"{tap}_minLW"].rstrip("u"))
     if tap == "ntap1":
         minimum = max(minimum, kit.rule("NBL_a"))
     if not width >= minimum:
         raise CellError(f"ring width {width} um is below the {tap} minimum of {minimum} um")
+    if width > MAX_WIDTH:
+        raise CellError(f"ring width {width} um is above the maximum of {MAX_WIDTH:g} um")
     return tap
+
+
+def check_ring_box(box):
+    """The inner edge x1, y1, x2, y2 as floats, finite, non-empty and within the bounds."""
+    try:
+        x1, y1, x2, y2 = (float(value) for value in box)
+    except (TypeError, ValueError):
+        raise CellError(f"ring box {box!r} is not four numbers x1,y1,x2,y2 in um") from None
+    for value in (x1, y1, x2, y2):
+        if not math.isfinite(value):
+            raise CellError(f"ring box {box}: coordinate {value} is not a finite number")
+        if abs(value) > MAX_COORDINATE:
+            raise CellError(f"ring box {box}: coordinate {value:.10g} um lies outside -{MAX_COORDINATE:g} to {MAX_COORDINATE:g} um")
+    if not (x2 > x1 and y2 > y1):
+        raise CellError(f"ring box {box} is empty")
+    for side in (x2 - x1, y2 - y1):
+        if side > MAX_BOX_SIDE:
+            raise CellError(f"ring box {box}: side {side:.10g} um is above the maximum of {MAX_BOX_SIDE:g} um")
+    return x1, y1, x2, y2
 
 
 def tile_variant(prefix, tap, width):
@@ -108,10 +138,8 @@ class Ring(Cell):
     def __init__(self, net="VSS", box=(0.0, 0.0, 20.0, 20.0), width=1.0, tap=None, name=None, kit=None):
         kit = kit or Kit()
         tap = check_ring_options(kit, net, tap, width)
-        x1, y1, x2, y2 = (float(value) for value in box)
-        if not (x2 > x1 and y2 > y1):
-            raise CellError(f"ring box {box} is empty")
-        name = name or f"ring_{net.lower()}"
+        x1, y1, x2, y2 = check_ring_box(box)
+        name = check_name(name or f"ring_{net.lower()}")
         pieces = run_pcells(kit, tile_variant(name, tap, width))
         layout, top, draw, (tile,) = assemble(kit, pieces, name, [f"{name}_tap"])
         pin = draw_ring(draw, tile, tap, (x1 - width, y1 - width, x2 + width, y2 + width), width, net)
