@@ -17,7 +17,8 @@ MIRROR_CELLS := mirror_pmos_1_1_2_w4_l1 mirror_nmos_1_4_w2_l2 mirror_nmos_2_1_1_
 PAIR_CENTROID_CELLS := pair_nmos_abba_4_w2_l1 pair_nmos_quad_2_w1_l0p13 pair_pmos_quad_4_w2_l2
 PAIR_CELLS := $(PAIR_CENTROID_CELLS) pair_pmos_abab_3_w4_l0p5
 RES_CELLS := res_rppd_5k_12_t3 res_rppd_2k_2_5
-PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS) $(RES_CELLS)
+CAP_CELLS := cap_cmim_16_100f cap_cmim_16_1_3_100f cap_cmim_100_3_2_90f
+PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS) $(RES_CELLS) $(CAP_CELLS)
 
 .PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-switch-ron clean
 
@@ -63,6 +64,12 @@ $(BUILD)/res_rppd_5k_12_t3.gds: $(VENV)/installed
 	$(LUC) prim res --dev rppd --unit 5k --series 12 --trim 3 --out $(BUILD)
 $(BUILD)/res_rppd_2k_2_5.gds: $(VENV)/installed
 	$(LUC) prim res --dev rppd --unit 2k --resistors 2:5 --out $(BUILD)
+$(BUILD)/cap_cmim_16_100f.gds: $(VENV)/installed
+	$(LUC) prim cap --dev cap_cmim --units 16 --out $(BUILD)
+$(BUILD)/cap_cmim_16_1_3_100f.gds: $(VENV)/installed
+	$(LUC) prim cap --dev cap_cmim --units 16 --ratio 1:3 --out $(BUILD)
+$(BUILD)/cap_cmim_100_3_2_90f.gds: $(VENV)/installed
+	$(LUC) prim cap --dev cap_cmim --units 100 --ratio 3:2 --unit 90f --out $(BUILD)
 
 check-geometry: prims
 	for cell in $(CENTROID_CELLS); do $(LUC) check npn $(BUILD)/$$cell.gds; done
@@ -70,6 +77,8 @@ check-geometry: prims
 	$(LUC) check ring $(BUILD)/ring_vdd.gds --box 0,0,20,20 --net VDD
 	for cell in $(MIRROR_CELLS); do $(LUC) check mirror $(BUILD)/$$cell.gds; done
 	for cell in $(PAIR_CENTROID_CELLS); do $(LUC) check pair $(BUILD)/$$cell.gds; done
+	for cell in $(RES_CELLS); do $(LUC) check res $(BUILD)/$$cell.gds; done
+	for cell in $(CAP_CELLS); do $(LUC) check cap $(BUILD)/$$cell.gds; done
 
 # margins to LU.b and the wide-metal spacing rules on every primitive cell
 check-rules: prims

@@ -87,7 +87,7 @@ def parser():
 
     check = commands.add_parser("check", help="the project's own geometric checks on a GDS")
     check.add_argument("arguments", nargs=argparse.REMAINDER,
-                       help="npn GDS | ring GDS [--box ...] [--net ...] | mirror GDS | pair GDS | rules GDS ...")
+                       help="npn GDS | ring GDS [--box ...] [--net ...] | mirror GDS | pair GDS | res GDS | cap GDS | rules GDS ...")
     return top
 
 
@@ -97,6 +97,12 @@ def main(argv=None):
         if arguments.arguments[:1] == ["rules"]:
             from .checks import rules
             return rules.main(arguments.arguments[1:])
+        if arguments.arguments[:1] == ["res"]:
+            from .checks import res
+            return res.main(arguments.arguments[1:])
+        if arguments.arguments[:1] == ["cap"]:
+            from .checks import cap
+            return cap.main(arguments.arguments[1:])
         from .checks import geometry
         return geometry.main(arguments.arguments)
     from .kit import Kit

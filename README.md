@@ -24,6 +24,7 @@ The bandgap's and the primitives' studies and figures run outside CI.
 | `make study-noise` | runs the noise study (`doc/bandgap_noise.md`) |
 | `make bandgap-ib` | runs every row on the base-current variant (`doc/bandgap_ib.md`) |
 | `make study-mirror-mc` | runs the mirror bench over 200 mismatch samples at tt and compares each ratio's spread with a hand estimate (`doc/primitives.md`) |
+| `make study-switch-ron` | prints the trim switch's on-resistance times width at the three corners, behind the res primitive's switch sizing (`doc/primitives.md`) |
 
 `make bench` compares the run time of `luc prim npn --ratio 1:8 --centroid --units 16` with a bare KLayout script that places the same PCells without routing, and prints the ratio. It is not a test.
 
@@ -41,18 +42,24 @@ The project needs the process kit ihp-sg13g2 under `$PDK_ROOT`, KLayout, Magic, 
 | ring | `luc prim ring --net VSS [--box x1,y1,x2,y2] [--width W]` | a closed ptap1 ring, or an ntap1 ring in an NWell for a supply net, with Metal1 and a label of its net |
 | mirror | `luc prim mirror --dev sg13_lv_pmos --w 4 --l 1 --ratio 1:1:2 --dummies 1` | one row of MOS units, mirror-symmetric so that every output's gate centroid lies on the reference's, with dummies and a tap ring |
 | pair | `luc prim pair --dev sg13_lv_nmos --w 2 --l 1 --fingers 4 --style abba` | a matched MOS pair with a common source, as abab, abba or a cross-quad (quad), with dummies and a tap ring |
+| res | `luc prim res --dev rppd --unit 5k --series 12 --trim 3 [--resistors 2:5] [--step 1%]` | equal rppd units in one row with a dummy at each end and a ptap1 guard ring; several resistors interdigitated about one centroid; an NMOS-switched binary trim at the low end |
+| cap | `luc prim cap --dev cap_cmim --units 16 [--unit 100f] [--ratio 1:3]` | a square array of equal cap_cmim units with a complete dummy ring; two capacitors in common centroid where a ratio is given |
 
 The same cells are available from Python:
 
 ```python
-from lucprim import Npn, Pair
+from lucprim import Cap, Npn, Pair, Res
 array = Npn(ratio="1:8", centroid=True, units=16, tie=True)
 array.write("build")
 diff = Pair(dev="sg13_lv_nmos", w="2u", l="1u", fingers=4, style="abba")
 diff.write("build")
+bank = Res(dev="rppd", unit="5k", series=12, trim=3)
+bank.write("build")
+miller = Cap(dev="cap_cmim", units=16)
+miller.write("build")
 ```
 
-`doc/primitives.md` describes the cells, their ports and their figures. `luc check npn|ring|mirror|pair GDS` runs the project's own geometric checks, and `luc check rules GDS ...` measures the margins to the kit's LU.b and wide-metal spacing rules. signoff makes neither.
+`doc/primitives.md` describes the cells, their ports and their figures. `luc check npn|ring|mirror|pair|res|cap GDS` runs the project's own geometric checks, and `luc check rules GDS ...` measures the margins to the kit's LU.b and wide-metal spacing rules. signoff makes neither.
 
 ## Bandgap
 

@@ -122,18 +122,212 @@ In one row, the gate straps GA and GB lie above the row, GB the farther, and the
 | S | Metal2 | inout | common source |
 | VSS or VDD | Metal1 | supply | as for the mirror |
 
+## res
+
+### Structure
+
+The res primitive places equal rppd units side by side in one row, at one pitch and in one orientation, with one dummy unit at each end. Each unit is drawn by the kit's rppd PCell with b = 0. The width is `--w` (default 1 um), and the length follows from the unit value asked with `--unit`:
+
+    R = rsh · l / (w + 2 · lwd) + 2 · rz / w
+
+The sheet resistance rsh (260 Ohm/sq), the width offset lwd (0.006 um) and the contact head rz (35 Ohm·um) are the kit's technology parameters rppdG2_rspec, rppdG2_lwd and rppd_rzspec, read at run time. The length is rounded to the kit's 5 nm grid, and the command prints the value that the drawn unit gives. For example, 5 kOhm at w = 1 um gives l = 19.19 um and 5000.2 Ohm. The pitch is w + 1 um and at least 2 um, which leaves room for a trim switch between two units.
+
+`--series N` draws one resistor of N units in series. `--resistors 2:5` draws several resistors of the given unit counts in one bank. Their units are interdigitated in a mirror-symmetric order, so that each resistor's even part is spread over both halves of the row and every centroid lies at the centre of the row. A symmetric row can hold one resistor with an odd count. The odd units of further resistors share the middle places, the smallest count nearest the centre, and a set whose centroids would then lie more than one pitch apart is refused. The bank `--resistors 2:5` is drawn as R2 R1 R2 R2 R2 R1 R2 between its dummies.
+
+### Trim
+
+`--trim K` splits the first resistor as the bandgap's R1 is split, after "Design of a bandgap-type voltage reference source in CMOS technology", section 4.4 (figure 4.14 and table 4.3). A fixed part R1A of a units runs from TOP to the node TAP, and R1B of b units from TAP to BOTTOM. K trim resistors RT0 to RT(K−1) hang from TAP, and each is switched to BOTTOM by an sg13_lv_nmos MTk of L = 0.3 um whose gate is the port TRIMk. BOTTOM is the low end of the resistor. The switches' sources lie on it, so with BOTTOM at VSS every switch has the full supply as gate drive. A high TRIMk closes MTk. With RTk of n0/2^k units, the code c gives
+
+    R(c) = Ru · (a + 1 / (1/b + c/n0))
+
+so code 0 gives the largest resistance, and each code step lowers it. `--step` sets the mean step, (R(0) − R(2^K − 1)) / ((2^K − 1) · R(0)), which is 1 % by default. The primitive takes the smallest b whose steps all lie within 0.7 to 1.4 times their mean and whose mean lies within 10 % of the step asked, because a larger b needs more trim units. n0 is rounded to a multiple of 2^(K−1). The same rule gives the bandgap's present R1 (a = 4, b = 1 and n0 = 36 for 5 units and a step of 0.46 %). A trim that no b between 1 and N − 1 can meet is refused.
+
+| bank | a | b | RT0, RT1, RT2 (units) | steps over their mean, code 0 to 7 | mean step |
+| --- | --- | --- | --- | --- | --- |
+| `--unit 5k --series 12 --trim 3` | 9 | 3 | 56, 28, 14 | 1.305, 1.179, 1.070, 0.976, 0.893, 0.821, 0.757 | 0.974 % |
+
+Every unit of R1A, R1B and the trim resistors lies in the one interdigitated row. The switch widths are binary-weighted, so that each switch's on-resistance is the same fraction of its trim resistor. The least significant switch is sized for an on-resistance of at most 0.5 % of RT0, with an on-resistance times width of 1.5 kOhm·um. That value lies above the largest that `make study-switch-ron` finds at the three corners, with 10 mV across the switch and the corner's supply on its gate.
+
+| corner | on-resistance times width (kOhm·um) |
+| --- | --- |
+| tt | 1.129 |
+| slow_cold_low | 1.077 |
+| fast_hot_high | 1.431 |
+
+The example bank has switches of 1.08, 2.16 and 4.32 um.
+
+### Routing
+
+| level | use |
+| --- | --- |
+| Metal1 | the PCell's contact pads, a stub from each pad to its track, the switches' bars continued to their tracks, the gate straps, the dummies' ties to the ring |
+| Metal2 | horizontal tracks above and below the row, 0.3 um wide at a 0.56 um pitch; each net between two units is one segment, and segments are packed onto tracks first-fit |
+| Metal3 | risers right of the row, which join the upper and lower tracks of a net with terminals on both sides |
+
+The units of one chain are joined alternately at their upper and lower ends. The side on which each chain starts is chosen so that the fewest nets need a riser. The switches lie below the lower tracks, each between two unit stubs, with their gates brought down to a contact head and a Metal1 strap. A ptap1 guard ring 1 um wide and 1 um clear of everything else encloses the bank and the switches. The dummies have both ends tied to the ring on Metal1.
+
+### Ports
+
+| port | layer | direction | description |
+| --- | --- | --- | --- |
+| TOP, BOTTOM | Metal2 | inout | the ends of a single resistor; BOTTOM is the low end of a trimmed one |
+| TOP1, BOTTOM1, TOP2, BOTTOM2, ... | Metal2 | inout | the ends of each resistor of `--resistors`, in its order |
+| TRIM0 ... TRIM(K−1) | Metal1 | input | trim code, CMOS levels; TRIM0 is the least significant bit |
+| VSS | Metal1 | supply | guard ring, substrate of every unit and bulk of the switches, and both ends of each dummy |
+
+The nodes TAP and SW0 to SW(K−1) carry Metal2 labels without pins, so that benches can probe them in the extracted cell. The netlist has one kit device line for each unit, dummies included (`XDUMMY_1 VSS VSS VSS rppd ...`), and one for each switch, with no `m=`. Units are named after their chain, as in `bandgap_r1` (XR1A_1, XR1B_1, XRT0_1 and so on).
+
+### Bench
+
+The bench `designs/res/res_trim.sp` runs on the extracted cells at the three corners. It forces 2 uA into TOP of the trimmed bank with BOTTOM at ground and prints the resistance at every code. It then prints the smallest and the largest code step over their mean, the mean step, and, with every switch closed, the largest ratio of a switch's voltage to that of the trim resistor in series with it, which is the ratio of their resistances. For the pair it prints |R2/R1 / 2.5 − 1| at 2 uA in each resistor. The rows are the project's own. The figures below are from `signoff run signoff/primitives.toml` on 2026-12-25.
+
+| row | limit | tt | slow_cold_low | fast_hot_high |
+| --- | --- | --- | --- | --- |
+| res_trim_step_min (smallest step over the mean) | at least 0.5 | 0.758 | 0.757 | 0.781 |
+| res_trim_step_max (largest step over the mean) | at most 1.5 | 1.304 | 1.304 | 1.296 |
+| res_trim_step (mean step) | 0.5 to 1.5 % | 0.971 % | 0.972 % | 0.881 % |
+| res_trim_switch (switch against its resistor) | at most 1 % | 0.371 % | 0.322 % | 0.519 % |
+| res_pair_ratio (\|R2/R1 / 2.5 − 1\|) | at most 0.1 % | 2e-6 % | 2e-6 % | 2e-6 % |
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt (kOhm) | 60.000 | 59.241 | 58.554 | 57.931 | 57.363 | 56.842 | 56.364 | 55.922 |
+| slow_cold_low (kOhm) | 65.348 | 64.520 | 63.772 | 63.092 | 62.472 | 61.905 | 61.383 | 60.903 |
+| fast_hot_high (kOhm) | 54.733 | 54.108 | 53.543 | 53.024 | 52.578 | 52.138 | 51.734 | 51.357 |
+
+A dead switch gives a step of zero, and two exchanged switches give a negative step, so either fails res_trim_step_min. A trim whose resistance rises with the code fails res_trim_step. At fast_hot_high the switches' on-resistance is highest, and the mean step falls to 0.88 %.
+
+### Check against a hand calculation
+
+With the kit's values at 27 C, one unit of w = 1 um and l = 19.19 um is 260 · 19.19 / 1.012 + 2 · 35 = 5000.2 Ohm. Code 0 of the trimmed bank is 12 units, 60.002 kOhm, against 60.000 kOhm from the bench at tt. Code 7 with ideal switches is 9 + 1 / (1/3 + 7/56) = 11.182 units, 55.911 kOhm, against 55.922 kOhm from the bench. The 0.02 % between them is the switches' on-resistance. A factor of 2 in the sheet resistance, or a trim resistor of the wrong weight, would stand out at once.
+
+## cap
+
+### Structure
+
+The cap primitive places equal square cap_cmim units on a regular grid, every unit drawn by the kit's cmim PCell in the same orientation. `--units N` gives the number of active units, which must be a square count n² with n from 1 to 16. A complete ring of dummy units surrounds the n x n grid, so the cell holds (n+2)² units at one pitch in x and y.
+
+The unit side s follows from `--unit` and the kit's densities cmim_caspec (1.5 fF/um²) and cmim_cpspec (40 aF/um):
+
+    C = caspec · s² + cpspec · 4 · s
+
+s is solved from this and rounded to the kit's 5 nm grid. The command prints the drawn unit's capacitance. `--unit 100f` gives s = 8.11 um and 99.956 fF. The pitch is s + 2 um, which leaves 0.8 um between Metal5 plates of different nets (0.6 um for wide metal, M5.f) and at least 1.88 um between TopMetal1 plates (1.64 um, TM1.b).
+
+Without `--ratio` all active units form one capacitor. `--ratio a:b` splits them into capacitor 1 of N·a/(a+b) units and capacitor 2 of N·b/(a+b) units. The inner capacitor is grown from the centre of the array in order of distance, one pair of tiles symmetric about the centre at a time, so that its units are unchanged by a half turn and both centroids coincide exactly. The inner capacitor takes the smaller count where the parity allows it. Its count must be even on an even grid, and odd on an odd grid, where it holds the centre tile. Where a distance group is split, the first choice of pairs that leaves each capacitor joined side by side is taken. `--units 16 --ratio 1:3` places the 4 units of capacitor 1 as the centre 2x2 block and the 12 units of capacitor 2 around it. A ratio whose capacitors cannot both be joined side by side is refused, for example 1:1 on 16 units, 2:1 on 9 and 3:2 on 25. The OTAs' Miller capacitors of 5.4 and 3.6 pF fit as 3:2 on 100 units of 90 fF.
+
+Each dummy has both plates on VSS. The Metal5 plates of the dummies are joined into one ring and their TopMetal1 plates into another, and the two rings are tied by rows of TopVia1 in the gaps between dummies, outside the MIM.
+
+Note that below a side of about 2.4 um the kit's PCell draws a TopMetal1 plate 1.26 um wide, narrower than TM1.a. The primitive then adds a TopMetal1 square inside the MIM, so the smallest side is 1.64 um (4.30 fF).
+
+### Routing
+
+| level | use |
+| --- | --- |
+| MIM, Vmim | the PCell's dielectric and its vias to the top plate |
+| Metal5 | the PCell's bottom plates, joined across the gap between side-by-side units of one capacitor, and the dummy ring |
+| TopMetal1 | the PCell's top plates, joined between side-by-side units of one capacitor by bridges as wide as the plate, and the dummy ring |
+| TopVia1 | rows across the middle of each gap between side-by-side dummies, tying their plates |
+
+The units of a capacitor are joined only to side-by-side neighbours of the same capacitor, so neither capacitor's plates cross the other's.
+
+### Ports
+
+| port | layer | direction | description |
+| --- | --- | --- | --- |
+| TOP | TopMetal1 | inout | top plates of the one capacitor |
+| BOTTOM | Metal5 | inout | bottom plates of the one capacitor |
+| TOP1, BOTTOM1 | TopMetal1, Metal5 | inout | plates of capacitor 1, the first number of the ratio |
+| TOP2, BOTTOM2 | TopMetal1, Metal5 | inout | plates of capacitor 2 |
+| VSS | Metal5 | supply | both plates of every dummy |
+
+A top-plate pin covers the top plate of one unit of its capacitor. A bottom-plate pin lies on the 0.6 um Metal5 strip beside the same unit's MIM. The netlist has one kit device line for each unit, top plate first, such as `XC1_1 TOP1 BOTTOM1 cap_cmim w=8.11u l=8.11u`. Dummies have both plates on VSS, and no line carries `m=`.
+
+### Capacitance after extraction
+
+The bench `designs/cap/cap_value.sp` drives a top plate with 1 V AC at 1 MHz and holds every other port at AC ground. It measures the current into the bottom plate through a 0 V source and takes C = |I|/(2πf). Each capacitor of a split cell is driven in its own instance. The rows `cap_1_3_ratio_error` and `cap_3_2_ratio_error` of `signoff/primitives.toml` are the project's own. They hold 100·|(C2/C1)/(b/a) − 1| to at most 1 % at every corner. The figures below are from `signoff sim` of the `cap` bench at each corner on 2026-12-25.
+
+| corner | cap_cmim_16_100f (pF) | cap_cmim_16_1_3_100f C1, C2 (pF) | ratio error | cap_cmim_100_3_2_90f C1, C2 (pF) | ratio error |
+| --- | --- | --- | --- | --- | --- |
+| tt, 27 C | 1.6214 | 0.4041, 1.2121 | 0.025 % | 5.4797, 3.6581 | 0.135 % |
+| slow_cold_low, −40 C | 1.7789 | 0.4435, 1.3301 | 0.022 % | 6.0113, 4.0124 | 0.123 % |
+| fast_hot_high, 125 C | 1.4641 | 0.3648, 1.0941 | 0.027 % | 4.9486, 3.3040 | 0.149 % |
+
+### Check against a hand calculation
+
+One 8.11 um unit gives 1.5 fF/um² · 65.77 um² + 0.04 fF/um · 32.44 um = 98.66 fF + 1.30 fF = 99.96 fF. The kit's model of a lone unit gives 99.956 fF at tt in ngspice. Sixteen units give 1599.3 fF, against 1621.4 fF from the bench, 1.4 % more. The difference is the 22.1 fF of wiring capacitance that the extraction finds between TOP and BOTTOM. The corner figures follow the kit's area capacitance, which is scaled by 1.1 at wcs and 0.9 at bcs.
+
 ## Parameters and bounds
 
-Each bad parameter is refused with one line that names it, a non-zero exit and no files, before KLayout is started.
+A count, size or choice outside the bounds below is refused before KLayout is started. The command prints one line that names the parameter and its bound, exits non-zero and writes no files. The upper bounds keep every cell below 1 mm on a side, and the largest cell that each primitive can draw is given with its table.
+
+### Common options
 
 | parameter | bound |
 | --- | --- |
-| `--dev` | sg13_lv_nmos or sg13_lv_pmos |
-| `--w`, `--l` | within the kit's range for the device, read from its technology parameters (0.15 to 10 um and 0.13 to 10 um); on the kit's 5 nm grid, and on a 10 nm step for a width below 0.3 um, where the kit's PCell draws no contacts otherwise |
-| `--ratio` | whole counts of at least 1, at most 8 branches, at most 64 units after doubling |
-| `--fingers` | 1 to 32, even for abba and quad |
-| `--style` | abab, abba or quad |
-| `--dummies` | 0 to 8 at each end of a row |
+| `--kit` | ihp-sg13g2, the only kit that lucprim knows, found under PDK_ROOT |
+| `--name` | a plain identifier, a letter or underscore followed by letters, digits and underscores |
+| `--out` | a folder that can be created and written |
+
+Note that `--out` is checked only after the PCells are drawn, when the cell is written. A bad folder is still refused with one line and no files.
+
+### npn
+
+| parameter | bound |
+| --- | --- |
+| `--dev` | npn13G2 |
+| `--ratio M:N` | whole counts of at least 1, with M = 1 and M + N the square of an odd number under `--centroid` |
+| `--units` | a whole count of at least 1, a square count under `--centroid` |
+| `--ratio` and `--units` together | (M + N) × units at most 10,000 devices in Q1 and Q2 |
+| `--centroid`, `--tie` | flags without a value |
+
+At the bound the units fill at most 100 x 100 places inside the dummy ring. The largest cell, `--ratio 1:9999`, measures 602 x 638 um.
+
+### ring
+
+| parameter | bound |
+| --- | --- |
+| `--net` | a plain identifier, starting with VSS, GND, VSUB, VDD or VCC unless `--tap` is given |
+| `--tap` | ptap1 or ntap1 |
+| `--width` | a finite number, from the tap's minimum given under ring to 10 um |
+| `--box x1,y1,x2,y2` | four finite numbers from −1000 to 1000 um, with x2 above x1 and y2 above y1, and each side at most 960 um |
+
+The ring lies outside the box, so the largest ring measures 980 um on a side, and 980.5 um with the NWell of ntap1. The coordinate bound keeps the cell well inside the ±2.1 mm that KLayout's 32-bit coordinates reach at the 1 nm database unit.
+
+### mirror and pair
+
+| parameter | primitive | bound |
+| --- | --- | --- |
+| `--dev` | both | sg13_lv_nmos or sg13_lv_pmos |
+| `--w`, `--l` | both | within the kit's range for the device, read from its technology parameters (0.15 to 10 um and 0.13 to 10 um), on the kit's 5 nm grid, and on a 10 nm step for a width below 0.3 um, where the kit's PCell draws no contacts otherwise |
+| `--ratio` | mirror | whole counts of at least 1, at most 8 branches and at most 64 units after doubling |
+| `--fingers` | pair | 1 to 32, even for abba and quad |
+| `--style` | pair | abab, abba or quad |
+| `--dummies` | both | 0 to 8 at each end of a row |
+
+At these bounds a row holds at most 64 units and 16 dummies. A 10 um gate gives a pitch of 10.98 um, so the longest mirror and the longest one-row pair measure 883 um by at most 21 um, and the largest cross-quad 532 x 31.5 um.
+
+### res
+
+| parameter | bound |
+| --- | --- |
+| `--dev` | rppd |
+| `--unit` | a resistance above the two contact heads, 70 Ohm at w = 1 um, whose unit length lies between the kit's minimum of 0.5 um and 400 um |
+| `--w` | from the kit's minimum of 0.5 um to 10 um, on the kit's 5 nm grid |
+| `--series`, `--resistors` | one of the two, whole counts of at least 1, at most 8 resistors |
+| `--trim` | 0 to 5 bits, on a trimmed resistor of at least 2 units, with a step that the rule under Trim can meet |
+| `--step` | 0.1 to 10 % |
+| all counts together | at most 480 units in the bank, trim resistors and dummies included, and a bank of at most 1 mm |
+
+The widest trim switch must stay at or below 10 um. At the bounds the bank is at most 1 mm wide, and its height is the unit length plus about 20 um of tracks, switches and ring.
+
+### cap
+
+| parameter | bound |
+| --- | --- |
+| `--dev` | cap_cmim |
+| `--units` | a square count n² with n from 1 to 16, and a cell of at most 1 mm on a side |
+| `--unit` | a capacitance above zero, with an optional suffix f, p, n, u or m, whose side lies between 1.64 um (TM1.a, 4.30 fF) and 75 um (MIM.g), and at most cmim_maxC (8 pF) |
+| `--ratio` | a:b with whole counts of at least 1, N·a/(a+b) whole, and both capacitors joined side by side as described under Structure |
 
 ## Cells signed off
 
@@ -156,6 +350,11 @@ The cells below are built by `make prims` and judged by `signoff run signoff/pri
 | pair_pmos_abab_3_w4_l0p5 | `luc prim pair --dev sg13_lv_pmos --w 4 --l 0.5 --fingers 3 --style abab --dummies 2` | 19.6 x 12.0 | 236 | 15.7 | pass | pass, 10 devices |
 | pair_nmos_quad_2_w1_l0p13 | `luc prim pair --dev sg13_lv_nmos --w 1 --l 0.13 --fingers 2 --style quad --dummies 0` | 7.8 x 13.1 | 101 | 7.2 | pass | pass, 4 devices |
 | pair_pmos_quad_4_w2_l2 | `luc prim pair --dev sg13_lv_pmos --w 2 --l 2 --fingers 4 --style quad --dummies 1` | 22.7 x 15.5 | 351 | 29.6 | pass | pass, 12 devices |
+| res_rppd_5k_12_t3 | `luc prim res --dev rppd --unit 5k --series 12 --trim 3` | 228.4 x 38.7 | 8830 | 696.6 | pass | pass, 115 devices |
+| res_rppd_2k_2_5 | `luc prim res --dev rppd --unit 2k --resistors 2:5` | 21.5 x 15.2 | 325 | 17.7 | pass | pass, 9 devices |
+| cap_cmim_16_100f | `luc prim cap --dev cap_cmim --units 16` | 59.9 x 59.9 | 3583 | 84.6 | pass | pass, 36 devices |
+| cap_cmim_16_1_3_100f | `luc prim cap --dev cap_cmim --units 16 --ratio 1:3` | 59.9 x 59.9 | 3583 | 90.2 | pass | pass, 36 devices |
+| cap_cmim_100_3_2_90f | `luc prim cap --dev cap_cmim --units 100 --ratio 3:2 --unit 90f` | 115.5 x 115.5 | 13349 | 358.5 | pass | pass, 144 devices |
 
 ## Mirror and pair benches
 
@@ -175,7 +374,7 @@ Note that signoff's LVS refuses a cell whose schematic holds no device, and a lo
 
 ## Geometric checks
 
-`luc check npn|ring|mirror|pair GDS` are the project's own checks. signoff does not make them. They read the GDS and the kit's layer table. npn units are assigned to Q1 and Q2 by tracing each emitter through the metal stack to a labelled pin. A MOS channel (GatPoly over Activ) is assigned to the drain label found on the source or drain beside it, traced through Cont and the metal stack. GatPoly is left out of that connectivity, so a gate does not join its source to its drain.
+`luc check npn|ring|mirror|pair|res|cap GDS` are the project's own checks. signoff does not make them. They read the GDS and the kit's layer table. npn units are assigned to Q1 and Q2 by tracing each emitter through the metal stack to a labelled pin. A MOS channel (GatPoly over Activ) is assigned to the drain label found on the source or drain beside it, traced through Cont and the metal stack. GatPoly is left out of that connectivity, so a gate does not join its source to its drain. The units of a res bank are assigned to resistors by tracing each body, PolyRes and GatPoly as one conductor, through Cont and the metal stack to Metal3. Activ is left out, so a trim switch does not join its source to its drain, and the TAP and SW labels count for resistor 1. The units of a cap array are assigned by tracing the top plate through Vmim, TopMetal1, TopVia1 and Metal5, and the bottom plate from the Metal5 under the MIM, to the labels.
 
 | check | passes when |
 | --- | --- |
@@ -183,9 +382,15 @@ Note that signoff's LVS refuses a cell whose schematic holds no device, and a lo
 | npn.dummies | every position of the grid's outer ring holds a unit that belongs to neither Q1 nor Q2 |
 | mirror.centroid | for each output, its gate centroid lies within 1 database unit of the reference's, and neither net is shorted to another drain net or shares a channel with one |
 | pair.centroid | the gate centroids of DA and DB lie within 1 database unit of each other, on the same terms |
-| npn.guard_ring, ring.guard_ring | one closed tap loop with exactly one hole encloses the protected box, carries contacts, has a closed Metal1 loop over it and a Metal1 label of its net |
+| res.pitch | every unit (PolyRes) has the same size and the same bottom edge, the left edges lie on one pitch, and the GatPoly heads and contacts sit at the same place relative to the body in every unit |
+| res.dummies | the leftmost and the rightmost unit are each on a net that carries a VSS label and no TOP, BOTTOM, TAP or SW label |
+| res.centroid | where two or more resistors are labelled, the mean unit centres in x of any two resistors lie within one unit pitch of each other, and no unit is on the nets of two resistors |
+| cap.pitch | all MIM units have one size and one Vmim arrangement and lie on one grid, with equal steps in x and in y and the same step in both within 1 dbu, and every inner position holds one unit |
+| cap.dummies | every position of the grid's outer ring holds a unit whose top and bottom plates are both on VSS and carry no TOP or BOTTOM label |
+| cap.centroid | with two capacitors, the MIM centroids of the units on TOP1 and BOTTOM1 and on TOP2 and BOTTOM2 lie within 1 dbu; no two of TOP1, BOTTOM1, TOP2, BOTTOM2 and VSS are shorted, and every unit with a plate on a capacitor has both plates on that capacitor |
+| npn.guard_ring, ring.guard_ring, res.guard_ring | one closed tap loop with exactly one hole encloses the protected box, carries contacts, has a closed Metal1 loop over it and a Metal1 label of its net; for a res bank the box holds every PolyRes and GatPoly shape, the trim switches included |
 
-The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid, no channel beside an asked net). `make test` runs the npn check on every centroid cell above, the ring check on both rings, the mirror check on every mirror and the pair check on every abba and quad pair. The plain cell npn_1x7_plain and the abab pair have no common centroid by design and are left out. On pair_pmos_abab_3_w4_l0p5 the pair check reports the halves 1.48 um apart, one unit pitch.
+The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid, no channel beside an asked net; for a res bank no PolyRes, fewer than three units, units not in one row, a PolyRes that is not a rectangle, or no TOP or BOTTOM label; for a cap array no MIM, a MIM that is not a rectangle, a grid smaller than 3x3, or plate labels missing or mixed). `make test` runs the npn check on every centroid cell above, the ring check on both rings, the mirror check on every mirror, the pair check on every abba and quad pair, the res check on both banks and the cap check on the three arrays. The plain cell npn_1x7_plain and the abab pair have no common centroid by design and are left out. On pair_pmos_abab_3_w4_l0p5 the pair check reports the halves 1.48 um apart, one unit pitch.
 
 Two planted faults of `signoff/primitives.toml` test these checks. `guard_ring_deleted` removes the guard ring from the npn primitive, and `mirror_row_not_mirrored` repeats the left half of a mirror's row instead of mirroring it. `make check-geometry` must fail on each.
 
@@ -203,7 +408,7 @@ Two planted faults of `signoff/primitives.toml` test these checks. `guard_ring_d
 
 The LU.b distance is found by bisection on a Minkowski sum of the ties with a polygon inscribed in a circle, so it is never below the true distance and less than 0.01 um above it. Spaces are measured up to 2 um beyond each rule, and a rule with no neighbour that near is reported as a margin of at least 2 um. Note that the script's LU.b is stricter than the deck's, which flags only N+ shapes that do not touch the grown tie region at all and counts a tie without a contact.
 
-`make test` runs the script on every primitive cell. The margins below are from `make check-rules` on 2026-12-25. No cell has a Metal2 to Metal5 part wider than 0.39 um, except the npn arrays' emitter pads on Metal2, which have no neighbour within 2.24 um over a run above 1 um. No cell has a part wider than 10 um or any TopMetal2.
+`make test` runs the script on every primitive cell. The margins below are from `make check-rules` on 2026-12-25. No cell has a Metal2 to Metal5 part wider than 0.39 um, except the npn arrays' emitter pads on Metal2, which have no neighbour within 2.24 um over a run above 1 um, and the cap arrays' Metal5 plates, which lie 0.8 um apart. No cell has a part wider than 10 um that the script reports, and no cell has any TopMetal2.
 
 | cell | LU.b margin (um) | M1.e margin (um) | M2.e margin (um) |
 | --- | --- | --- | --- |
@@ -216,5 +421,8 @@ The LU.b distance is found by bisection on a Minkowski sum of the ties with a po
 | pair_pmos_abab_3_w4_l0p5 | no N+ area | 0.800 | no wide part |
 | pair_nmos_quad_2_w1_l0p13 | 17.295 | 0.900 | no wide part |
 | pair_pmos_quad_4_w2_l2 | no N+ area | 0.900 | no wide part |
+| res_rppd_5k_12_t3 | 14.130 | 1.350 | no wide part |
+| res_rppd_2k_2_5 | no N+ area | 1.350 | no wide part |
+| cap_cmim_16_100f, cap_cmim_16_1_3_100f, cap_cmim_100_3_2_90f | no N+ area | no wide part | 0.560 on Metal5 |
 
 On npn_1x8 both worst margins were also worked out with plain arithmetic from the coordinates of the drawn shapes, listed with klayout.db, independently of the script's method. The worst Metal1 space lies between the guard ring's inner left edge at x = −15.750 um and the vertical substrate-grid strap whose left edge is at x = −14.640 um, which is 1.110 um. The script gives 1.110 um. The worst LU.b point is the bottom edge of a unit's N+ strip at y = −11.440 um, inside a p+ tie ring whose hole reaches y = −9.340 um above it, which is 2.100 um. The script gives 2.100 um.
