@@ -236,6 +236,7 @@ def test_example_writes_three_files(tmp_path):
     assert run.returncode == 0, run.stderr
     name = "cap_cmim_16_100f"
     assert sorted(os.listdir(tmp_path / "out")) == [f"{name}.gds", f"{name}.pins.json", f"{name}.spice"]
+    assert f"{name}: unit cap_cmim 8.11 x 8.11 um, 99.96 fF (asked 100f)" in run.stdout.splitlines()
 
 
 @pytest.fixture(scope="module")

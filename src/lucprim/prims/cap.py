@@ -253,13 +253,14 @@ class Cap(Cell):
             raise CellError(f"unknown device {dev}: the cap primitive draws {', '.join(DEVICES)}")
         rows = arrangement(units, ratio)
         kit = kit or Kit()
+        asked = str(unit).strip()
         value = farads(unit, "unit")
-        side, drawn = unit_side(kit, value, str(unit).strip())
+        side, drawn = unit_side(kit, value, asked)
         pitch = round(side + GAP, 3)
         columns = len(rows[0])
         extent = round(columns * pitch - GAP + 2 * kit.rule("Mim_c"), 3)
         if extent > MAX_CELL_SIDE:
-            raise CellError(f"units {units} of {str(unit).strip()} give a cell side of {extent:g} um, "
+            raise CellError(f"units {units} of {asked} give a cell side of {extent:g} um, "
                             f"above the bound of {MAX_CELL_SIDE:g} um")
         counts = {}
         for row in rows:
@@ -314,7 +315,7 @@ class Cap(Cell):
         self.pitch = pitch
         self.value = drawn
         self.capacitances = {role: count * drawn for role, count in counts.items() if role != DUMMY}
-        self.report = [f"{name}: unit {dev} {side:g} x {side:g} um, {drawn * 1e15:.2f} fF (asked {str(unit).strip()})"]
+        self.report = [f"{name}: unit {dev} {side:g} x {side:g} um, {drawn * 1e15:.2f} fF (asked {asked})"]
 
     @staticmethod
     def _ties(draw, plate, step, x, y, side):
