@@ -1,16 +1,13 @@
-import argparse
 import math
 import re
 import sys
 from collections import Counter
 from dataclasses import dataclass
 from fractions import Fraction
-from functools import cache
 
 import klayout.db as db
 
-from ..kit import Kit, KitError
-from .geometry import GeometryError, Result, _Design
+from .geometry import ArgumentParser, GeometryError, Result, layer_table, run, _Design, _Nets
 
 LAYER_NAMES = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")
 STACK = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")  # each joined to the next; MIM is the top plate
@@ -20,52 +17,13 @@ PLATE = re.compile(r"(TOP|BOTTOM)([0-9]*)")
 GROUND = "VSS"
 
 
-@cache
 def layers():
-    """Layer name to (layer, datatype), and each plate metal's label layers, from the kit's layer table."""
-    kit = Kit()
-    table = {name: kit.layer(name) for name in LAYER_NAMES}
-    table.update({(metal, purpose): kit.layer(metal, purpose) for metal in METALS for purpose in LABEL_PURPOSES})
-    return table
+    return layer_table(LAYER_NAMES, METALS, LABEL_PURPOSES)
 
 
-def _region(design, name):
-    index = design.layout.find_layer(*layers()[name])
-    return db.Region() if index is None else db.Region(design.top.begin_shapes_rec(index))
-
-
-class _Plates:
-    """Nets of the plate stack: MIM through Vmim to TopMetal1, TopVia1 to Metal5, with the labels of each net."""
-
-    def __init__(self, design):
-        self.extractor = db.LayoutToNetlist(design.top.name, design.dbu)
-        self.layers = {}
-        for name in STACK:
-            shapes = _region(design, name)
-            self.extractor.register(shapes, name)
-            self.extractor.connect(shapes)
-            self.layers[name] = shapes
-        for lower, upper in zip(STACK, STACK[1:]):
-            self.extractor.connect(self.layers[lower], self.layers[upper])
-        self.extractor.extract_netlist()
-        # labels are probed rather than connected, because the extractor joins several labels of one net into one name
-        self.names = {}
-        for metal in METALS:
-            for purpose in LABEL_PURPOSES:
-                index = design.layout.find_layer(*layers()[(metal, purpose)])
-                if index is None:
-                    continue
-                for text in db.Texts(design.top.begin_shapes_rec(index)).each():
-                    net = self.extractor.probe_net(self.layers[metal], db.Point(text.x, text.y))
-                    if net is not None:
-                        self.names.setdefault(net.cluster_id, set()).add(text.string)
-
-    def net(self, layer, point):
-        """The net's id and its labels, or None and no labels where the layer is absent."""
-        net = self.extractor.probe_net(self.layers[layer], point)
-        if net is None:
-            return None, frozenset()
-        return net.cluster_id, frozenset(self.names.get(net.cluster_id, ()))
+def _plates(design):
+    """Nets of the plate stack, MIM through Vmim to TopMetal1 and TopVia1 to Metal5, with the labels of each net."""
+    return _Nets(design, chain=[(name, design.region(name).dup()) for name in STACK], metals=METALS)
 
 
 @dataclass
@@ -85,10 +43,10 @@ class _Unit:
 
 
 def _units(design, plates):
-    mims = _region(design, "MIM").merged()
+    mims = design.region("MIM").merged()
     if mims.is_empty():
         raise GeometryError(f"{design.path}: no MIM shapes")
-    vias = _region(design, "Vmim")
+    vias = design.region("Vmim")
     units = []
     for polygon in mims.each():
         box = polygon.bbox()
@@ -297,8 +255,8 @@ def _dbu_text(value):
 
 def check_cap(path, tolerance_dbu=1):
     """Pitch and orientation, dummy ring and, for two capacitors, common centroid of a cap_cmim array cell."""
-    design = _Design(path)
-    plates = _Plates(design)
+    design = _Design(path, layers(), LABEL_PURPOSES)
+    plates = _plates(design)
     units = _units(design, plates)
     grid = _grid(design, units)
     suffixes = _capacitors(design, plates)
@@ -308,25 +266,10 @@ def check_cap(path, tolerance_dbu=1):
     return results
 
 
-class _ArgumentParser(argparse.ArgumentParser):
-    def error(self, message):
-        raise GeometryError(" ".join(message.split()))
-
-
 def main(argv=None):
-    parser = _ArgumentParser(prog="cap", description="Pitch, dummy ring and common centroid of a cap_cmim array.")
+    parser = ArgumentParser(prog="cap", description="Pitch, dummy ring and common centroid of a cap_cmim array.")
     parser.add_argument("gds")
-    try:
-        options = parser.parse_args(argv)
-        results = check_cap(options.gds)
-    except (GeometryError, KitError) as error:
-        print(f"geometry: error: {error}", file=sys.stderr)
-        return 2
-    for result in results:
-        print(result.line())
-    passed = all(result.passed for result in results)
-    print("GEOMETRY PASS" if passed else "GEOMETRY FAIL")
-    return 0 if passed else 1
+    return run(parser, argv, lambda options: check_cap(options.gds))
 
 
 if __name__ == "__main__":

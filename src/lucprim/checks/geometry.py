@@ -20,12 +20,16 @@ LABEL_PURPOSES = ("text", "pin")
 
 
 @cache
-def layers():
+def layer_table(names, metals, purposes):
     """Layer name to (layer, datatype), and each metal's label layers, from the kit's layer table."""
     kit = Kit()
-    table = {name: kit.layer(name) for name in LAYER_NAMES}
-    table.update({(metal, purpose): kit.layer(metal, purpose) for metal in METALS for purpose in LABEL_PURPOSES})
+    table = {name: kit.layer(name) for name in names}
+    table.update({(metal, purpose): kit.layer(metal, purpose) for metal in metals for purpose in purposes})
     return table
+
+
+def layers():
+    return layer_table(LAYER_NAMES, METALS, LABEL_PURPOSES)
 
 
 class GeometryError(Exception):
@@ -48,23 +52,28 @@ class Result:
 class _Design:
     """One GDS file read into a layout with exactly one top cell; shapes are read through the hierarchy."""
 
-    def __init__(self, path):
+    def __init__(self, path, table=None, purposes=LABEL_PURPOSES):
         self.layout, self.top = read_one_top(path, GeometryError)
         self.path = Path(path)
         self.dbu = self.layout.dbu
         self._regions = {}
+        self._table = table
+        self._purposes = purposes
+
+    def layer(self, key):
+        return (self._table or layers())[key]
 
     def region(self, name):
         if name not in self._regions:
-            index = self.layout.find_layer(*layers()[name])
+            index = self.layout.find_layer(*self.layer(name))
             shapes = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
             self._regions[name] = shapes
         return self._regions[name]
 
     def labels(self, metal):
         texts = db.Texts()
-        for purpose in LABEL_PURPOSES:
-            index = self.layout.find_layer(*layers()[(metal, purpose)])
+        for purpose in self._purposes:
+            index = self.layout.find_layer(*self.layer((metal, purpose)))
             if index is not None:
                 texts += db.Texts(self.top.begin_shapes_rec(index))
         return texts
@@ -83,11 +92,13 @@ class _Nets:
     gates do not short sources to drains and a Cont on a poly head touches Metal1 only.
     """
 
-    def __init__(self, design, devices=False):
+    def __init__(self, design, devices=False, chain=None, metals=METALS):
+        """chain, where given, is the list of (name, region) from the lowest conductor up, each joined to the next."""
         self.extractor = db.LayoutToNetlist(design.top.name, design.dbu)
         self.layers = {}
-        chain = [("Diffusion", design.region("Activ") - design.region("GatPoly")), ("Cont", design.region("Cont").dup())] if devices else []
-        chain += [(name, design.region(name).dup()) for name in STACK]
+        if chain is None:
+            chain = [("Diffusion", design.region("Activ") - design.region("GatPoly")), ("Cont", design.region("Cont").dup())] if devices else []
+            chain += [(name, design.region(name).dup()) for name in STACK]
         for name, shapes in chain:
             self.extractor.register(shapes, name)
             self.extractor.connect(shapes)
@@ -97,15 +108,21 @@ class _Nets:
         self.extractor.extract_netlist()
         # labels are probed rather than connected, because the extractor joins several labels of one net into one name
         self.names = {}
-        for metal in METALS:
+        for metal in metals:
             for text in design.labels(metal).each():
                 net = self.extractor.probe_net(self.layers[metal], db.Point(text.x, text.y))
                 if net is not None:
                     self.names.setdefault(net.cluster_id, set()).add(text.string)
 
-    def labels_at(self, layer, point):
+    def net(self, layer, point):
+        """The net's id and its labels, or None and no labels where nothing of the layer lies at the point."""
         net = self.extractor.probe_net(self.layers[layer], point)
-        return frozenset() if net is None else frozenset(self.names.get(net.cluster_id, ()))
+        if net is None:
+            return None, frozenset()
+        return net.cluster_id, frozenset(self.names.get(net.cluster_id, ()))
+
+    def labels_at(self, layer, point):
+        return self.net(layer, point)[1]
 
     def shorted(self, first, second):
         return any(first in names and second in names for names in self.names.values())
@@ -536,13 +553,13 @@ def check_pair(path, a="DA", b="DB", tolerance_dbu=1):
     return _gate_result(design, nets, channels, asked, a, b, tolerance_dbu, "pair.centroid")
 
 
-class _ArgumentParser(argparse.ArgumentParser):
+class ArgumentParser(argparse.ArgumentParser):
     def error(self, message):
         raise GeometryError(" ".join(message.split()))
 
 
 def main(argv=None):
-    parser = _ArgumentParser(prog="geometry", description="Geometric checks on generated GDS files.")
+    parser = ArgumentParser(prog="geometry", description="Geometric checks on generated GDS files.")
     commands = parser.add_subparsers(dest="command", required=True)
     npn = commands.add_parser("npn", help="common centroid, dummy ring and guard ring of an npn array")
     npn.add_argument("gds")
@@ -560,19 +577,31 @@ def main(argv=None):
     pair.add_argument("gds")
     pair.add_argument("--a", default="DA", help="net label of one half's drains")
     pair.add_argument("--b", default="DB", help="net label of the other half's drains")
+    return run(parser, argv, _dispatch)
+
+
+def _dispatch(options):
+    if options.command == "npn":
+        return check_npn(options.gds, options.q1, options.q2)
+    if options.command == "ring":
+        return [check_ring(options.gds, options.box, options.net)]
+    if options.command == "mirror":
+        return check_mirror(options.gds, options.reference, options.outputs)
+    return [check_pair(options.gds, options.a, options.b)]
+
+
+def run(parser, argv, check):
+    """Parse argv, run check on the options and report; exit 2 when the check cannot run."""
     try:
-        options = parser.parse_args(argv)
-        if options.command == "npn":
-            results = check_npn(options.gds, options.q1, options.q2)
-        elif options.command == "ring":
-            results = [check_ring(options.gds, options.box, options.net)]
-        elif options.command == "mirror":
-            results = check_mirror(options.gds, options.reference, options.outputs)
-        else:
-            results = [check_pair(options.gds, options.a, options.b)]
+        results = check(parser.parse_args(argv))
     except (GeometryError, KitError) as error:
         print(f"geometry: error: {error}", file=sys.stderr)
         return 2
+    return report(results)
+
+
+def report(results):
+    """Print one line for each result and the verdict; the exit code is 0 when every result passes, else 1."""
     for result in results:
         print(result.line())
     passed = all(result.passed for result in results)

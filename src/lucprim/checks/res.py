@@ -1,16 +1,13 @@
-import argparse
 import itertools
 import re
 import sys
 from collections import Counter
 from dataclasses import dataclass
 from fractions import Fraction
-from functools import cache
 
 import klayout.db as db
 
-from ..kit import Kit, KitError
-from .geometry import GeometryError, Result, _Design, _ring_result
+from .geometry import ArgumentParser, GeometryError, Result, layer_table, run, _Design, _Nets, _ring_result
 
 LAYER_NAMES = ("PolyRes", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Activ", "pSD", "NWell")
 STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
@@ -22,63 +19,19 @@ GROUND = "VSS"
 TRIMMED = "1"  # the resistor that carries the trim nets TAP and SW0, SW1, ...
 
 
-@cache
 def layers():
-    """Layer name to (layer, datatype), and each metal's label layers, from the kit's layer table."""
-    kit = Kit()
-    table = {name: kit.layer(name) for name in LAYER_NAMES}
-    table.update({(metal, purpose): kit.layer(metal, purpose) for metal in METALS for purpose in LABEL_PURPOSES})
-    return table
+    return layer_table(LAYER_NAMES, METALS, LABEL_PURPOSES)
 
 
-class _Bank(_Design):
-    """A GDS read with this check's layer table, so that the guard-ring check also sees labels on the label purpose."""
-
-    def region(self, name):
-        if name not in self._regions:
-            index = self.layout.find_layer(*layers()[name])
-            self._regions[name] = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
-        return self._regions[name]
-
-    def labels(self, metal):
-        texts = db.Texts()
-        for purpose in LABEL_PURPOSES:
-            index = self.layout.find_layer(*layers()[(metal, purpose)])
-            if index is not None:
-                texts += db.Texts(self.top.begin_shapes_rec(index))
-        return texts
-
-
-class _Nets:
-    """Nets of the resistor bodies and the metal stack, with the labels of each net.
+def _nets(design):
+    """Nets of the resistor bodies and the metal stack, with the labels of each net, and the bodies.
 
     PolyRes and GatPoly form one conductor, so a unit joins the nets at its two ends. Activ stays out, so
     that a trim switch does not join its source to its drain.
     """
-
-    def __init__(self, design):
-        self.extractor = db.LayoutToNetlist(design.top.name, design.dbu)
-        self.body = (design.region("PolyRes") + design.region("GatPoly")).merged()
-        chain = [("Body", self.body)] + [(name, design.region(name).dup()) for name in STACK]
-        self.layers = {}
-        for name, shapes in chain:
-            self.extractor.register(shapes, name)
-            self.extractor.connect(shapes)
-            self.layers[name] = shapes
-        for (lower, _), (upper, _) in zip(chain, chain[1:]):
-            self.extractor.connect(self.layers[lower], self.layers[upper])
-        self.extractor.extract_netlist()
-        # labels are probed rather than connected, because the extractor joins several labels of one net into one name
-        self.names = {}
-        for metal in METALS:
-            for text in design.labels(metal).each():
-                net = self.extractor.probe_net(self.layers[metal], db.Point(text.x, text.y))
-                if net is not None:
-                    self.names.setdefault(net.cluster_id, set()).add(text.string)
-
-    def labels_at(self, layer, point):
-        net = self.extractor.probe_net(self.layers[layer], point)
-        return frozenset() if net is None else frozenset(self.names.get(net.cluster_id, ()))
+    body = (design.region("PolyRes") + design.region("GatPoly")).merged()
+    chain = [("Body", body)] + [(name, design.region(name).dup()) for name in STACK]
+    return _Nets(design, chain=chain, metals=METALS), body
 
 
 @dataclass
@@ -97,8 +50,8 @@ def _shapes_relative(region, box):
     return tuple(sorted(tuple((point.x, point.y) for point in polygon.each_point_hull()) for polygon in moved))
 
 
-def _units(design, nets):
-    """One unit per PolyRes polygon, in order along x."""
+def _units(design, nets, conductor):
+    """One unit per PolyRes polygon, in order along x; conductor is the merged PolyRes and GatPoly."""
     bodies = design.region("PolyRes").merged()
     if bodies.is_empty():
         raise GeometryError(f"{design.path}: no PolyRes shapes")
@@ -109,7 +62,7 @@ def _units(design, nets):
         box = polygon.bbox()
         if not polygon.is_box():
             raise GeometryError(f"{design.path}: PolyRes at {design.box_um(box)} um is not a rectangle")
-        body = nets.body.interacting(db.Region(box))
+        body = conductor.interacting(db.Region(box))
         heads = (_shapes_relative(gates & body, box), _shapes_relative(contacts & body, box))
         labels = nets.labels_at("Body", box.center())
         units.append(_Unit(box, heads, labels))
@@ -283,9 +236,10 @@ def _tolerance(value):
 def check_res(path, tolerance_pitch=1.0):
     """Pitch and orientation, end dummies, common centroid of several resistors and guard ring of an rppd bank."""
     tolerance = _tolerance(tolerance_pitch)
-    design = _Bank(path)
-    nets = _Nets(design)
-    units = _units(design, nets)
+    # the guard-ring check below reads labels through this table too, the label purpose included
+    design = _Design(path, layers(), LABEL_PURPOSES)
+    nets, conductor = _nets(design)
+    units = _units(design, nets, conductor)
     resistors = _resistors(design)
     pitch = _pitch(units)
     results = [_pitch_result(design, units, pitch), _dummies_result(design, units)]
@@ -297,26 +251,11 @@ def check_res(path, tolerance_pitch=1.0):
     return results
 
 
-class _ArgumentParser(argparse.ArgumentParser):
-    def error(self, message):
-        raise GeometryError(" ".join(message.split()))
-
-
 def main(argv=None):
-    parser = _ArgumentParser(prog="res", description="Pitch, end dummies, common centroid and guard ring of an rppd resistor bank.")
+    parser = ArgumentParser(prog="res", description="Pitch, end dummies, common centroid and guard ring of an rppd resistor bank.")
     parser.add_argument("gds")
     parser.add_argument("--tolerance", default="1", help="largest distance between two resistors' centroids, in unit pitches (default 1)")
-    try:
-        options = parser.parse_args(argv)
-        results = check_res(options.gds, options.tolerance)
-    except (GeometryError, KitError) as error:
-        print(f"geometry: error: {error}", file=sys.stderr)
-        return 2
-    for result in results:
-        print(result.line())
-    passed = all(result.passed for result in results)
-    print("GEOMETRY PASS" if passed else "GEOMETRY FAIL")
-    return 0 if passed else 1
+    return run(parser, argv, lambda options: check_res(options.gds, options.tolerance))
 
 
 if __name__ == "__main__":
