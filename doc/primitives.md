@@ -195,11 +195,13 @@ The bench `designs/res/res_trim.sp` runs on the extracted cells at the three cor
 | slow_cold_low (kOhm) | 65.348 | 64.520 | 63.772 | 63.092 | 62.472 | 61.905 | 61.383 | 60.903 |
 | fast_hot_high (kOhm) | 54.733 | 54.108 | 53.543 | 53.024 | 52.578 | 52.138 | 51.734 | 51.357 |
 
-A dead switch gives a step of zero, and two exchanged switches give a negative step, so either fails res_trim_step_min. A trim whose resistance rises with the code fails res_trim_step. At fast_hot_high the switches' on-resistance is highest, and the mean step falls to 0.88 %.
+A dead switch gives a step of zero, and two exchanged switches give a negative step, so either fails res_trim_step_min. The planted fault `trim_switches_exchanged` of `signoff/primitives.toml` gives the switch of RT0 the gate TRIM1 and the switch of RT1 the gate TRIM0, in the layout and the netlist alike, so that LVS passes, and signoff finds that res_trim_step_min fails. A trim whose resistance rises with the code fails res_trim_step. At fast_hot_high the switches' on-resistance is highest, and the mean step falls to 0.88 %.
 
 ### Check against a hand calculation
 
-With the kit's values at 27 C, one unit of w = 1 um and l = 19.19 um is 260 · 19.19 / 1.012 + 2 · 35 = 5000.2 Ohm. Code 0 of the trimmed bank is 12 units, 60.002 kOhm, against 60.000 kOhm from the bench at tt. Code 7 with ideal switches is 9 + 1 / (1/3 + 7/56) = 11.182 units, 55.911 kOhm, against 55.922 kOhm from the bench. The 0.02 % between them is the switches' on-resistance. A factor of 2 in the sheet resistance, or a trim resistor of the wrong weight, would stand out at once.
+With the kit's values at 27 C, one unit of w = 1 um and l = 19.19 um is 260 · 19.19 / 1.012 + 2 · 35 = 5000.2 Ohm. Code 0 of the trimmed bank is 12 units, 60.002 kOhm, against 60.000 kOhm from the bench at tt. Code 7 with ideal switches is 9 + 1 / (1/3 + 7/56) = 11.182 units, 55.911 kOhm, against 55.922 kOhm from the bench. The 0.02 % between them is the switches' on-resistance. A factor of 2 in the sheet resistance, or a trim resistor of the wrong weight, would stand out at once. The steps over their mean that the primitive computes from the unit counts, 0.757 to 1.305, agree with the bench's 0.758 to 1.304 at tt.
+
+The switch figure of the bench is compared with the separate run of `make study-switch-ron`. At tt that run gives 1.129 kOhm·um, so the 1.08 um switch of RT0 has 1045 Ohm against RT0's 56 units of 5000.2 Ohm, 280.0 kOhm, which is 0.373 %. The bench gives 0.371 % for the largest of the three switches at tt, and all three are sized for the same fraction.
 
 ## cap
 
@@ -244,7 +246,7 @@ A top-plate pin covers the top plate of one unit of its capacitor. A bottom-plat
 
 ### Capacitance after extraction
 
-The bench `designs/cap/cap_value.sp` drives a top plate with 1 V AC at 1 MHz and holds every other port at AC ground. It measures the current into the bottom plate through a 0 V source and takes C = |I|/(2πf). Each capacitor of a split cell is driven in its own instance. The rows `cap_1_3_ratio_error` and `cap_3_2_ratio_error` of `signoff/primitives.toml` are the project's own. They hold 100·|(C2/C1)/(b/a) − 1| to at most 1 % at every corner. The figures below are from `signoff sim` of the `cap` bench at each corner on 2026-12-25.
+The bench `designs/cap/cap_value.sp` drives a top plate with 1 V AC at 1 MHz and holds every other port at AC ground. It measures the current into the bottom plate through a 0 V source and takes C = |I|/(2πf). Each capacitor of a split cell is driven in its own instance. The rows `cap_1_3_ratio_error` and `cap_3_2_ratio_error` of `signoff/primitives.toml` are the project's own. They hold 100·|(C2/C1)/(b/a) − 1| to at most 1 % at every corner. The figures below are from `signoff run signoff/primitives.toml` on 2026-12-25.
 
 | corner | cap_cmim_16_100f (pF) | cap_cmim_16_1_3_100f C1, C2 (pF) | ratio error | cap_cmim_100_3_2_90f C1, C2 (pF) | ratio error |
 | --- | --- | --- | --- | --- | --- |
