@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import sys
 
 from .cell import CellError
@@ -94,15 +95,9 @@ def parser():
 def main(argv=None):
     arguments = parser().parse_args(argv)
     if arguments.command == "check":
-        if arguments.arguments[:1] == ["rules"]:
-            from .checks import rules
-            return rules.main(arguments.arguments[1:])
-        if arguments.arguments[:1] == ["res"]:
-            from .checks import res
-            return res.main(arguments.arguments[1:])
-        if arguments.arguments[:1] == ["cap"]:
-            from .checks import cap
-            return cap.main(arguments.arguments[1:])
+        kind = arguments.arguments[0] if arguments.arguments else None
+        if kind in ("rules", "res", "cap"):
+            return importlib.import_module(f".checks.{kind}", __package__).main(arguments.arguments[1:])
         from .checks import geometry
         return geometry.main(arguments.arguments)
     from .kit import Kit
