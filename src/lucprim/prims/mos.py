@@ -45,13 +45,17 @@ def device(dev):
     return DEVICES[dev]
 
 
-def size(kit, dev, key, value):
-    """A gate width or length in um, from a number or a string such as '2u', inside the kit's range."""
-    text = str(value).strip()
-    match = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)\s*(?:u|um)?", text)
+def parse_length(key, value):
+    """A length in um from a number or a string such as '2u'."""
+    match = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)\s*(?:u|um)?", str(value).strip())
     if isinstance(value, bool) or not match:
         raise CellError(f"{key} {value!r} is not a length in um")
-    number = float(match.group(1))
+    return float(match.group(1))
+
+
+def size(kit, dev, key, value):
+    """A gate width or length in um, from a number or a string such as '2u', inside the kit's range."""
+    number = parse_length(key, value)
     pcell = device(dev)["pcell"]
     low = _microns(kit.rules[f"{pcell}_min{key.upper()}"])
     high = _microns(kit.rules[f"{pcell}_max{key.upper()}"])

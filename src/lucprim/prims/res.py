@@ -8,7 +8,7 @@ import klayout.db as db
 from ..cell import Cell, CellError, Pin, check_name
 from ..kit import Kit
 from ..pcell import run_pcells
-from .mos import name_part, size as mos_size, size_text
+from .mos import name_part, parse_length, size as mos_size, size_text
 from .ring import assemble, draw_ring, tile_variant
 
 DEVICES = {"rppd": {"pcell": "rppd", "suffix": "G2"}}
@@ -313,11 +313,7 @@ class Res(Cell):
 
     @staticmethod
     def _width(kit, dev, w):
-        text = str(w).strip()
-        match = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)\s*(?:u|um)?", text)
-        if isinstance(w, bool) or not match:
-            raise CellError(f"w {w!r} is not a width in um")
-        width = float(match.group(1))
+        width = parse_length("w", w)
         low = float(kit.rules[f"{DEVICES[dev]['pcell']}_minW"].rstrip("u"))
         if not low - 1e-9 <= width <= MAX_WIDTH + 1e-9:
             raise CellError(f"w {width:g} um is outside {low:g} to {MAX_WIDTH:g} um")
