@@ -70,6 +70,16 @@ def without_klayout(folder):
     (["prim", "pair", "--fingers", "33"], "fingers 33 is outside 1 to 32"),
     (["prim", "pair", "--dummies", "9"], "dummies 9 is outside 0 to 8"),
     (["prim", "pair", "--w", "10.005"], "w 10.005 um is outside the kit's range"),
+    (["prim", "mirror", "--w", "2.003"], "w 2.003 um is not a multiple of the kit's 0.005 um grid"),
+    (["prim", "mirror", "--l", "1.0025"], "l 1.0025 um is not a multiple of the kit's 0.005 um grid"),
+    (["prim", "pair", "--w", "3.001"], "w 3.001 um is not a multiple of the kit's 0.005 um grid"),
+    (["prim", "pair", "--l", "0.513"], "l 0.513 um is not a multiple of the kit's 0.005 um grid"),
+    (["prim", "pair", "--w", "0.155"], "w 0.155 um is not a multiple of 0.01 um"),
+    (["prim", "ring", "--net", "VSS", "--width", "1.003"], "ring width 1.003 um is not a multiple of the kit's 0.005 um grid"),
+    (["prim", "ring", "--net", "VSS", "--box", "0,0,20.002,15"], "ring box x2 20.002 um is not a multiple of the kit's 0.005 um grid"),
+    (["prim", "ring", "--net", "VSS", "--box=-0.0025,0,20,15"], "ring box x1 -0.0025 um is not a multiple of the kit's 0.005 um grid"),
+    (["prim", "ring", "--net", "VDD", "--box", "0,0.001,20,15"], "ring box y1 0.001 um is not a multiple of the kit's 0.005 um grid"),
+    (["prim", "res", "--w", "1.002"], "w 1.002 um is not a multiple of the kit's 0.005 um grid"),
 ])
 def test_bound_refused_before_klayout(tmp_path, arguments, problem):
     environment = without_klayout(tmp_path)
@@ -98,6 +108,30 @@ def test_output_folder_is_regular_file(tmp_path):
     assert_one_line_error(run, "output folder")
     assert list(tmp_path.iterdir()) == [blocker]
     assert blocker.read_text() == ""
+
+
+def test_output_under_a_file_refused_before_klayout(tmp_path):
+    blocker = tmp_path / "out"
+    blocker.write_text("")
+    for out, problem in ((blocker, "output folder"), (blocker / "cells", f"lies under {blocker}, which is not a folder")):
+        run = luc(tmp_path, "prim", "mirror", "--out", str(out), environment=without_klayout(tmp_path))
+        assert_one_line_error(run, problem)
+        (tmp_path / "bin").rmdir()
+    assert list(tmp_path.iterdir()) == [blocker]
+    assert blocker.read_text() == ""
+
+
+def test_output_not_writable_refused_before_klayout(tmp_path):
+    # root may write to a folder of any permission bits, but the kernel's /sys refuses new files to everyone
+    run = luc(tmp_path, "prim", "pair", "--out", "/sys/lucprim-cells", environment=without_klayout(tmp_path))
+    assert_one_line_error(run, "output folder /sys/lucprim-cells cannot be written")
+    assert list(tmp_path.iterdir()) == [tmp_path / "bin"]
+
+
+def test_output_folder_made_when_missing(tmp_path):
+    run = luc(tmp_path, "prim", "ring", "--net", "VSS", "--out", str(tmp_path / "new" / "deeper"))
+    assert run.returncode == 0, run.stderr
+    assert sorted(os.listdir(tmp_path / "new" / "deeper")) == ["ring_vss.gds", "ring_vss.pins.json", "ring_vss.spice"]
 
 
 def test_ring_writes_three_files(tmp_path):

@@ -204,7 +204,7 @@ def test_quad_pair_netlist(quad_pair):
     (["prim", "mirror", "--l", "0.12"], "l 0.12 um is outside"),
     (["prim", "mirror", "--w", "10.5"], "w 10.5 um is outside"),
     (["prim", "mirror", "--w", "0.155"], "not a multiple of 0.01"),
-    (["prim", "mirror", "--l", "1.002"], "not a multiple of 0.005"),
+    (["prim", "mirror", "--l", "1.002"], "not a multiple of the kit's 0.005 um grid"),
     (["prim", "mirror", "--w", "4x"], "4x"),
     (["prim", "mirror", "--dummies", "-1"], "dummies -1"),
     (["prim", "mirror", "--dummies", "9"], "dummies 9"),

@@ -1,9 +1,11 @@
+import re
+
 import klayout.db as db
 import pytest
 
 from lucprim import CellError, Ring
 from lucprim.prims import ring
-from lucprim.prims.ring import check_ring_box, check_ring_options
+from lucprim.prims.ring import check_ring_box, check_ring_hole, check_ring_options, tile_side
 
 
 def layers(kit, path):
@@ -88,8 +90,8 @@ def test_width_refused(kit, width, message):
     (40, 40, 1000, 1000),
     (-1000, 999, -40, 1000),
 ])
-def test_box_at_bounds(box):
-    assert check_ring_box(box) == tuple(float(value) for value in box)
+def test_box_at_bounds(kit, box):
+    assert check_ring_box(kit, box) == tuple(float(value) for value in box)
 
 
 @pytest.mark.parametrize("box, message", [
@@ -106,9 +108,9 @@ def test_box_at_bounds(box):
     ("0,0,20,20", "is not four numbers"),
     (None, "is not four numbers"),
 ])
-def test_box_refused(box, message):
+def test_box_refused(kit, box, message):
     with pytest.raises(CellError, match=message):
-        check_ring_box(box)
+        check_ring_box(kit, box)
 
 
 @pytest.mark.parametrize("options", [
@@ -118,6 +120,9 @@ def test_box_refused(box, message):
     {"box": (0, 0, 20, float("inf"))},
     {"box": (0, 0, 20, 1000.005)},
     {"box": (5, 5, 0, 0)},
+    {"width": 1.003},
+    {"box": (0, 0, 20.002, 20)},
+    {"box": (0, 0, 0.3, 20)},
 ])
 def test_refused_before_klayout(kit, monkeypatch, options):
     def no_klayout(*arguments):
@@ -125,3 +130,40 @@ def test_refused_before_klayout(kit, monkeypatch, options):
     monkeypatch.setattr(ring, "run_pcells", no_klayout)
     with pytest.raises(CellError):
         Ring(net="VSS", kit=kit, **options)
+
+
+@pytest.mark.parametrize("tap, box", [
+    ("ntap1", (0, 0, 1.98, 5)),
+    ("ntap1", (0, 0, 5, 1.98)),
+    ("ptap1", (0, 0, 0.56, 0.56)),
+])
+def test_hole_at_smallest(kit, tap, box):
+    check_ring_hole(kit, tap, box)
+
+
+@pytest.mark.parametrize("tap, box, message", [
+    ("ntap1", (0, 0, 1.975, 5), "side 1.975 um is below the 1.98 um that the hole of the ntap1 ring needs"),
+    ("ntap1", (0, 0, 5, 1.975), "side 1.975 um is below the 1.98 um"),
+    ("ptap1", (0, 0, 0.365, 5), "side 0.365 um is below the 0.37 um that the hole of the ptap1 ring needs"),
+    # (0.555 - 2 x 0.03) x (0.56 - 2 x 0.03) um2 of pSD hole is just below the kit's 0.25 um2
+    ("ptap1", (0, 0, 0.555, 0.56), "the hole of the ptap1 ring is below the kit's smallest enclosed area"),
+    ("ptap1", (0, 0, 0.56, 0.555), "the hole of the ptap1 ring is below the kit's smallest enclosed area"),
+])
+def test_hole_too_small(kit, tap, box, message):
+    with pytest.raises(CellError, match=re.escape(message)):
+        check_ring_hole(kit, tap, box)
+
+
+@pytest.mark.parametrize("width, box, message", [
+    (1.003, (0, 0, 20, 20), "ring width 1.003 um is not a multiple of the kit's 0.005 um grid"),
+    (1, (0, 0, 20.0025, 20), "ring box x2 20.0025 um is not a multiple of the kit's 0.005 um grid"),
+    (1, (0, 0.001, 20, 20), "ring box y1 0.001 um is not a multiple of the kit's 0.005 um grid"),
+])
+def test_off_grid_refused(kit, width, box, message):
+    with pytest.raises(CellError, match=re.escape(message)):
+        Ring(net="VSS", box=box, width=width, kit=kit)
+
+
+@pytest.mark.parametrize("width, side", [(1.0, 1.0), (1.005, 1.0), (0.785, 0.78), (10.0, 10.0)])
+def test_tile_side_is_an_even_number_of_grid_steps(kit, width, side):
+    assert tile_side(kit, width) == side

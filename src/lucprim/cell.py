@@ -32,6 +32,28 @@ def check_name(name):
     return name
 
 
+def check_folder(folder):
+    """An output folder that is, or can be made, a writable folder; the command calls it before KLayout starts.
+
+    Writability is tried with a file that is removed again, since the permission bits say nothing to root
+    or on a read-only file system. Nothing is created.
+    """
+    path = Path(folder)
+    existing = path
+    while not os.path.lexists(existing):
+        existing = existing.parent
+    if not existing.is_dir():
+        where = "is" if existing == path else f"lies under {existing}, which is"
+        raise CellError(f"output folder {folder} {where} not a folder")
+    try:
+        descriptor, probe = tempfile.mkstemp(prefix=".lucprim-", dir=existing)
+    except OSError as error:
+        raise CellError(f"output folder {folder} cannot be written ({existing}: {error.strerror})") from None
+    os.close(descriptor)
+    os.unlink(probe)
+    return path
+
+
 class Cell:
     """One top cell in a klayout.db.Layout, its SPICE subcircuit and its pins."""
 

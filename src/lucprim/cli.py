@@ -2,7 +2,7 @@ import argparse
 import importlib
 import sys
 
-from .cell import CellError
+from .cell import CellError, check_folder
 from .kit import KitError
 from .pcell import PCellError
 
@@ -88,7 +88,7 @@ def parser():
 
     check = commands.add_parser("check", help="the project's own geometric checks on a GDS")
     check.add_argument("arguments", nargs=argparse.REMAINDER,
-                       help="npn GDS | ring GDS [--box ...] [--net ...] | mirror GDS | pair GDS | res GDS | cap GDS | rules GDS ...")
+                       help="npn GDS | ring GDS [--box ...] [--net ...] | mirror GDS | pair GDS | res GDS | cap GDS | rules GDS ... | grid GDS ...")
     return top
 
 
@@ -96,7 +96,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     if arguments.command == "check":
         kind = arguments.arguments[0] if arguments.arguments else None
-        if kind in ("rules", "res", "cap"):
+        if kind in ("rules", "res", "cap", "grid"):
             return importlib.import_module(f".checks.{kind}", __package__).main(arguments.arguments[1:])
         from .checks import geometry
         return geometry.main(arguments.arguments)
@@ -104,6 +104,7 @@ def main(argv=None):
     from .prims import Cap, Mirror, Npn, Pair, Res, Ring
     try:
         kit = Kit(arguments.kit)
+        check_folder(arguments.out)
         if arguments.primitive == "npn":
             cell = Npn(ratio=arguments.ratio, centroid=arguments.centroid, units=arguments.units,
                        tie=arguments.tie, dev=arguments.dev, name=arguments.name, kit=kit)

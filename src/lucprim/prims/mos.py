@@ -1,9 +1,9 @@
-import math
 import re
 
 import klayout.db as db
 
 from ..cell import CellError, Pin
+from ..grid import refuse_off_grid
 from ..pcell import run_pcells
 from .ring import assemble, draw_ring, tile_variant
 
@@ -33,6 +33,8 @@ RING_CLEARANCE = 1.0
 RING_WIDTH = 1.0
 IMPLANT_MARGIN = 0.3
 TIE_OVERLAP = 0.5
+NARROW_WIDTH = 0.3
+NARROW_STEP = 0.01
 
 
 def _microns(text):
@@ -61,10 +63,10 @@ def size(kit, dev, key, value):
     high = _microns(kit.rules[f"{pcell}_max{key.upper()}"])
     if not low - 1e-9 <= number <= high + 1e-9:
         raise CellError(f"{key} {number:g} um is outside the kit's range for {dev} ({low:g} to {high:g} um)")
+    refuse_off_grid(kit, key, number)
     # the kit's PCell draws a narrow finger without contacts unless it lies on a 10 nm step
-    step = 0.01 if key == "w" and number < 0.3 else kit.rule("grid")
-    if abs(number / step - round(number / step)) > 1e-6:
-        raise CellError(f"{key} {number:g} um is not a multiple of {step:g} um")
+    if key == "w" and number < NARROW_WIDTH and abs(number / NARROW_STEP - round(number / NARROW_STEP)) > 1e-6:
+        raise CellError(f"{key} {number:g} um is not a multiple of {NARROW_STEP:g} um, which a finger narrower than {NARROW_WIDTH:g} um needs")
     return round(number, 3)
 
 
@@ -135,18 +137,16 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
     info = device(dev)
     bulk = info["bulk"]
     pieces = run_pcells(kit, {f"{name}_unit": (info["pcell"], {"w": size_text(w), "l": size_text(l), "ng": 1}),
-                              **tile_variant(name, info["tap"], RING_WIDTH)})
+                              **tile_variant(kit, name, info["tap"], RING_WIDTH)})
     layout, top, draw, (unit, tile) = assemble(kit, pieces, name, [f"{name}_unit", f"{name}_tap"])
     geometry = unit_geometry(kit, layout, unit)
-    grid = kit.rule("grid")
-
-    def snap(value):
-        return round(math.ceil(value / grid - 1e-9) * grid, 3)
+    grid = draw.grid
 
     activ, gate = geometry["activ"], geometry["gate"]
     if abs(activ.bottom) > 1e-9 or abs(geometry["source"].bottom - geometry["drain"].bottom) > 1e-9:
         raise CellError("the kit's MOS cell is not drawn as expected (Activ from y = 0, bars of equal length)")
-    pitch = snap(activ.width() + UNIT_GAP)
+    # an even number of grid steps keeps the row's centre on the grid for any count of units
+    pitch = grid.even_up(activ.width() + UNIT_GAP)
     plan = track_plan(len(rows), source, drains)
     track_span = 2 * TRACK_CLEARANCE + TRACK_WIDTH + (len(plan) - 1) * TRACK_PITCH
     track_ys = [round(-(TRACK_CLEARANCE + TRACK_WIDTH / 2 + index * TRACK_PITCH), 3) for index in range(len(plan))]
@@ -160,27 +160,27 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
     gates = []
     for row in placed:
         for column, role in enumerate(row.roles):
-            x = round(column * pitch, 3)
+            x = grid.down(column * pitch)
             if row.facing > 0:
-                transform = db.DTrans(x, row.bottom)
+                draw.place(unit, x, row.bottom)
             else:
-                transform = db.DTrans(db.DTrans.M0, x, row.bottom + activ.height())
-            top.insert(db.DCellInstArray(unit.cell_index(), transform))
+                draw.place(unit, x, row.bottom + activ.height(), mirror=True)
             # the gate's outer end and the bars' inner ends, as placed
             gate_end = row.bottom + gate.top if row.facing > 0 else row.bottom + activ.height() - gate.top
             bar_end = row.bottom + geometry["source"].bottom
             if row.facing < 0:
                 bar_end = row.bottom + activ.height() - geometry["source"].bottom
-            gate_x = round(x + gate.center().x, 3)
-            source_x = round(x + geometry["source"].center().x, 3)
-            drain_x = round(x + geometry["drain"].center().x, 3)
+            # a gate of an odd number of grid steps has its centre between grid points, so what is centred
+            # on the gate (head, contact, strap ends) is centred on the grid point just left of it
+            gate_x = grid.down(x + gate.center().x)
+            gate_edges = (x + gate.left, x + gate.right)
             drain, gate_net, source = (None, None, None) if role == DUMMY else nets[role]
-            gates.append((gate_net, gate_x, gate_end, row))
-            bars["S"].append((source, source_x, bar_end, row, x))
-            bars["D"].append((drain, drain_x, bar_end, row, x))
+            gates.append((gate_net, gate_x, gate_end, row, gate_edges))
+            for key, net in (("S", source), ("D", drain)):
+                bar = geometry["source" if key == "S" else "drain"]
+                bars[key].append((net, grid.down(x + bar.center().x), bar_end, row, x, (x + bar.left, x + bar.right)))
 
-    bar_width = geometry["source"].width()
-    active_xs = [x for net, x, _, _, _ in bars["S"] + bars["D"] if net is not None]
+    active_xs = [x for net, x, *_ in bars["S"] + bars["D"] if net is not None]
     if not active_xs:
         raise CellError("a MOS primitive needs at least one unit that is not a dummy")
 
@@ -209,12 +209,12 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
         for y in ys:
             draw.via("Metal2", "Metal3", x, y)
         draw.rect("Metal3", x - JOIN_WIDTH / 2, min(ys), x + JOIN_WIDTH / 2, max(ys))
-    for net, x, edge, row, _ in bars["S"] + bars["D"]:
+    for net, x, edge, row, _, (left, right) in bars["S"] + bars["D"]:
         if net is None:
             continue
         row_index = placed.index(row)
         y = next(y for (track, served), y in zip(plan, track_ys) if track == net and row_index in served)
-        draw.rect("Metal1", x - bar_width / 2, min(edge, y), x + bar_width / 2, max(edge, y))
+        draw.rect("Metal1", left, min(edge, y), right, max(edge, y))
         draw.via("Metal1", "Metal2", x, y)
 
     # gate heads and straps
@@ -226,28 +226,26 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
             strap_ys[(net, id(row))] = round(edge + row.facing * (reach + STRAP_CLEARANCE + index * STRAP_PITCH), 3)
         strap_ys[(None, id(row))] = strap_ys[(gate_order[0], id(row))]
     contact = kit.rule("Cnt_a") / 2
-    head_width = max(HEAD_WIDTH, l)
-    for net, x, end, row in gates:
+    for net, x, end, row, (left, right) in gates:
         y = strap_ys[(net, id(row))]
-        draw.rect("GatPoly", x - l / 2, end, x + l / 2, y)
-        draw.rect("GatPoly", x - head_width / 2, y - HEAD_WIDTH / 2, x + head_width / 2, y + HEAD_WIDTH / 2)
+        draw.rect("GatPoly", left, end, right, y)
+        draw.rect("GatPoly", min(left, x - HEAD_WIDTH / 2), y - HEAD_WIDTH / 2, max(right, x + HEAD_WIDTH / 2), y + HEAD_WIDTH / 2)
         draw.rect("Cont", x - contact, y - contact, x + contact, y + contact)
         if net is None:
             draw.rect("Metal1", x - STRAP_WIDTH / 2, y - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2, y + STRAP_WIDTH / 2)
     joins = {}
     if len(placed) == 2:
         for net in gate_order:
-            joins[net] = min(x for gate_net, x, _, row in gates if gate_net == net and row is placed[0])
+            joins[net] = min(x for gate_net, x, _, row, _ in gates if gate_net == net and row is placed[0])
     strap_boxes = {}
     for (net, key), y in strap_ys.items():
-        xs = [x for gate_net, x, _, row in gates if gate_net == net and id(row) == key]
+        xs = [x for gate_net, x, _, row, _ in gates if gate_net == net and id(row) == key]
         if net is None or not xs:
             continue
         xs.append(joins.get(net, xs[0]))
         low, high = min(xs) - STRAP_WIDTH / 2, max(xs) + STRAP_WIDTH / 2
         if high - low < STRAP_MIN_LENGTH:
-            middle = (low + high) / 2
-            low, high = middle - STRAP_MIN_LENGTH / 2, middle + STRAP_MIN_LENGTH / 2
+            low, high = grid.span((low + high) / 2, STRAP_MIN_LENGTH)
         strap_boxes[(net, key)] = draw.rect("Metal1", low, y - STRAP_WIDTH / 2, high, y + STRAP_WIDTH / 2)
     for net in gate_order:
         box = strap_boxes[(net, id(placed[0]))]
@@ -273,24 +271,23 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
     ring_pin = draw_ring(draw, tile, info["tap"], outer, RING_WIDTH, bulk)
     if info["kind"] == "pmos":
         draw.rect("NWell", *_grown(db.DBox(*outer), kit.rule("NW_e")))
-    for net, x, end, row in gates:
+    for net, x, end, row, _ in gates:
         if net is None:
             y = strap_ys[(None, id(row))]
             ring_edge = inner[3] + TIE_OVERLAP if row.facing > 0 else inner[1] - TIE_OVERLAP
             draw.rect("Metal1", x - STRAP_WIDTH / 2, y, x + STRAP_WIDTH / 2, ring_edge)
     for row in placed:
-        dummy_bars = [(x, unit_x) for net, x, _, bar_row, unit_x in bars["S"] + bars["D"] if net is None and bar_row is row]
+        dummy_bars = [(edges, unit_x) for net, _, _, bar_row, unit_x, edges in bars["S"] + bars["D"] if net is None and bar_row is row]
         if not dummy_bars:
             continue
-        middle = row.bottom + activ.height() / 2
-        half = STRAP_WIDTH / 2
-        active_units = [unit_x for net, _, _, bar_row, unit_x in bars["S"] if net is not None and bar_row is row]
-        left = [x for x, unit_x in dummy_bars if unit_x < min(active_units)]
-        right = [x for x, unit_x in dummy_bars if unit_x > max(active_units)]
+        low, high = grid.span(row.bottom + activ.height() / 2, STRAP_WIDTH)
+        active_units = [unit_x for net, _, _, bar_row, unit_x, _ in bars["S"] if net is not None and bar_row is row]
+        left = [edges[1] for edges, unit_x in dummy_bars if unit_x < min(active_units)]
+        right = [edges[0] for edges, unit_x in dummy_bars if unit_x > max(active_units)]
         if left:
-            draw.rect("Metal1", inner[0] - TIE_OVERLAP, middle - half, max(left) + bar_width / 2, middle + half)
+            draw.rect("Metal1", inner[0] - TIE_OVERLAP, low, max(left), high)
         if right:
-            draw.rect("Metal1", min(right) - bar_width / 2, middle - half, inner[2] + TIE_OVERLAP, middle + half)
+            draw.rect("Metal1", min(right), low, inner[2] + TIE_OVERLAP, high)
     pins.append(ring_pin)
     return layout, pins, pitch
 

@@ -122,7 +122,7 @@ class Npn(Cell):
         name = check_name(name or f"npn_{count['Q1']}x{count['Q2']}" + ("_cb" if tie else "") + ("" if centroid else "_plain"))
 
         variants = {f"{name}_unit": (dev, {"Nx": 1, "le": "0.9u", "we": "0.07u"})}
-        variants.update(tile_variant(name, "ptap1", RING_WIDTH))
+        variants.update(tile_variant(kit, name, "ptap1", RING_WIDTH))
         pieces = run_pcells(kit, variants)
         layout, top, draw, (unit, tile) = assemble(kit, pieces, name, [f"{name}_unit", f"{name}_tap"])
         geometry = unit_geometry(kit, layout, unit)

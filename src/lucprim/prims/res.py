@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ..cell import Cell, CellError, Pin, check_name
+from ..grid import refuse_off_grid
 from ..kit import Kit
 from ..pcell import run_pcells
 from .mos import name_part, parse_length, size as mos_size, size_text
@@ -285,7 +286,7 @@ class Res(Cell):
         variants = {f"{name}_unit": (DEVICES[dev]["pcell"], {"w": size_text(width), "l": size_text(length), "b": 0})}
         for bit, switch_width in enumerate(switches):
             variants[f"{name}_switch{bit}"] = ("nmos", {"w": size_text(switch_width), "l": size_text(SWITCH_LENGTH), "ng": 1})
-        variants.update(tile_variant(name, "ptap1", RING_WIDTH))
+        variants.update(tile_variant(kit, name, "ptap1", RING_WIDTH))
         pieces = run_pcells(kit, variants)
         parts = [f"{name}_unit", *(f"{name}_switch{bit}" for bit in range(trim)), f"{name}_tap"]
         layout, top, draw, copies = assemble(kit, pieces, name, parts)
@@ -317,9 +318,7 @@ class Res(Cell):
         low = float(kit.rules[f"{DEVICES[dev]['pcell']}_minW"].rstrip("u"))
         if not low - 1e-9 <= width <= MAX_WIDTH + 1e-9:
             raise CellError(f"w {width:g} um is outside {low:g} to {MAX_WIDTH:g} um")
-        grid = kit.rule("grid")
-        if abs(width / grid - round(width / grid)) > 1e-6:
-            raise CellError(f"w {width:g} um is not a multiple of {grid:g} um")
+        refuse_off_grid(kit, "w", width)
         return round(width, 3)
 
     @staticmethod
@@ -368,8 +367,10 @@ class Res(Cell):
             raise CellError("the kit's rppd cell is not drawn as expected (two Metal1 contact pads)")
         pad_bottom, pad_top = pads
         count = len(order) + 2
-        xs = [round(index * pitch, 3) for index in range(count)]
-        centre = width / 2
+        grid = draw.grid
+        xs = [grid.down(index * pitch) for index in range(count)]
+        # a unit of an odd number of grid steps in width has its stubs on the grid point just left of its centre
+        centre = grid.down(width / 2)
         for x in xs:
             draw.place(unit_cell, x, 0)
 
@@ -394,11 +395,10 @@ class Res(Cell):
                 gate = db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layer("GatPoly")))).merged().bbox().to_dtype(dbu)
                 if len(bars) != 2:
                     raise CellError("the kit's nmos cell is not drawn as expected (two Metal1 bars)")
-                x = round(xs[gap] + centre + pitch / 2 - activ.center().x, 3)
-                x = round(round(x / kit.rule("grid")) * kit.rule("grid"), 3)
+                x = grid.down(xs[gap] + centre + pitch / 2 - activ.center().x)
                 switch_places.append((cell, x, activ, bars, gate))
-                source_x = round(x + bars[0].center().x, 3)
-                drain_x = round(x + bars[1].center().x, 3)
+                source_x = grid.down(x + bars[0].center().x)
+                drain_x = grid.down(x + bars[1].center().x)
                 terminals.setdefault(ends[0][1], []).append((BOTTOM, source_x))
                 terminals.setdefault(f"SW{bit}", []).append((BOTTOM, drain_x))
 
@@ -421,9 +421,8 @@ class Res(Cell):
                     side_xs.append(risers[net])
                 low, high = min(side_xs) - pad, max(side_xs) + pad
                 if high - low < TRACK_MIN_LENGTH:
-                    middle = (low + high) / 2
-                    low, high = middle - TRACK_MIN_LENGTH / 2, middle + TRACK_MIN_LENGTH / 2
-                segments.append((net, round(low, 3), round(high, 3)))
+                    low, high = grid.span((low + high) / 2, TRACK_MIN_LENGTH)
+                segments.append((net, low, high))
             assigned, _ = tracks(segments)
             layout_tracks[side] = {net: (index, low, high) for (net, low, high), index in
                                    zip(segments, [assigned[segment[0]] for segment in segments])}
@@ -448,7 +447,7 @@ class Res(Cell):
                     pins.append(Pin(net, "Metal2", box, "inout"))
                 elif net == "TAP" or net.startswith("SW"):
                     # a label without a pin, so that benches can probe the net in the extracted cell
-                    draw.label("Metal2", net, (low + high) / 2, y)
+                    draw.label("Metal2", net, grid.down((low + high) / 2), y)
 
         # unit stubs
         for net, items in unit_terminals.items():
@@ -472,15 +471,15 @@ class Res(Cell):
             y0 = round(lowest - TRACK_WIDTH / 2 - SWITCH_CLEARANCE - activ.top, 3)
             draw.place(cell, x, y0)
             for bar, net in zip(bars, (ends[0][1], f"SW{bit}")):
-                bar_x = round(x + bar.center().x, 3)
+                bar_x = grid.down(x + bar.center().x)
                 y = track_y(BOTTOM, layout_tracks[BOTTOM][net][0])
-                draw.rect("Metal1", bar_x - bar.width() / 2, y0 + bar.top, bar_x + bar.width() / 2, y)
+                draw.rect("Metal1", x + bar.left, y0 + bar.top, x + bar.right, y)
                 draw.via("Metal1", "Metal2", bar_x, y)
-            gate_x = round(x + gate.center().x, 3)
-            head_y = round(y0 + gate.bottom - HEAD / 2 - kit.rule("Cnt_d"), 3)
-            head_width = max(HEAD, gate.width())
-            draw.rect("GatPoly", gate_x - gate.width() / 2, head_y, gate_x + gate.width() / 2, y0 + gate.bottom)
-            draw.rect("GatPoly", gate_x - head_width / 2, head_y - HEAD / 2, gate_x + head_width / 2, head_y + HEAD / 2)
+            gate_x = grid.down(x + gate.center().x)
+            gate_left, gate_right = x + gate.left, x + gate.right
+            head_y = grid.down(y0 + gate.bottom - HEAD / 2 - kit.rule("Cnt_d"))
+            draw.rect("GatPoly", gate_left, head_y, gate_right, y0 + gate.bottom)
+            draw.rect("GatPoly", min(gate_left, gate_x - HEAD / 2), head_y - HEAD / 2, max(gate_right, gate_x + HEAD / 2), head_y + HEAD / 2)
             contact = kit.rule("Cnt_a") / 2
             draw.rect("Cont", gate_x - contact, head_y - contact, gate_x + contact, head_y + contact)
             box = draw.pin("Metal1", f"TRIM{bit}", gate_x - GATE_STRAP_LENGTH / 2, head_y - STUB_WIDTH / 2,

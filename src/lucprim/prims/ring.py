@@ -5,6 +5,7 @@ import re
 import klayout.db as db
 
 from ..cell import Cell, CellError, Pin, check_name
+from ..grid import refuse_off_grid
 from ..kit import Kit
 from ..pcell import run_pcells
 from ..route import Drawing
@@ -45,11 +46,12 @@ def check_ring_options(kit, net, tap, width):
         raise CellError(f"ring width {width} um is below the {tap} minimum of {minimum} um")
     if width > MAX_WIDTH:
         raise CellError(f"ring width {width} um is above the maximum of {MAX_WIDTH:g} um")
+    refuse_off_grid(kit, "ring width", width)
     return tap
 
 
-def check_ring_box(box):
-    """The inner edge x1, y1, x2, y2 as floats, finite, non-empty and within the bounds."""
+def check_ring_box(kit, box):
+    """The inner edge x1, y1, x2, y2 as floats, finite, on the grid, non-empty and within the bounds."""
     try:
         x1, y1, x2, y2 = (float(value) for value in box)
     except (TypeError, ValueError):
@@ -59,6 +61,8 @@ def check_ring_box(box):
             raise CellError(f"ring box {box}: coordinate {value} is not a finite number")
         if abs(value) > MAX_COORDINATE:
             raise CellError(f"ring box {box}: coordinate {value:.10g} um lies outside -{MAX_COORDINATE:g} to {MAX_COORDINATE:g} um")
+    for key, value in zip(("x1", "y1", "x2", "y2"), (x1, y1, x2, y2)):
+        refuse_off_grid(kit, f"ring box {key}", value)
     if not (x2 > x1 and y2 > y1):
         raise CellError(f"ring box {box} is empty")
     for side in (x2 - x1, y2 - y1):
@@ -67,9 +71,46 @@ def check_ring_box(box):
     return x1, y1, x2, y2
 
 
-def tile_variant(prefix, tap, width):
+def smallest_hole(kit, tap):
+    """The smallest side and area of a ring's inner box, at which the hole in the ring's own layers keeps
+    their spacing and enclosed-area rules.
+
+    The implant (ptap1) or the NWell and nBuLay (ntap1) are grown into the hole as well, so the hole in them
+    is narrower than the box by twice the growth.
+    """
+    side = max(kit.rule("Act_b"), kit.rule("M1_b"))
+    if tap == "ptap1":
+        grow = kit.rule("pSD_c1")
+        side = max(side, 2 * grow + kit.rule("pSD_b"))
+        return side, lambda width, height: min(width * height / kit.rule("Act_e"),
+                                                (width - 2 * grow) * (height - 2 * grow) / kit.rule("pSD_l"))
+    side = max(side, 2 * kit.rule("NW_e") + max(kit.rule("NW_b"), kit.rule("NBL_b")))
+    return side, lambda width, height: width * height / kit.rule("Act_e")
+
+
+def check_ring_hole(kit, tap, box):
+    """Refuses a box whose hole would break a spacing or enclosed-area rule of the ring's layers."""
+    x1, y1, x2, y2 = box
+    least, area_share = smallest_hole(kit, tap)
+    for side in (x2 - x1, y2 - y1):
+        if side < least - 1e-9:
+            raise CellError(f"ring box {box}: side {side:.10g} um is below the {least:g} um that the hole of the {tap} ring needs")
+    if area_share(x2 - x1, y2 - y1) < 1 - 1e-9:
+        raise CellError(f"ring box {box}: the hole of the {tap} ring is below the kit's smallest enclosed area")
+
+
+def tile_side(kit, width):
+    """The side of the square tap tile for a ring of this width: the width, less one grid step where the width
+    is an odd number of steps, since the kit's tap PCell centres its contacts in the tile."""
+    grid = kit.rule("grid")
+    steps = round(width / grid)
+    return round((steps - steps % 2) * grid, 6)
+
+
+def tile_variant(kit, prefix, tap, width):
     """The one tap tile that a ring of this width is built from, as a PCell variant."""
-    return {f"{prefix}_tap": (tap, {"w": f"{width}u", "l": f"{width}u"})}
+    side = tile_side(kit, width)
+    return {f"{prefix}_tap": (tap, {"w": f"{side:g}u", "l": f"{side:g}u"})}
 
 
 def draw_ring(draw, tile, tap, outer, width, net):
@@ -79,8 +120,8 @@ def draw_ring(draw, tile, tap, outer, width, net):
     """
     kit = draw.kit
     x1, y1, x2, y2 = outer
-    pitch = width + TILE_GAP
-    grid = kit.rule("grid")
+    pitch = tile_side(kit, width) + TILE_GAP
+    grid = draw.grid
     for low, high, fixed in ((x1, x2, y1), (x1, x2, y2 - width)):
         for x in _tile_positions(low, high, pitch, grid):
             draw.place(tile, x, fixed)
@@ -98,8 +139,8 @@ def draw_ring(draw, tile, tap, outer, width, net):
         grow = round(kit.rule("NW_e") / dbu)
         draw.region("NWell", loop.sized(grow))
         draw.region("nBuLay", loop.sized(grow))
-    middle = (x1 + x2) / 2
-    box = draw.pin("Metal1", net, middle - width / 2, y1, middle + width / 2, y1 + width)
+    low, high = draw.grid.span((x1 + x2) / 2, width)
+    box = draw.pin("Metal1", net, low, y1, high, y1 + width)
     return Pin(net, "Metal1", box, "supply")
 
 
@@ -108,8 +149,8 @@ def _tile_positions(low, high, pitch, grid):
     count = int((high - low + TILE_GAP + 1e-9) // pitch)
     if count < 1:
         return []
-    start = round((low + ((high - low) - (count * pitch - TILE_GAP)) / 2) / grid) * grid
-    return [round(start + index * pitch, 3) for index in range(count)]
+    start = grid.down(low + ((high - low) - (count * pitch - TILE_GAP)) / 2)
+    return [grid.down(start + index * pitch) for index in range(count)]
 
 
 def _box_region(box, dbu):
@@ -138,9 +179,10 @@ class Ring(Cell):
     def __init__(self, net="VSS", box=(0.0, 0.0, 20.0, 20.0), width=1.0, tap=None, name=None, kit=None):
         kit = kit or Kit()
         tap = check_ring_options(kit, net, tap, width)
-        x1, y1, x2, y2 = check_ring_box(box)
+        x1, y1, x2, y2 = check_ring_box(kit, box)
+        check_ring_hole(kit, tap, (x1, y1, x2, y2))
         name = check_name(name or f"ring_{net.lower()}")
-        pieces = run_pcells(kit, tile_variant(name, tap, width))
+        pieces = run_pcells(kit, tile_variant(kit, name, tap, width))
         layout, top, draw, (tile,) = assemble(kit, pieces, name, [f"{name}_tap"])
         pin = draw_ring(draw, tile, tap, (x1 - width, y1 - width, x2 + width, y2 + width), width, net)
         spice = f".subckt {name} {net}\n.ends {name}\n"
