@@ -12,10 +12,12 @@ SOURCES := $(shell find src -name '*.py') pyproject.toml
 
 CENTROID_CELLS := npn_1x8 npn_4x32 npn_9x72 npn_16x128 npn_1x8_cb
 NPN_CELLS := $(CENTROID_CELLS) npn_1x7_plain
-RING_CELLS := ring_vss ring_vdd
-MIRROR_CELLS := mirror_pmos_1_1_2_w4_l1 mirror_nmos_1_4_w2_l2 mirror_nmos_2_1_1_w0p5_l0p13
-PAIR_CENTROID_CELLS := pair_nmos_abba_4_w2_l1 pair_nmos_quad_2_w1_l0p13 pair_pmos_quad_4_w2_l2
-PAIR_CELLS := $(PAIR_CENTROID_CELLS) pair_pmos_abab_3_w4_l0p5
+# the 1:1 mirrors, the w2p005 and w3p005 pairs and ring_vss_20p005_15p005 are the smallest cases of sizes on odd
+# multiples of the grid and of the kit's shortest gate (doc/primitives.md, Drawing grid)
+RING_CELLS := ring_vss ring_vdd ring_vss_20p005_15p005
+MIRROR_CELLS := mirror_pmos_1_1_2_w4_l1 mirror_nmos_1_4_w2_l2 mirror_nmos_2_1_1_w0p5_l0p13 mirror_nmos_1_1_w2_l1p005 mirror_nmos_1_1_w2_l0p13
+PAIR_CENTROID_CELLS := pair_nmos_abba_4_w2_l1 pair_nmos_quad_2_w1_l0p13 pair_pmos_quad_4_w2_l2 pair_nmos_quad_2_w2p005_l2p005
+PAIR_CELLS := $(PAIR_CENTROID_CELLS) pair_pmos_abab_3_w4_l0p5 pair_nmos_abab_3_w3p005_l0p515
 RES_CELLS := res_rppd_5k_12_t3 res_rppd_2k_2_5
 CAP_CELLS := cap_cmim_16_100f cap_cmim_16_1_3_100f cap_cmim_100_3_2_90f
 PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS) $(RES_CELLS) $(CAP_CELLS)
@@ -45,6 +47,8 @@ $(BUILD)/ring_vss.gds: $(VENV)/installed
 	$(LUC) prim ring --net VSS --box 0,0,20,20 --out $(BUILD)
 $(BUILD)/ring_vdd.gds: $(VENV)/installed
 	$(LUC) prim ring --net VDD --box 0,0,20,20 --out $(BUILD)
+$(BUILD)/ring_vss_20p005_15p005.gds: $(VENV)/installed
+	$(LUC) prim ring --net VSS --box 0,0,20.005,15.005 --name ring_vss_20p005_15p005 --out $(BUILD)
 
 $(BUILD)/mirror_pmos_1_1_2_w4_l1.gds: $(VENV)/installed
 	$(LUC) prim mirror --dev sg13_lv_pmos --w 4 --l 1 --ratio 1:1:2 --dummies 1 --out $(BUILD)
@@ -52,6 +56,10 @@ $(BUILD)/mirror_nmos_1_4_w2_l2.gds: $(VENV)/installed
 	$(LUC) prim mirror --dev sg13_lv_nmos --w 2 --l 2 --ratio 1:4 --dummies 2 --out $(BUILD)
 $(BUILD)/mirror_nmos_2_1_1_w0p5_l0p13.gds: $(VENV)/installed
 	$(LUC) prim mirror --dev sg13_lv_nmos --w 0.5 --l 0.13 --ratio 2:1:1 --dummies 0 --out $(BUILD)
+$(BUILD)/mirror_nmos_1_1_w2_l1p005.gds: $(VENV)/installed
+	$(LUC) prim mirror --dev sg13_lv_nmos --w 2 --l 1.005 --ratio 1:1 --out $(BUILD)
+$(BUILD)/mirror_nmos_1_1_w2_l0p13.gds: $(VENV)/installed
+	$(LUC) prim mirror --dev sg13_lv_nmos --w 2 --l 0.13 --ratio 1:1 --out $(BUILD)
 $(BUILD)/pair_nmos_abba_4_w2_l1.gds: $(VENV)/installed
 	$(LUC) prim pair --dev sg13_lv_nmos --w 2 --l 1 --fingers 4 --style abba --out $(BUILD)
 $(BUILD)/pair_pmos_abab_3_w4_l0p5.gds: $(VENV)/installed
@@ -60,6 +68,10 @@ $(BUILD)/pair_nmos_quad_2_w1_l0p13.gds: $(VENV)/installed
 	$(LUC) prim pair --dev sg13_lv_nmos --w 1 --l 0.13 --fingers 2 --style quad --dummies 0 --out $(BUILD)
 $(BUILD)/pair_pmos_quad_4_w2_l2.gds: $(VENV)/installed
 	$(LUC) prim pair --dev sg13_lv_pmos --w 2 --l 2 --fingers 4 --style quad --dummies 1 --out $(BUILD)
+$(BUILD)/pair_nmos_abab_3_w3p005_l0p515.gds: $(VENV)/installed
+	$(LUC) prim pair --dev sg13_lv_nmos --w 3.005 --l 0.515 --fingers 3 --style abab --out $(BUILD)
+$(BUILD)/pair_nmos_quad_2_w2p005_l2p005.gds: $(VENV)/installed
+	$(LUC) prim pair --dev sg13_lv_nmos --w 2.005 --l 2.005 --fingers 2 --style quad --out $(BUILD)
 $(BUILD)/res_rppd_5k_12_t3.gds: $(VENV)/installed
 	$(LUC) prim res --dev rppd --unit 5k --series 12 --trim 3 --out $(BUILD)
 $(BUILD)/res_rppd_2k_2_5.gds: $(VENV)/installed
@@ -75,10 +87,12 @@ check-geometry: prims
 	for cell in $(CENTROID_CELLS); do $(LUC) check npn $(BUILD)/$$cell.gds; done
 	$(LUC) check ring $(BUILD)/ring_vss.gds --box 0,0,20,20 --net VSS
 	$(LUC) check ring $(BUILD)/ring_vdd.gds --box 0,0,20,20 --net VDD
+	$(LUC) check ring $(BUILD)/ring_vss_20p005_15p005.gds --box 0,0,20.005,15.005 --net VSS
 	for cell in $(MIRROR_CELLS); do $(LUC) check mirror $(BUILD)/$$cell.gds; done
 	for cell in $(PAIR_CENTROID_CELLS); do $(LUC) check pair $(BUILD)/$$cell.gds; done
 	for cell in $(RES_CELLS); do $(LUC) check res $(BUILD)/$$cell.gds; done
 	for cell in $(CAP_CELLS); do $(LUC) check cap $(BUILD)/$$cell.gds; done
+	$(LUC) check grid $(PRIMS:%=$(BUILD)/%.gds)
 
 # margins to LU.b and the wide-metal spacing rules on every primitive cell
 check-rules: prims

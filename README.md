@@ -59,7 +59,7 @@ miller = Cap(dev="cap_cmim", units=16)
 miller.write("build")
 ```
 
-`doc/primitives.md` describes the cells, their ports and their figures. `luc check npn|ring|mirror|pair|res|cap GDS` runs the project's own geometric checks, and `luc check rules GDS ...` measures the margins to the kit's LU.b and wide-metal spacing rules. signoff makes neither.
+`doc/primitives.md` describes the cells, their ports and their figures. `luc check npn|ring|mirror|pair|res|cap GDS` runs the project's own geometric checks, `luc check grid GDS ...` finds vertices off the kit's 5 nm grid, and `luc check rules GDS ...` measures the margins to the kit's LU.b and wide-metal spacing rules. signoff makes none of them. Every length given to a primitive must be a multiple of the 5 nm grid.
 
 ## Bandgap
 

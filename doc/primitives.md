@@ -47,6 +47,8 @@ The bench `designs/npn/dvbe.sp` feeds Q1 and Q2 of the extracted npn_16x128 and 
 
 The ring primitive draws a closed tap ring whose inner edge is the given box (`--box x1,y1,x2,y2`, default 0,0,20,20 um). Nets whose names start with VSS, GND or VSUB take ptap1. Nets whose names start with VDD or VCC take ntap1 in an NWell. `--tap` names the device for any other net. The ring is built from square tap tiles of the kit's PCell, 0.1 um apart, which keeps the contact arrays of neighbouring tiles legal. Own Activ, implant, well and Metal1 shapes join the tiles into one loop. The width must be at least 0.78 um for ptap1 and 1.0 um for ntap1, because the nBuLay that ntap1 draws must meet NBL.a.
 
+The tiles are drawn with a side of an even number of grid steps, because the kit's tap PCell centres its contacts in the tile. A width of an odd number of steps gets tiles one step narrower than the ring, and the loop of own shapes still fills the full width. The box must leave a hole that the ring's own layers can hold. For ntap1 the NWell and nBuLay grow 0.24 um (NW.e) into the hole, so each side must be at least 1.98 um to keep the 1.5 um nBuLay notch (NBL.b). For ptap1 each side must be at least 0.37 um (pSD.b with the pSD growth of pSD.c1), and the hole must hold the smallest enclosed areas of Activ (Act.e, 0.15 um²) and pSD (pSD.l, 0.25 um²), which a square box of 0.56 um does. These figures are computed from the kit's technology parameters.
+
 | port | layer | direction | description |
 | --- | --- | --- | --- |
 | net name | Metal1 | supply | a labelled piece of the ring at the middle of its bottom side |
@@ -258,78 +260,94 @@ The bench `designs/cap/cap_value.sp` drives a top plate with 1 V AC at 1 MHz and
 
 One 8.11 um unit gives 1.5 fF/um² · 65.77 um² + 0.04 fF/um · 32.44 um = 98.66 fF + 1.30 fF = 99.96 fF. The kit's model of a lone unit gives 99.956 fF at tt in ngspice. Sixteen units give 1599.3 fF, against 1621.4 fF from the bench, 1.4 % more. The difference is the 22.1 fF of wiring capacitance that the extraction finds between TOP and BOTTOM. The corner figures follow the kit's area capacitance, which is scaled by 1.1 at wcs and 0.9 at bcs.
 
+## Drawing grid
+
+Every shape that a primitive draws lies on the kit's manufacturing grid of 5 nm, the technology parameter `grid` that the kit's PCells read. The drawing layer (`lucprim.route.Drawing`) stores each coordinate in whole database units and raises an error, named as a fault of the primitive, for a coordinate off the grid instead of rounding it. Rounding one edge would break the rule by which its neighbour was placed.
+
+A gate or unit of an odd number of grid steps has its centre halfway between two grid points. What a primitive centres on such a gate (the poly head, the contact, the strap ends, the dummy ties) is centred on the grid point just left of or below the true centre, and extensions of the kit's shapes take the kit's own edges. The unit pitch of a MOS row and of a res bank is rounded up to an even number of grid steps, so that the row's centre and every unit's offset from it lie on the grid for any count of units. Every unit of a row is therefore drawn with the same offsets, and a row that is mirrored about its centre stays mirrored.
+
+`luc check grid GDS ...` (`lucprim.checks.grid`) reads every vertex of every box, polygon and path, and the position of every label, through the cell hierarchy, and fails where one is not a whole number of grid steps from the origin. It leaves out the layers that the kit's DRC deck exempts from its off-grid rule (DigiBnd, DigiSub, dfpad, EdgeSeal, HeatRes, HeatTrans, IND, NoDRC, NoMetFiller, NoRCX, RadHard, Recog, RES, Scribe, SRAM and TEXT), because the kit's own rppd and npn13G2 cells place TEXT and HeatRes shapes off the grid. It exits 0 when every file passes, 1 when one fails, and 2 when it cannot read a file or finds no vertex outside the exempt layers. `make test` runs it on every signed-off cell.
+
+The smallest cases are cells of `signoff/primitives.toml`, listed under Cells signed off, so that CI runs them through DRC, LVS and extraction. They are a 1:1 NMOS mirror with L = 1.005 um, the same mirror at the kit's shortest gate of 0.13 um, an abab NMOS pair of 3 fingers with W = 3.005 um and L = 0.515 um, a cross-quad with W = L = 2.005 um, and a ptap1 ring around a box of 20.005 x 15.005 um. `tests/test_on_grid.py` draws each of them as well and runs the grid check on it, and the primitive's geometric check where the cell has a common centroid or is a ring.
+
+The same test draws the 76 fixed parameter sets of `tests/cases/grid/sets.toml` (24 mirrors, 24 pairs, 15 rings, 6 banks, 4 arrays and 3 npn pairs) and runs the grid check on each. The sizes are spread over each primitive's accepted range, and most of them are odd multiples of 5 nm. Outside CI, on 2026-12-25, the first 73 sets were drawn and run once through the kit's DRC and LVS with `signoff run --only drc,lvs` on a scratch configuration. Every mirror, pair, bank, array and npn cell was DRC and LVS clean. One ring was not DRC clean: an ntap1 ring around a box 0.505 um high, with NWell and nBuLay notches in its hole. The hole rules under ring were added for it, and a DRC run on the two rings added at the new limits found a ptap1 ring around a box of 0.37 x 0.375 um short of the enclosed areas of Activ and pSD, which led to the area rule. The last ring, around a box of 0.56 x 0.565 um, and the ntap1 ring at 1.98 um were DRC clean in a third run. The two failing boxes stay in the list as refused cases. The lone rings have no LVS, as described under Cells signed off.
+
 ## Parameters and bounds
 
 A count, size or choice outside the bounds below is refused before KLayout is started. The command prints one line that names the parameter and its bound, exits non-zero and writes no files. The upper bounds keep every cell below 1 mm on a side, and the largest cell that each primitive can draw is given with its table.
 
+Every length that a user gives (a gate width or length, a resistor width, a ring width or box coordinate) must be a whole number of the kit's 5 nm grid, and one that is not is refused in the same way, for example `luc: error: l 1.002 um is not a multiple of the kit's 0.005 um grid`. Lengths that a primitive derives from a value, such as a resistor's unit length or a capacitor's side, are rounded to the grid by the primitive.
+
 ### Common options
 
-| parameter | bound |
-| --- | --- |
-| `--kit` | ihp-sg13g2, the only kit that lucprim knows, found under PDK_ROOT |
-| `--name` | a plain identifier, a letter or underscore followed by letters, digits and underscores |
-| `--out` | a folder that can be created and written |
+| parameter | bound | grid rule |
+| --- | --- | --- |
+| `--kit` | ihp-sg13g2, the only kit that lucprim knows, found under PDK_ROOT | none |
+| `--name` | a plain identifier, a letter or underscore followed by letters, digits and underscores | none |
+| `--out` | a folder that exists or can be created, and in which a file can be written | none |
 
-Note that `--out` is checked only after the PCells are drawn, when the cell is written. A bad folder is still refused with one line and no files.
+`--out` is checked before KLayout is started, by creating a file in the folder, or in its nearest existing parent, and removing it again. An existing file where the folder should be, or a folder in which no file can be created, is refused with one line. Nothing is created by the check, and the folder is made only when the cell is written.
 
 ### npn
 
-| parameter | bound |
-| --- | --- |
-| `--dev` | npn13G2 |
-| `--ratio M:N` | whole counts of at least 1, with M = 1 and M + N the square of an odd number under `--centroid` |
-| `--units` | a whole count of at least 1, a square count under `--centroid` |
-| `--ratio` and `--units` together | (M + N) × units at most 10,000 devices in Q1 and Q2 |
-| `--centroid`, `--tie` | flags without a value |
+| parameter | bound | grid rule |
+| --- | --- | --- |
+| `--dev` | npn13G2 | none |
+| `--ratio M:N` | whole counts of at least 1, with M = 1 and M + N the square of an odd number under `--centroid` | none |
+| `--units` | a whole count of at least 1, a square count under `--centroid` | none |
+| `--ratio` and `--units` together | (M + N) × units at most 10,000 devices in Q1 and Q2 | none |
+| `--centroid`, `--tie` | flags without a value | none |
+
+The npn primitive takes no length. Its unit device is the kit's npn13G2 at a fixed emitter size, whose pitch of 5.8 x 6.21 um is an even number of grid steps.
 
 At the bound the units fill at most 100 x 100 places inside the dummy ring. The largest cell, `--ratio 1:9999`, measures 602 x 638 um.
 
 ### ring
 
-| parameter | bound |
-| --- | --- |
-| `--net` | a plain identifier, starting with VSS, GND, VSUB, VDD or VCC unless `--tap` is given |
-| `--tap` | ptap1 or ntap1 |
-| `--width` | a finite number, from the tap's minimum given under ring to 10 um |
-| `--box x1,y1,x2,y2` | four finite numbers from −1000 to 1000 um, with x2 above x1 and y2 above y1, and each side at most 960 um |
+| parameter | bound | grid rule |
+| --- | --- | --- |
+| `--net` | a plain identifier, starting with VSS, GND, VSUB, VDD or VCC unless `--tap` is given | none |
+| `--tap` | ptap1 or ntap1 | none |
+| `--width` | a finite number, from the tap's minimum given under ring to 10 um | a multiple of 5 nm |
+| `--box x1,y1,x2,y2` | four finite numbers from −1000 to 1000 um, with x2 above x1 and y2 above y1, each side at most 960 um, and a hole as given under ring (sides of at least 1.98 um for ntap1, and 0.37 um and 0.25 um² of pSD hole for ptap1) | each coordinate a multiple of 5 nm |
 
 The ring lies outside the box, so the largest ring measures 980 um on a side, and 980.5 um with the NWell of ntap1. The coordinate bound keeps the cell well inside the ±2.1 mm that KLayout's 32-bit coordinates reach at the 1 nm database unit.
 
 ### mirror and pair
 
-| parameter | primitive | bound |
-| --- | --- | --- |
-| `--dev` | both | sg13_lv_nmos or sg13_lv_pmos |
-| `--w`, `--l` | both | within the kit's range for the device, read from its technology parameters (0.15 to 10 um and 0.13 to 10 um), on the kit's 5 nm grid, and on a 10 nm step for a width below 0.3 um, where the kit's PCell draws no contacts otherwise |
-| `--ratio` | mirror | whole counts of at least 1, at most 8 branches and at most 64 units after doubling |
-| `--fingers` | pair | 1 to 32, even for abba and quad |
-| `--style` | pair | abab, abba or quad |
-| `--dummies` | both | 0 to 8 at each end of a row |
+| parameter | primitive | bound | grid rule |
+| --- | --- | --- | --- |
+| `--dev` | both | sg13_lv_nmos or sg13_lv_pmos | none |
+| `--w`, `--l` | both | within the kit's range for the device, read from its technology parameters (0.15 to 10 um and 0.13 to 10 um) | a multiple of 5 nm, and of 10 nm for a width below 0.3 um, where the kit's PCell draws no contacts otherwise |
+| `--ratio` | mirror | whole counts of at least 1, at most 8 branches and at most 64 units after doubling | none |
+| `--fingers` | pair | 1 to 32, even for abba and quad | none |
+| `--style` | pair | abab, abba or quad | none |
+| `--dummies` | both | 0 to 8 at each end of a row | none |
 
 At these bounds a row holds at most 64 units and 16 dummies. A 10 um gate gives a pitch of 10.98 um, so the longest mirror and the longest one-row pair measure 883 um by at most 21 um, and the largest cross-quad 532 x 31.5 um.
 
 ### res
 
-| parameter | bound |
-| --- | --- |
-| `--dev` | rppd |
-| `--unit` | a resistance above the two contact heads, 70 Ohm at w = 1 um, whose unit length lies between the kit's minimum of 0.5 um and 400 um |
-| `--w` | from the kit's minimum of 0.5 um to 10 um, on the kit's 5 nm grid |
-| `--series`, `--resistors` | one of the two, whole counts of at least 1, at most 8 resistors |
-| `--trim` | 0 to 5 bits, on a trimmed resistor of at least 2 units, with a step that the rule under Trim can meet |
-| `--step` | 0.1 to 10 % |
-| all counts together | at most 480 units in the bank, trim resistors and dummies included, and a bank of at most 1 mm |
+| parameter | bound | grid rule |
+| --- | --- | --- |
+| `--dev` | rppd | none |
+| `--unit` | a resistance above the two contact heads, 70 Ohm at w = 1 um, whose unit length lies between the kit's minimum of 0.5 um and 400 um | the unit length is rounded to the nearest multiple of 5 nm |
+| `--w` | from the kit's minimum of 0.5 um to 10 um | a multiple of 5 nm |
+| `--series`, `--resistors` | one of the two, whole counts of at least 1, at most 8 resistors | none |
+| `--trim` | 0 to 5 bits, on a trimmed resistor of at least 2 units, with a step that the rule under Trim can meet | the switch widths are rounded up to a 10 nm step |
+| `--step` | 0.1 to 10 % | none |
+| all counts together | at most 480 units in the bank, trim resistors and dummies included, and a bank of at most 1 mm | none |
 
 The widest trim switch must stay at or below 10 um. At the bounds the bank is at most 1 mm wide, and its height is the unit length plus about 20 um of tracks, switches and ring.
 
 ### cap
 
-| parameter | bound |
-| --- | --- |
-| `--dev` | cap_cmim |
-| `--units` | a square count n² with n from 1 to 16, and a cell of at most 1 mm on a side |
-| `--unit` | a capacitance above zero, with an optional suffix f, p, n, u or m, whose side lies between 1.64 um (TM1.a, 4.30 fF) and 75 um (MIM.g), and at most cmim_maxC (8 pF) |
-| `--ratio` | a:b with whole counts of at least 1, N·a/(a+b) whole, and both capacitors joined side by side as described under Structure |
+| parameter | bound | grid rule |
+| --- | --- | --- |
+| `--dev` | cap_cmim | none |
+| `--units` | a square count n² with n from 1 to 16, and a cell of at most 1 mm on a side | none |
+| `--unit` | a capacitance above zero, with an optional suffix f, p, n, u or m, whose side lies between 1.64 um (TM1.a, 4.30 fF) and 75 um (MIM.g), and at most cmim_maxC (8 pF) | the unit's side is rounded to the nearest multiple of 5 nm |
+| `--ratio` | a:b with whole counts of at least 1, N·a/(a+b) whole, and both capacitors joined side by side as described under Structure | none |
 
 ## Cells signed off
 
@@ -357,6 +375,13 @@ The cells below are built by `make prims` and judged by `signoff run signoff/pri
 | cap_cmim_16_100f | `luc prim cap --dev cap_cmim --units 16` | 59.9 x 59.9 | 3583 | 84.6 | pass | pass, 36 devices |
 | cap_cmim_16_1_3_100f | `luc prim cap --dev cap_cmim --units 16 --ratio 1:3` | 59.9 x 59.9 | 3583 | 90.2 | pass | pass, 36 devices |
 | cap_cmim_100_3_2_90f | `luc prim cap --dev cap_cmim --units 100 --ratio 3:2 --unit 90f` | 115.5 x 115.5 | 13349 | 358.5 | pass | pass, 144 devices |
+| mirror_nmos_1_1_w2_l1p005 | `luc prim mirror --dev sg13_lv_nmos --w 2 --l 1.005 --ratio 1:1` | 15.7 x 9.0 | 141 | 8.6 | pass | pass, 6 devices |
+| mirror_nmos_1_1_w2_l0p13 | `luc prim mirror --dev sg13_lv_nmos --w 2 --l 0.13 --ratio 1:1` | 10.4 x 9.0 | 94 | 6.0 | pass | pass, 6 devices |
+| pair_nmos_abab_3_w3p005_l0p515 | `luc prim pair --dev sg13_lv_nmos --w 3.005 --l 0.515 --fingers 3 --style abab` | 15.8 x 10.6 | 167 | 12.6 | pass | pass, 8 devices |
+| pair_nmos_quad_2_w2p005_l2p005 | `luc prim pair --dev sg13_lv_nmos --w 2.005 --l 2.005 --fingers 2 --style quad` | 15.7 x 15.1 | 237 | 14.4 | pass | pass, 8 devices |
+| ring_vss_20p005_15p005 | `luc prim ring --net VSS --box 0,0,20.005,15.005 --name ring_vss_20p005_15p005` | 22.1 x 17.1 | 377 | 0 | pass | open |
+
+The last five cells are the smallest cases described under Drawing grid. They have no bench of their own.
 
 ## Mirror and pair benches
 
@@ -372,7 +397,7 @@ Two benches of `signoff/primitives.toml` run on the extracted mirror and pair ce
 
 The split is about (gm/I)·ΔV/2, so 0.02 to 0.3 holds gm/I between 4 and 60 per volt. Swapped gates or drains give a negative split. The figures are from the run named under Cells signed off. The nominal balance and ratio are exact to numerical noise, because the units are identical and carry no mismatch in these runs.
 
-Note that signoff's LVS refuses a cell whose schematic holds no device, and a lone ring has none because ptap1 and ntap1 are wires to it. The two lone rings therefore stay open in `signoff/pending` with a reason that starts with 'tool:'. The ring check of `luc check ring` stands in for them.
+Note that signoff's LVS refuses a cell whose schematic holds no device, and a lone ring has none because ptap1 and ntap1 are wires to it. The three lone rings therefore stay open in `signoff/pending` with a reason that starts with 'tool:'. The ring check of `luc check ring` stands in for them.
 
 ## Geometric checks
 
@@ -392,7 +417,7 @@ Note that signoff's LVS refuses a cell whose schematic holds no device, and a lo
 | cap.centroid | with two capacitors, the MIM centroids of the units on TOP1 and BOTTOM1 and on TOP2 and BOTTOM2 lie within 1 dbu; no two of TOP1, BOTTOM1, TOP2, BOTTOM2 and VSS are shorted, and every unit with a plate on a capacitor has both plates on that capacitor |
 | npn.guard_ring, ring.guard_ring, res.guard_ring | one closed tap loop with exactly one hole encloses the protected box, carries contacts, has a closed Metal1 loop over it and a Metal1 label of its net; for a res bank the box holds every PolyRes and GatPoly shape, the trim switches included |
 
-The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid, no channel beside an asked net; for a res bank no PolyRes, fewer than three units, units not in one row, a PolyRes that is not a rectangle, or no TOP or BOTTOM label; for a cap array no MIM, a MIM that is not a rectangle, a grid smaller than 3x3, or plate labels missing or mixed). `make test` runs the npn check on every centroid cell above, the ring check on both rings, the mirror check on every mirror, the pair check on every abba and quad pair, the res check on both banks and the cap check on the three arrays. The plain cell npn_1x7_plain and the abab pair have no common centroid by design and are left out. On pair_pmos_abab_3_w4_l0p5 the pair check reports the halves 1.48 um apart, one unit pitch.
+The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid, no channel beside an asked net; for a res bank no PolyRes, fewer than three units, units not in one row, a PolyRes that is not a rectangle, or no TOP or BOTTOM label; for a cap array no MIM, a MIM that is not a rectangle, a grid smaller than 3x3, or plate labels missing or mixed). `make test` runs the npn check on every centroid cell above, the ring check on the three rings, the mirror check on every mirror, the pair check on every abba and quad pair, the res check on both banks and the cap check on the three arrays. The plain cell npn_1x7_plain and the abab pairs have no common centroid by design and are left out. The grid check runs on every cell. On pair_pmos_abab_3_w4_l0p5 the pair check reports the halves 1.48 um apart, one unit pitch.
 
 Two planted faults of `signoff/primitives.toml` test these checks. `guard_ring_deleted` removes the guard ring from the npn primitive, and `mirror_row_not_mirrored` repeats the left half of a mirror's row instead of mirroring it. `make check-geometry` must fail on each.
 
@@ -415,7 +440,7 @@ The LU.b distance is found by bisection on a Minkowski sum of the ties with a po
 | cell | LU.b margin (um) | M1.e margin (um) | M2.e margin (um) |
 | --- | --- | --- | --- |
 | npn_1x8, npn_4x32, npn_9x72, npn_16x128, npn_1x8_cb, npn_1x7_plain | 17.900 | 0.890 | at least 2.000 |
-| ring_vss, ring_vdd | no N+ area | at least 2.000 | no wide part |
+| ring_vss, ring_vdd, ring_vss_20p005_15p005 | no N+ area | at least 2.000 | no wide part |
 | mirror_pmos_1_1_2_w4_l1 | no N+ area | 0.800 | no wide part |
 | mirror_nmos_1_4_w2_l2 | 16.525 | 0.800 | no wide part |
 | mirror_nmos_2_1_1_w0p5_l0p13 | 17.470 | 0.800 | no wide part |
@@ -423,6 +448,9 @@ The LU.b distance is found by bisection on a Minkowski sum of the ties with a po
 | pair_pmos_abab_3_w4_l0p5 | no N+ area | 0.800 | no wide part |
 | pair_nmos_quad_2_w1_l0p13 | 17.295 | 0.900 | no wide part |
 | pair_pmos_quad_4_w2_l2 | no N+ area | 0.900 | no wide part |
+| mirror_nmos_1_1_w2_l1p005, mirror_nmos_1_1_w2_l0p13 | 16.525 | 0.800 | no wide part |
+| pair_nmos_abab_3_w3p005_l0p515 | 15.722 | 0.800 | no wide part |
+| pair_nmos_quad_2_w2p005_l2p005 | 15.265 | 0.900 | no wide part |
 | res_rppd_5k_12_t3 | 14.130 | 1.350 | no wide part |
 | res_rppd_2k_2_5 | no N+ area | 1.350 | no wide part |
 | cap_cmim_16_100f, cap_cmim_16_1_3_100f, cap_cmim_100_3_2_90f | no N+ area | no wide part | 0.560 on Metal5 |
