@@ -10,15 +10,12 @@ from lucprim.checks.grid import check_grid
 
 SETS = tomllib.loads((Path(__file__).parent / "cases" / "grid" / "sets.toml").read_text())
 PRIMITIVES = {"mirror": Mirror, "pair": Pair, "ring": Ring, "res": Res, "cap": Cap, "npn": Npn}
-# sets that still fail; each is listed in signoff/pending as well
-MISSES = set()
 
 
 def cases():
     for kind, sets in SETS.items():
         for index, options in enumerate(sets):
-            marks = [pytest.mark.xfail(strict=True, reason="listed miss")] if (kind, index) in MISSES else []
-            yield pytest.param(kind, index, options, id=f"{kind}_{index:02d}", marks=marks)
+            yield pytest.param(kind, index, options, id=f"{kind}_{index:02d}")
 
 
 def draw(kit, kind, options, name, folder):
