@@ -71,31 +71,26 @@ def check_ring_box(kit, box):
     return x1, y1, x2, y2
 
 
-def smallest_hole(kit, tap):
-    """The smallest side and area of a ring's inner box, at which the hole in the ring's own layers keeps
-    their spacing and enclosed-area rules.
+def check_ring_hole(kit, tap, box):
+    """Refuses a box whose hole would break a spacing or enclosed-area rule of the ring's own layers.
 
     The implant (ptap1) or the NWell and nBuLay (ntap1) are grown into the hole as well, so the hole in them
     is narrower than the box by twice the growth.
     """
-    side = max(kit.rule("Act_b"), kit.rule("M1_b"))
+    x1, y1, x2, y2 = box
+    width, height = x2 - x1, y2 - y1
+    least = max(kit.rule("Act_b"), kit.rule("M1_b"))
+    areas = [(width * height, kit.rule("Act_e"))]
     if tap == "ptap1":
         grow = kit.rule("pSD_c1")
-        side = max(side, 2 * grow + kit.rule("pSD_b"))
-        return side, lambda width, height: min(width * height / kit.rule("Act_e"),
-                                                (width - 2 * grow) * (height - 2 * grow) / kit.rule("pSD_l"))
-    side = max(side, 2 * kit.rule("NW_e") + max(kit.rule("NW_b"), kit.rule("NBL_b")))
-    return side, lambda width, height: width * height / kit.rule("Act_e")
-
-
-def check_ring_hole(kit, tap, box):
-    """Refuses a box whose hole would break a spacing or enclosed-area rule of the ring's layers."""
-    x1, y1, x2, y2 = box
-    least, area_share = smallest_hole(kit, tap)
-    for side in (x2 - x1, y2 - y1):
+        least = max(least, 2 * grow + kit.rule("pSD_b"))
+        areas.append(((width - 2 * grow) * (height - 2 * grow), kit.rule("pSD_l")))
+    else:
+        least = max(least, 2 * kit.rule("NW_e") + max(kit.rule("NW_b"), kit.rule("NBL_b")))
+    for side in (width, height):
         if side < least - 1e-9:
             raise CellError(f"ring box {box}: side {side:.10g} um is below the {least:g} um that the hole of the {tap} ring needs")
-    if area_share(x2 - x1, y2 - y1) < 1 - 1e-9:
+    if any(area < smallest - 1e-9 for area, smallest in areas):
         raise CellError(f"ring box {box}: the hole of the {tap} ring is below the kit's smallest enclosed area")
 
 
