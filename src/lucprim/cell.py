@@ -79,13 +79,11 @@ class Cell:
 
     def write(self, folder):
         """Write NAME.gds, NAME.spice and NAME.pins.json into folder, all three or none."""
-        folder = Path(folder)
+        folder = check_folder(folder)
         try:
             folder.mkdir(parents=True, exist_ok=True)
         except OSError as error:
             raise CellError(f"cannot create output folder {folder}: {error.strerror}") from None
-        if not os.access(folder, os.W_OK | os.X_OK):
-            raise CellError(f"output folder {folder} is not writable")
         pins = [dict(asdict(pin), box=list(pin.box)) for pin in self.pins]
         staged = []
         try:

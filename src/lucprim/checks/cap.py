@@ -7,7 +7,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from .geometry import ArgumentParser, GeometryError, Result, layer_table, run, _Design, _Nets
+from .geometry import ArgumentParser, GeometryError, Result, layer_table, rectangles, run, _Design, _Nets
 
 LAYER_NAMES = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")
 STACK = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")  # each joined to the next; MIM is the top plate
@@ -43,15 +43,9 @@ class _Unit:
 
 
 def _units(design, plates):
-    mims = design.region("MIM").merged()
-    if mims.is_empty():
-        raise GeometryError(f"{design.path}: no MIM shapes")
     vias = design.region("Vmim")
     units = []
-    for polygon in mims.each():
-        box = polygon.bbox()
-        if not polygon.is_box():
-            raise GeometryError(f"{design.path}: MIM at {design.box_um(box)} um is not a rectangle")
+    for box in rectangles(design, "MIM"):
         inside = (vias & db.Region(box)).merged()
         offsets = tuple(sorted((piece.bbox().moved(-box.left, -box.bottom).to_s() for piece in inside.each())))
         centre = box.center()

@@ -85,6 +85,19 @@ class _Design:
         return f"{self.um(box.left, box.bottom)}-{self.um(box.right, box.top)}"
 
 
+def rectangles(design, name):
+    """The merged shapes of a layer as boxes. A layer with none, or with one that is not a rectangle, cannot be judged."""
+    shapes = design.region(name).merged()
+    if shapes.is_empty():
+        raise GeometryError(f"{design.path}: no {name} shapes")
+    boxes = []
+    for polygon in shapes.each():
+        if not polygon.is_box():
+            raise GeometryError(f"{design.path}: {name} at {design.box_um(polygon.bbox())} um is not a rectangle")
+        boxes.append(polygon.bbox())
+    return boxes
+
+
 class _Nets:
     """Connectivity of the metal stack, with the set of labels that each net carries.
 

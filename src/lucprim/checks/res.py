@@ -7,7 +7,7 @@ from fractions import Fraction
 
 import klayout.db as db
 
-from .geometry import ArgumentParser, GeometryError, Result, layer_table, run, _Design, _Nets, _ring_result
+from .geometry import ArgumentParser, GeometryError, Result, layer_table, rectangles, run, _Design, _Nets, _ring_result
 
 LAYER_NAMES = ("PolyRes", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Activ", "pSD", "NWell")
 STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
@@ -52,16 +52,10 @@ def _shapes_relative(region, box):
 
 def _units(design, nets, conductor):
     """One unit per PolyRes polygon, in order along x; conductor is the merged PolyRes and GatPoly."""
-    bodies = design.region("PolyRes").merged()
-    if bodies.is_empty():
-        raise GeometryError(f"{design.path}: no PolyRes shapes")
     gates = design.region("GatPoly")
     contacts = design.region("Cont")
     units = []
-    for polygon in bodies.each():
-        box = polygon.bbox()
-        if not polygon.is_box():
-            raise GeometryError(f"{design.path}: PolyRes at {design.box_um(box)} um is not a rectangle")
+    for box in rectangles(design, "PolyRes"):
         body = conductor.interacting(db.Region(box))
         heads = (_shapes_relative(gates & body, box), _shapes_relative(contacts & body, box))
         labels = nets.labels_at("Body", box.center())
