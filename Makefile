@@ -22,7 +22,7 @@ RES_CELLS := res_rppd_5k_12_t3 res_rppd_2k_2_5
 CAP_CELLS := cap_cmim_16_100f cap_cmim_16_1_3_100f cap_cmim_100_3_2_90f
 PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS) $(RES_CELLS) $(CAP_CELLS)
 
-.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-switch-ron clean
+.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-switch-ron startup-check clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -140,6 +140,13 @@ study-finger-width:
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/finger_width/
 	cd $(BUILD)/studies/finger_width && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/ota/finger_width.sp > run.log 2>&1
 	grep -E '^(one_finger_na|four_fingers_na|ten_um_times_four_na) =' $(BUILD)/studies/finger_width/run.log
+
+# the start-up at tt as a plain transient with no uic and no nodeset, against the startup bench
+startup-check:
+	mkdir -p $(BUILD)/studies/startup_check
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/studies/startup_check/
+	cd $(BUILD)/studies/startup_check && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/designs/bandgap/startup_check.sp > run.log 2>&1
+	grep -E '^(vdd_start_v|vbp_start_v|vref_final_mv|settle_us) *=' $(BUILD)/studies/startup_check/run.log
 
 # the base-current variant on every bench of the plain block; its runs go to build/signoff/bandgap-ib
 bandgap-ib: $(VENV)/installed

@@ -74,23 +74,50 @@ def test_groups_fails_without_a_folder():
 
 def test_figures_are_read_at_every_corner():
     figures = noise_study.read_figures(CASES / "runs", "noise")
-    assert figures["vn_uvrms"] == {"tt": 131.57578011, "slow_cold_low": 115.8, "fast_hot_high": 157.9}
+    assert figures["vn_uvrms"] == {"tt": 146.1999865, "slow_cold_low": 130.09, "fast_hot_high": 173.17}
+
+
+def replace_noise(runs, corner, printed):
+    log = runs / corner / "run.log"
+    lines = [line for line in log.read_text().splitlines() if not line.startswith("vn_uvrms")]
+    log.write_text("\n".join(lines + printed) + "\n")
+
+
+@pytest.mark.parametrize("printed", [
+    ["vn_uvrms = 157.9", "vn_uvrms = 173.2"],
+    ["vn_uvrms = 173.2", "vn_uvrms = 157.9"],
+])
+def test_the_larger_load_figure_is_kept_in_either_order(tmp_path, printed):
+    runs = tmp_path / "runs"
+    shutil.copytree(CASES / "runs", runs)
+    replace_noise(runs, "fast_hot_high", printed)
+    assert noise_study.read_figures(runs, "noise")["vn_uvrms"]["fast_hot_high"] == 173.2
 
 
 @pytest.mark.parametrize("printed, problem", [
-    (["vn_uvrms = 15.79.0"], "printed vn_uvrms at fast_hot_high as 15.79.0"),
-    (["vn_uvrms = nan"], "printed vn_uvrms at fast_hot_high as nan"),
-    (["vn_uvrms = 157.9", "vn_uvrms = 157.9"], "as 157.9 and 157.9"),
+    (["vn_uvrms = 157.9", "vn_uvrms = 15.79.0"], "printed vn_uvrms at fast_hot_high as 157.9 and 15.79.0"),
+    (["vn_uvrms = nan", "vn_uvrms = 157.9"], "printed vn_uvrms at fast_hot_high as nan and 157.9"),
+    (["vn_uvrms = 157.9"], "printed vn_uvrms at fast_hot_high as 157.9; see"),
+    (["vn_uvrms = 157.9"] * 3, "as 157.9 and 157.9 and 157.9"),
     ([], "printed no vn_uvrms at fast_hot_high"),
 ])
 def test_a_garbled_or_missing_figure_fails(tmp_path, printed, problem):
     runs = tmp_path / "runs"
     shutil.copytree(CASES / "runs", runs)
-    log = runs / "fast_hot_high" / "run.log"
-    lines = [line for line in log.read_text().splitlines() if not line.startswith("vn_uvrms")]
-    log.write_text("\n".join(lines + printed) + "\n")
+    replace_noise(runs, "fast_hot_high", printed)
     with pytest.raises(noise_study.StudyError, match=problem):
         noise_study.read_figures(runs, "noise")
+
+
+def test_a_bench_of_one_print_still_fails_on_two(tmp_path):
+    runs = tmp_path / "runs"
+    for corner in noise_study.CORNERS:
+        (runs / corner).mkdir(parents=True)
+        (runs / corner / "run.log").write_text("tc_ppm = 11.3\n")
+    assert noise_study.read_figures(runs, "tc")["tc_ppm"]["tt"] == 11.3
+    (runs / "tt" / "run.log").write_text("tc_ppm = 11.3\ntc_ppm = 22.1\n")
+    with pytest.raises(noise_study.StudyError, match="printed tc_ppm at tt as 11.3 and 22.1"):
+        noise_study.read_figures(runs, "tc")
 
 
 def test_a_missing_run_log_fails(tmp_path):

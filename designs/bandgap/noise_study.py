@@ -22,6 +22,8 @@ REQUIRED = {
     "loop": ("pm_deg", "pm_a2_deg"),
     "tc": ("tc_ppm",),
 }
+# the noise bench prints its figures once for each load on VREF, and the study takes the larger, as the row does
+PRINTS = {"noise": 2}
 # rows that the summary judges; the area row needs a layout and is weighed by the gate area added
 JUDGED = ("noise.vn_uvrms", "loop.pm_deg", "loop.pm_a2_deg", "tc.tc_ppm")
 DEAD_MV = 300.0
@@ -313,8 +315,10 @@ def faults(output, bench):
 def read_figures(runs, bench, partial=False):
     """Figures printed in the logs of each corner's run folder under runs, by name and corner.
 
-    Each figure that the study needs must be printed once at every corner as a finite number. After a
-    failed run, partial keeps what the other corners printed, for the summary."""
+    Each figure that the study needs must be printed at every corner as a finite number, once or as many
+    times as PRINTS gives for the bench, and the largest value is kept. After a failed run, partial keeps
+    what the other corners printed, for the summary."""
+    count = PRINTS.get(bench, 1)
     printed = defaultdict(lambda: defaultdict(list))
     for folder in sorted(runs.iterdir()) if runs.is_dir() else []:
         corner = folder.name.split("_vdd_")[0]
@@ -333,10 +337,11 @@ def read_figures(runs, bench, partial=False):
                 values = [float(word) for word in words]
             except ValueError:
                 values = []
-            if name in REQUIRED[bench] and not partial and (len(words) != 1 or not values or not math.isfinite(values[0])):
+            finite = bool(values) and all(math.isfinite(value) for value in values)
+            if name in REQUIRED[bench] and not partial and (len(words) != count or not finite):
                 raise StudyError(f"{bench} printed {name} at {corner} as {' and '.join(words)}; see {runs / corner}")
-            if values and math.isfinite(values[0]):
-                figures[name][corner] = values[0]
+            if finite:
+                figures[name][corner] = max(values)
     for name in REQUIRED[bench] if not partial else ():
         if missing := [corner for corner in CORNERS if corner not in figures.get(name, {})]:
             raise StudyError(f"{bench} printed no {name} at {', '.join(missing)}; see {runs}")

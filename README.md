@@ -23,6 +23,7 @@ The bandgap's and the primitives' studies and figures run outside CI.
 | `make study-npn-mc` | runs the Monte Carlo of the npn pair alone (`doc/bandgap_npn_mc.md`) |
 | `make study-noise` | runs the noise study (`doc/bandgap_noise.md`) |
 | `make bandgap-ib` | runs every row on the base-current variant (`doc/bandgap_ib.md`) |
+| `make startup-check` | repeats the bandgap's start from 0 V at tt as a plain transient with no uic and no nodeset, the second simulation behind the start-up figure (`doc/bandgap.md`, Start-up) |
 | `make study-mirror-mc` | runs the mirror bench over 200 mismatch samples at tt and compares each ratio's spread with a hand estimate (`doc/primitives.md`) |
 | `make study-switch-ron` | prints the trim switch's on-resistance times width at the three corners, behind the res primitive's switch sizing (`doc/primitives.md`) |
 

@@ -47,12 +47,15 @@ The figures come from `signoff run signoff/bandgap.toml` on the schematic netlis
 | TC, box method after trim | at most 40 ppm/C | 11.3 | 22.1 | 11.0 | met on the schematic |
 | supply current at 1.2 V | at most 60 uA | 25.8 | 20.7 | 33.5 | met on the schematic |
 | line, 1.08 to 1.32 V | at most 3 mV | 0.07 | 0.81 | 0.74 | met on the schematic |
-| start-up to 1 % | at most 20 us | 11.5 | 15.8 | 10.4 | met on the schematic |
+| start-up to 1 %, later of 20 pF and 10 fF | at most 20 us | 10.93 | 6.43 | 10.79 | met on the schematic |
+| start-up bench, largest node voltage at the first time point (project row) | at most 1 mV | 0.118 | 0.106 | 0.143 | met on the schematic |
+| start-up from the dead state, later of 20 pF and 10 fF (project row) | at most 20 us | 8.99 | 4.98 | 9.68 | met on the schematic |
+| dead-state bench, largest distance from the dead state at the first time point (project row) | at most 1 mV | 0.0003 | 0.0000006 | 0.104 | met on the schematic |
 | A1 phase margin | at least 55 deg | 68.5 | 93.0 | 63.5 | met on the schematic |
 | A2 phase margin (project row) | at least 55 deg | 70.9 | 82.5 | 70.0 | met on the schematic |
 | spread, σ/mean of untrimmed VREF, 40 samples | at most 0.01 | 0.0076 | 0.0068 | 0.0092 | met on the schematic |
 | PSRR at 1 MHz (stretch) | at least 25 dB | 27.0 | 28.3 | 28.4 | met on the schematic |
-| noise, 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 131.6 | 115.8 | 157.9 | missed |
+| noise, 10 Hz to 100 kHz, larger of 20 pF and 10 fF (stretch) | at most 60 uVrms | 146.2 | 130.1 | 173.2 | missed |
 | area (stretch) | at most 0.03 mm² | | | | not measured, no layout |
 
 The supply rejection at 1 MHz is the lower of two loads on VREF, 1 pF and 20 pF. The light load sets it, and with 20 pF the rejection is 47.9 dB at tt, 49.7 dB at slow_cold_low and 48.8 dB at fast_hot_high. At DC it is 70.8, 40.9 and 56.5 dB.
@@ -64,7 +67,33 @@ The operating point at the middle trim code (code 4) gives the following figures
 | untrimmed VREF at 1.2 V (mV) | 599.73 | 602.32 | 597.57 |
 | IPTAT at 1.2 V (uA) | 2.28 | 1.61 | 3.36 |
 
-The noise row is missed by a factor of two to three. At tt, A1's first stage gives 61 % of the noise power, its PMOS load more than its input pair, and the PMOS sources on VBP give 21 %. Flicker noise is 56 % of the power and white noise 44 %, and the white part alone, 87.5 uVrms at tt, lies above the row. Larger gate area therefore cannot meet the row on its own. The study in `doc/bandgap_noise.md` (`make study-noise`) weighs gate area against the phase margins and the area row. Until the row is met it stays in `signoff/pending`.
+The noise row is missed by a factor of two to three. It is read at both loads and the larger figure is kept (finding B2 of `doc/design_review.rst`). By hand, the source resistance of about 103 kOhm at VREF (finding S3) and 20 pF form a pole near 77 kHz, inside the band, so the gate load gives the larger figure at every corner. With 20 pF the noise is 131.6 uVrms at tt, 115.8 uVrms at slow_cold_low and 157.9 uVrms at fast_hot_high. The following shares come from the noise study at 20 pF. At tt, A1's first stage gives 61 % of the noise power, its PMOS load more than its input pair, and the PMOS sources on VBP give 21 %. Flicker noise is 56 % of the power and white noise 44 %, and the white part alone, 87.5 uVrms at tt, lies above the row. Larger gate area therefore cannot meet the row on its own. The study in `doc/bandgap_noise.md` (`make study-noise`) weighs gate area against the phase margins and the area row. Until the row is met it stays in `signoff/pending`.
+
+## Start-up
+
+The start-up circuit compares MP8, a PMOS copy of the core current, with a sink of three weak NMOS devices in series. While the copy is below the sink, DET is low. DET then feeds current into NB, so that both amplifiers are biased, and holds each amplifier's second stage off through its START input, so that the sinks pull VBP and VBP4 low. Two benches run the start-up at each corner, each with 20 pF (the largest permitted load) and with 10 fF (one gate) on VREF.
+
+| bench | start | settling time |
+| --- | --- | --- |
+| `startup` (`designs/bandgap/startup.sp`) | VDD ramps from 0 V in 1 us, with every node at 0 V | the last time VREF lies outside 1 % of the working operating point, or the transient's length (40 us) if it ends outside |
+| `startup_dead` (`designs/bandgap/startup_dead.sp`) | the dead state, with VDD at the corner's supply and VBP and VBP4 held at VDD until the first time step, so that every PMOS source is off | the same |
+
+Under `tran ... uic`, ngspice starts from the values of the deck's nodeset, which sets 0.6 V on VBP and VBP4 for the working operating point. The `startup` bench therefore sets an `.ic` of 0 V on every nodeset node and on every named node of the block and of both amplifiers, and prints each of them at the first time point (finding B1 of `doc/design_review.rst`). The numbered nodes inside the resistor strings have no `.ic` and start at 0 V under uic. The `startup_dead` bench runs without uic, so the held nodes reach every piece of an extracted net. It prints VDD against its DC value, VBP and VBP4 against VDD, and the sources of MP4 and MP5 against VBP4 at the first time point. Both first-point figures are project rows.
+
+The figures below come from the same run as the performance table.
+
+| figure | tt | slow_cold_low | fast_hot_high |
+| --- | --- | --- | --- |
+| from 0 V, 20 pF, settling (us) | 10.93 | 6.43 | 10.79 |
+| from 0 V, 10 fF, settling (us) | 3.87 | 5.88 | 3.23 |
+| from 0 V, 10 fF, peak of VREF (mV) | 971.2 | 895.6 | 745.9 |
+| dead state, 20 pF, settling (us) | 8.99 | 4.98 | 9.68 |
+| dead state, 10 fF, settling (us) | 3.13 | 4.92 | 2.22 |
+| dead state, 10 fF, peak of VREF (mV) | 985.6 | 899.3 | 812.6 |
+
+With 20 pF, VREF rises to its final value without overshoot, and this load gives the later settling time, and so the row's figure, at every corner. With a gate load VREF overshoots to nearly 1 V before it settles, and a circuit on VREF must tolerate that level during start-up.
+
+`make startup-check` repeats the start from 0 V at tt with 20 pF as a plain transient, with no uic and no nodeset (`designs/bandgap/startup_check.sp`). ngspice then finds the initial point itself with VDD at 0 V, and the settling time is read as the last crossing of either edge of the 1 % band about VREF averaged from 55 to 60 us. It gives 10.94 us with VDD and VBP at 0 V at the first point, against the bench's 10.93 us, a difference of 0.07 %.
 
 ## Temperature behaviour
 

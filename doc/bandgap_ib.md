@@ -45,14 +45,15 @@ An operating point at tt (the `op` bench's deck from that run, rerun with the dr
 | --- | --- | --- |
 | supply current at 1.2 V | 32.3 uA, fast_hot_high | 33.5 uA, fast_hot_high |
 | line | 0.81 mV, slow_cold_low | 0.81 mV, slow_cold_low |
-| startup | 16.0 us, slow_cold_low | 15.8 us, slow_cold_low |
+| startup, from 0 V | 11.1 us, tt | 10.9 us, tt |
+| startup, from the dead state (project row) | 9.8 us, fast_hot_high | 9.7 us, fast_hot_high |
 | phase margin, A1 | 62.0 deg, fast_hot_high | 63.5 deg, fast_hot_high |
 | phase margin, A2 | 70.0 deg, fast_hot_high | 70.0 deg, fast_hot_high |
 | spread, sigma/mean | 0.0102, fast_hot_high (missed) | 0.0092, fast_hot_high |
 | supply rejection at 1 MHz (stretch) | 26.5 dB, tt | 27.0 dB, tt |
-| noise (stretch) | 202.6 uV, fast_hot_high | 157.9 uV, fast_hot_high |
+| noise (stretch), larger of 20 pF and 10 fF | 231.6 uV, slow_cold_low | 173.2 uV, fast_hot_high |
 
-The variant also misses the spread row at fast_hot_high, and its noise is about 40 % higher, as the rhigh units add their own flicker noise at the bases.
+The variant also misses the spread row at fast_hot_high, and its noise is about a third higher, as the rhigh units add their own flicker noise at the bases.
 
 ## Search
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The stretch row on noise asks for at most 60 uVrms at VREF from 10 Hz to 100 kHz. The `noise` bench (`designs/bandgap/noise.sp`) measures it with an ngspice `.noise` analysis from VDD to VREF at the middle trim code, with the 20 pF load of the port table, and prints the integrated output noise as `noise.vn_uvrms`. The committed schematic misses the row at all three corners of `signoff/bandgap.limits.toml`, with 131.6 uVrms at tt, 115.8 uVrms at slow_cold_low and 157.9 uVrms at fast_hot_high.
+The stretch row on noise asks for at most 60 uVrms at VREF from 10 Hz to 100 kHz. The `noise` bench (`designs/bandgap/noise.sp`) measures it with an ngspice `.noise` analysis from VDD to VREF at the middle trim code, once with the 20 pF load of the port table and once with 10 fF, a gate, and prints the integrated output noise of each as `noise.vn_uvrms`. The row takes the larger, which is the gate load's at every corner (finding B2 of `doc/design_review.rst`). The committed schematic misses the row at all three corners of `signoff/bandgap.limits.toml`, with 146.2 uVrms at tt, 130.1 uVrms at slow_cold_low and 173.2 uVrms at fast_hot_high.
 
 The study weighs larger gate area against the other rows that it costs. Larger devices lower flicker noise, but the PMOS sources on VBP load A1's output and move A1's second pole, the sources on VBP4 do the same to A2, and all of them add to the area row. Each variant resizes some devices of `designs/bandgap/bandgap.spice` at a constant W/L, so that the currents and the transconductances stay as committed and only the gate area changes. The committed netlist is not changed by the study.
 
@@ -15,17 +15,17 @@ The target first runs the resistor hand check described below. It then runs `des
 | bench | deck | figures used |
 | --- | --- | --- |
 | `noise_study` | `designs/bandgap/noise_study.sp`, with `noise_study.py groups` as its post script | VREF at the operating point, noise by device group |
-| `noise` | the sign-off's own `noise` bench | `vn_uvrms` |
+| `noise` | the sign-off's own `noise` bench | `vn_uvrms`, the larger of its two loads |
 | `loop` | the sign-off's own `loop` bench | `pm_deg` (A1) and `pm_a2_deg` (A2) |
 | `tc` | the sign-off's own `tc` bench, trim search included | `tc_ppm` |
 
 At most three ngspice runs are in progress at once (`NOISE_CORES`, default 3), one for each corner, each on one thread. The study prints every figure of every variant, then a summary table, then the committed netlist's noise by device group at tt. A bench that cannot run at some corner is reported by name, the other benches and variants still run, and the command exits with an error at the end. The limits of the judged rows are read from `signoff/bandgap.limits.toml` and `signoff/bandgap.toml`.
 
-The run reported here took 762 s on the shared 8-core machine with ngspice-45. It ended with an error, since the `loop` bench of `all_fourfold` found no operating point at fast_hot_high (see Variants).
+The run reported here was made with `NOISE_CORES=4` and took 984 s on the shared 8-core machine with ngspice-45, while another sign-off run shared the machine. It ended with an error, since the `loop` bench of `all_fourfold` found no operating point at fast_hot_high (see Variants).
 
 ## Method
 
-The `noise_study` deck repeats the `noise` bench and adds the summary argument to the `noise` command, so that ngspice also writes the integrated output noise of each noise source of each device into `noise_totals.raw`. The post script sums the sources in power by device group. Note that ngspice's own total for a kit OSDI device is not the power sum of its sources (for a PSP transistor it is larger by orders of magnitude), so the device totals are left out, and the sum of all sources must agree with `onoise_total` to 0.1 % or the script fails.
+The `noise_study` deck repeats the `noise` bench at 20 pF only and adds the summary argument to the `noise` command, so that ngspice also writes the integrated output noise of each noise source of each device into `noise_totals.raw`. The post script sums the sources in power by device group. Note that ngspice's own total for a kit OSDI device is not the power sum of its sources (for a PSP transistor it is larger by orders of magnitude), so the device totals are left out, and the sum of all sources must agree with `onoise_total` to 0.1 % or the script fails.
 
 Flicker noise is the sum of the sources that PSP names `flicker`, r3_cmc names `body 1/f noise`, and the HBT and plain resistors name `1overf...`. Every other source counts as white. This includes PSP's `igig` source, which is part of the channel thermal noise, since it drives both the correlated drain term and the induced gate noise.
 
@@ -55,7 +55,7 @@ The table gives the committed netlist's VREF noise at tt by device group, from 1
 
 A1's first stage dominates both parts. Its load and input pair give 61 % of the noise power, and 64.2 uVrms of the 87.5 uVrms white part. Note that the load's thermal noise exceeds that of the input pair. The PMOS sources on VBP give 21 %. MP4 and MP5 reach VREF through their degeneration resistors and give 1.9 % only.
 
-Flicker noise is 56 % of the noise power at tt and white noise 44 %. The split holds at the other corners.
+Flicker noise is 56 % of the noise power at tt and white noise 44 %. The split holds at the other corners. These figures are at 20 pF, where R2 and the load remove part of the band's upper end. With a gate load the totals are 146.2, 130.1 and 173.2 uVrms.
 
 | corner | white (uVrms) | flicker (uVrms) | total (uVrms) |
 | --- | --- | --- | --- |
@@ -76,24 +76,24 @@ Flicker noise is 56 % of the noise power at tt and white noise 44 %. The split h
 | `a1_load_80_8` | A1's load from 20/2 um to 80/8 um | 1200 |
 | `all_fourfold` | `vbp_13um`, `vbp4_13um`, `a1_input_32_16` and `a1_load_40_4` together, and A2's load from 5/2 um to 10/4 um | 2898 |
 
-The gate area added is the sum of the changes of W·L over the resized devices, as computed by `noise_study.py` from the netlists. The results are given below. The noise is `noise.vn_uvrms`. The margins are the worst over the three corners, which is fast_hot_high for every variant, and the TC is the worst, which is slow_cold_low for every variant.
+The gate area added is the sum of the changes of W·L over the resized devices, as computed by `noise_study.py` from the netlists. The results are given below. The noise is `noise.vn_uvrms`, the larger of its two loads, and the white part comes from the `noise_study` bench at 20 pF. The margins are the worst over the three corners, which is fast_hot_high for every variant, and the TC is the worst, which is slow_cold_low for every variant.
 
 | variant | noise, tt (uVrms) | noise, slow_cold_low (uVrms) | noise, fast_hot_high (uVrms) | white part, tt (uVrms) | A1 margin (deg) | A2 margin (deg) | TC (ppm/C) | rows missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| `committed` | 131.6 | 115.8 | 157.9 | 87.5 | 63.5 | 70.0 | 22.1 | noise |
-| `vbp_9um` | 127.3 | 112.0 | 152.8 | 87.7 | 58.1 | 70.0 | 19.4 | noise |
-| `vbp_13um` | 125.4 | 110.2 | 150.4 | 88.0 | 49.0 | 69.9 | 17.3 | noise, phase margin |
-| `vbp4_13um` | 131.3 | 115.4 | 157.7 | 87.6 | 63.4 | 49.0 | 17.6 | noise, A2 phase margin |
-| `a1_input_32_16` | 129.2 | 113.5 | 155.2 | 87.2 | 49.6 | 70.0 | 5538.5 | noise, phase margin, TC |
-| `a1_load_40_4` | 113.9 | 100.5 | 135.9 | 87.4 | 65.5 | 70.0 | 16.9 | noise |
-| `a1_load_80_8` | 108.6 | 96.0 | 129.2 | 87.2 | 71.0 | 70.1 | 19.0 | noise |
-| `all_fourfold` | 100.6 | 88.6 | 120.0 | 87.7 | 43.9 | 47.1 | 12.6 | noise, phase margin, A2 phase margin |
+| `committed` | 146.2 | 130.1 | 173.2 | 87.5 | 63.5 | 70.0 | 22.1 | noise |
+| `vbp_9um` | 142.3 | 126.6 | 168.4 | 87.7 | 58.1 | 70.0 | 19.4 | noise |
+| `vbp_13um` | 140.7 | 125.2 | 166.4 | 88.0 | 49.0 | 69.9 | 17.3 | noise, phase margin |
+| `vbp4_13um` | 146.1 | 129.9 | 173.1 | 87.6 | 63.4 | 49.0 | 17.6 | noise, A2 phase margin |
+| `a1_input_32_16` | 143.9 | 128.0 | 170.6 | 87.2 | 49.6 | 70.0 | 5538.5 | noise, phase margin, TC |
+| `a1_load_40_4` | 129.5 | 115.7 | 152.2 | 87.4 | 65.5 | 70.0 | 16.9 | noise |
+| `a1_load_80_8` | 124.3 | 111.4 | 145.6 | 87.2 | 71.0 | 70.1 | 19.0 | noise |
+| `all_fourfold` | 117.8 | 105.5 | 137.9 | 87.7 | 43.9 | 47.1 | 12.6 | noise, phase margin, A2 phase margin |
 
 The flicker part of each resized group falls as one over the square root of its gate area, as expected. For `a1_load_40_4` the group split predicts 73.1 uVrms of flicker noise at tt from the committed figures, and the run gives 73.0 uVrms. The white part stays within 0.6 uVrms of the committed 87.5 uVrms in every variant.
 
-The sources on VBP cost A1's phase margin quickly. Doubling their gate area (`vbp_9um`) gains 4.3 uVrms at tt and takes 5.4 deg, and four times the area (`vbp_13um`) misses the 55 deg row. Four times the area on MP4 and MP5 takes A2's margin below 55 deg and gains 0.3 uVrms at tt. The larger input pair of A1 also misses the margin row.
+The sources on VBP cost A1's phase margin quickly. Doubling their gate area (`vbp_9um`) gains 3.9 uVrms at tt and takes 5.4 deg, and four times the area (`vbp_13um`) misses the 55 deg row. Four times the area on MP4 and MP5 takes A2's margin below 55 deg and gains 0.1 uVrms at tt. The larger input pair of A1 also misses the margin row.
 
-A1's load is the cheapest lever. `a1_load_40_4` gains 17.7 uVrms at tt for 240 um², and both margins and the TC stay within their rows. `a1_load_80_8` gains a further 5.3 uVrms, but it shifts VREF at the middle code from 599.7 mV to 593.0 mV at tt. The `tc` bench then chooses code 7, the end of the trim range, at every corner, and the trimmed VREF lies up to 4.1 mV below the 599.4 mV target (fast_hot_high).
+A1's load is the cheapest lever. `a1_load_40_4` gains 16.7 uVrms at tt for 240 um², and both margins and the TC stay within their rows. `a1_load_80_8` gains a further 5.2 uVrms, but it shifts VREF at the middle code from 599.7 mV to 593.0 mV at tt. The `tc` bench then chooses code 7, the end of the trim range, at every corner, and the trimmed VREF lies up to 4.1 mV below the 599.4 mV target (fast_hot_high).
 
 Two figures need a note. The TC of `a1_input_32_16` at slow_cold_low comes from code 1, which the trim search chooses by its VREF at 27 C. In that code's temperature sweep, VREF at 125 C lies 338 mV below VREF at −40 C, while the other codes give 13 to 30 ppm/C. Whether the variant has a second DC solution in the temperature range or the sweep only lost the working point was not examined. The `loop` bench of `all_fourfold` found no operating point at fast_hot_high ("Transient op failed, timestep too small"), so its margins are the worst of tt and slow_cold_low. Both margins miss 55 deg at tt already.
 
@@ -111,11 +111,11 @@ The three agree to better than one part in 10⁶ (ngspice prints 12.87416 agains
 
 ## Conclusion
 
-No variant meets the 60 uVrms row, and gate area alone cannot meet it. Even with no flicker noise at all, the white part alone is 87.5 uVrms at tt and 103.9 uVrms at fast_hot_high, above the row at every corner. The largest variant that was run, `all_fourfold`, adds 2,898 um² of gate area, reaches 100.6 uVrms at tt and 120.0 uVrms at fast_hot_high, and misses both phase-margin rows.
+No variant meets the 60 uVrms row, and gate area alone cannot meet it. Even with no flicker noise at all, the white part alone is 87.5 uVrms at tt and 103.9 uVrms at fast_hot_high with 20 pF, above the row at every corner, and a gate load only adds to it. The largest variant that was run, `all_fourfold`, adds 2,898 um² of gate area, reaches 117.8 uVrms at tt and 137.9 uVrms at fast_hot_high, and misses both phase-margin rows.
 
 Meeting the row needs the white part lowered as well. At fast_hot_high, white noise power must fall by at least a factor of (103.9/60)² = 3.0 before any flicker noise is counted. A1's first stage gives most of the white part, and its load gives more than its input pair, so the next step is a lower input-referred thermal noise of A1 (more first-stage current, or a load of lower W/L within the 0.45 V VSG that the load may take at slow_cold_low), or a band limit at VREF. These would be weighed against the supply-current and start-up rows. Neither was simulated.
 
-Three variants lower the noise at every corner and keep both margin rows and the TC row, namely `vbp_9um`, `a1_load_40_4` and `a1_load_80_8`. Of these, `a1_load_40_4` gains the most for its gate area, 17.7 uVrms at tt for 240 um², and gives 113.9, 100.5 and 135.9 uVrms, still about twice the row. `a1_load_80_8` gains more but uses up the trim range. The review of the plan ("Design review of the architecture", section "Checked and found sound") estimates the block at about 25,000 um², about 5,000 um² below the 30,000 um² area row, so 240 um² of gate area is small. The drawn area of the larger devices was not estimated.
+Three variants lower the noise at every corner and keep both margin rows and the TC row, namely `vbp_9um`, `a1_load_40_4` and `a1_load_80_8`. Of these, `a1_load_40_4` gains the most for its gate area, 16.7 uVrms at tt for 240 um², and gives 129.5, 115.7 and 152.2 uVrms, still more than twice the row. `a1_load_80_8` gains more but uses up the trim range. The review of the plan ("Design review of the architecture", section "Checked and found sound") estimates the block at about 25,000 um², about 5,000 um² below the 30,000 um² area row, so 240 um² of gate area is small. The drawn area of the larger devices was not estimated.
 
 ## Not run
 
