@@ -67,7 +67,7 @@ The operating point at the middle trim code (code 4) gives the following figures
 | untrimmed VREF at 1.2 V (mV) | 599.73 | 602.32 | 597.57 |
 | IPTAT at 1.2 V (uA) | 2.28 | 1.61 | 3.36 |
 
-The noise row is missed by a factor of two to three. It is read at both loads and the larger figure is kept (finding B2 of `doc/design_review.rst`). By hand, the source resistance of about 103 kOhm at VREF (finding S3) and 20 pF form a pole near 77 kHz, inside the band, so the gate load gives the larger figure at every corner. With 20 pF the noise is 131.6 uVrms at tt, 115.8 uVrms at slow_cold_low and 157.9 uVrms at fast_hot_high. The following shares come from the noise study at 20 pF. At tt, A1's first stage gives 61 % of the noise power, its PMOS load more than its input pair, and the PMOS sources on VBP give 21 %. Flicker noise is 56 % of the power and white noise 44 %, and the white part alone, 87.5 uVrms at tt, lies above the row. Larger gate area therefore cannot meet the row on its own. The study in `doc/bandgap_noise.md` (`make study-noise`) weighs gate area against the phase margins and the area row. Until the row is met it stays in `signoff/pending`.
+The noise row is missed by a factor of two to three. It is read at both loads and the larger figure is kept (finding B2 of `doc/design_review.rst`). The source resistance of about 103 kOhm at VREF (finding S3) and 20 pF form a pole at 1/(2π · 103 kOhm · 20 pF) ≈ 77 kHz, inside the band, so the gate load gives the larger figure at every corner. With 20 pF the noise is 131.6 uVrms at tt, 115.8 uVrms at slow_cold_low and 157.9 uVrms at fast_hot_high. The following shares come from the noise study at 20 pF. At tt, A1's first stage gives 61 % of the noise power, its PMOS load more than its input pair, and the PMOS sources on VBP give 21 %. Flicker noise is 56 % of the power and white noise 44 %, and the white part alone, 87.5 uVrms at tt, lies above the row. Larger gate area therefore cannot meet the row on its own. The study in `doc/bandgap_noise.md` (`make study-noise`) weighs gate area against the phase margins and the area row. Until the row is met it stays in `signoff/pending`.
 
 ## Start-up
 
@@ -78,7 +78,7 @@ The start-up circuit compares MP8, a PMOS copy of the core current, with a sink 
 | `startup` (`designs/bandgap/startup.sp`) | VDD ramps from 0 V in 1 us, with every node at 0 V | the last time VREF lies outside 1 % of the working operating point, or the transient's length (40 us) if it ends outside |
 | `startup_dead` (`designs/bandgap/startup_dead.sp`) | the dead state, with VDD at the corner's supply and VBP and VBP4 held at VDD until the first time step, so that every PMOS source is off | the same |
 
-Under `tran ... uic`, ngspice starts from the values of the deck's nodeset, which sets 0.6 V on VBP and VBP4 for the working operating point. The `startup` bench therefore sets an `.ic` of 0 V on every nodeset node and on every named node of the block and of both amplifiers, and prints each of them at the first time point (finding B1 of `doc/design_review.rst`). The numbered nodes inside the resistor strings have no `.ic` and start at 0 V under uic. The `startup_dead` bench runs without uic, so the held nodes reach every piece of an extracted net. It prints VDD against its DC value, VBP and VBP4 against VDD, and the sources of MP4 and MP5 against VBP4 at the first time point. Both first-point figures are project rows.
+Under `tran ... uic`, ngspice starts from the values of the deck's nodeset, which sets 0.6 V on VBP and VBP4 for the working operating point. The `startup` bench therefore sets an `.ic` of 0 V on every nodeset node and on every named node of the block, of R1 and of both amplifiers, and prints each of them at the first time point (finding B1 of `doc/design_review.rst`). `tests/test_startup_bench.py` derives the named nodes from the netlists and the nodeset nodes from every bench of the block, and fails when the list lacks one. The numbered nodes inside the resistor strings have no `.ic` and start at 0 V under uic. The `startup_dead` bench runs without uic, so the held nodes reach every piece of an extracted net. It prints VDD against its DC value, VBP and VBP4 against VDD, and the sources of MP4 and MP5 against VBP4 at the first time point. Both first-point figures are project rows.
 
 The figures below come from the same run as the performance table.
 
