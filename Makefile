@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/src$(if $(PYTHONPATH),:$(PYTHONPATH))
 LUC := $(PY) -m lucprim.cli
 SOURCES := $(shell find src -name '*.py') pyproject.toml
 
-CENTROID_CELLS := npn_1x8 npn_4x32 npn_9x72 npn_16x128 npn_1x8_cb
+CENTROID_CELLS := npn_1x8 npn_4x32 npn_9x72 npn_16x128 npn_25x200 npn_1x8_cb
 NPN_CELLS := $(CENTROID_CELLS) npn_1x7_plain
 # the 1:1 mirrors, the w2p005 and w3p005 pairs and ring_vss_20p005_15p005 are the smallest cases of sizes on odd
 # multiples of the grid and of the kit's shortest gate (doc/primitives.md, Drawing grid)
@@ -22,7 +22,7 @@ RES_CELLS := res_rppd_5k_12_t3 res_rppd_2k_2_5
 CAP_CELLS := cap_cmim_16_100f cap_cmim_16_1_3_100f cap_cmim_100_3_2_90f
 PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS) $(RES_CELLS) $(CAP_CELLS)
 
-.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-switch-ron startup-check clean
+.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-offsets study-switch-ron startup-check study-crossings clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
@@ -39,6 +39,8 @@ $(BUILD)/npn_9x72.gds: $(VENV)/installed
 	$(LUC) prim npn --ratio 1:8 --centroid --units 9 --out $(BUILD)
 $(BUILD)/npn_16x128.gds: $(VENV)/installed
 	$(LUC) prim npn --ratio 1:8 --centroid --units 16 --out $(BUILD)
+$(BUILD)/npn_25x200.gds: $(VENV)/installed
+	$(LUC) prim npn --ratio 1:8 --centroid --units 25 --out $(BUILD)
 $(BUILD)/npn_1x8_cb.gds: $(VENV)/installed
 	$(LUC) prim npn --ratio 1:8 --centroid --tie --out $(BUILD)
 $(BUILD)/npn_1x7_plain.gds: $(VENV)/installed
@@ -110,7 +112,7 @@ bandgap: prims
 
 trim-table:
 	signoff sim signoff/bandgap.toml trim --schematic --at temp=27
-	signoff sim signoff/bandgap.toml tc --schematic
+	signoff sim signoff/bandgap.toml tc_codes --schematic
 
 study-ota-null:
 	signoff sim signoff/bandgap.toml null --schematic
@@ -175,7 +177,7 @@ study-noise:
 # The codes are those that the tc bench chooses at 27 C at each corner. They must be
 # changed here when it chooses others, as the vref_temp bench does not search.
 VREF_TEMP_CONFIG ?= signoff/bandgap.toml
-VREF_TEMP_CODES := tt=4 slow_cold_low=1 fast_hot_high=5
+VREF_TEMP_CODES := tt=4 slow_cold_low=3 fast_hot_high=4
 
 vref-plot: $(VENV)/installed
 	for pair in $(VREF_TEMP_CODES); do \
@@ -187,7 +189,8 @@ vref-plot: $(VENV)/installed
 	  $(foreach pair,$(VREF_TEMP_CODES),--corner $(word 1,$(subst =, ,$(pair))) $(BUILD)/vref_temp/$(word 1,$(subst =, ,$(pair)))/spec/vref_temp/*/vref_temp.dat)
 
 # mismatch study at tt, N fixed-seed samples of the mc and tc benches
-# The runs have their own folders, so that trim-table's run of tc neither empties nor locks them.
+# The runs have their own folders, so that trim-table and other runs of the config without --out
+# neither empty nor lock them.
 N ?= 300
 MC_CORES ?= 4
 MC_OUT := $(BUILD)/mc
@@ -205,6 +208,14 @@ study-mirror-mc: prims
 	signoff sim signoff/primitives.toml mirror --corner tt --samples $(MIRROR_N) -j $(MC_CORES) --out $(BUILD)/studies/mirror_mc
 	$(PY) designs/mos/mirror_mc_report.py --bench $(BUILD)/studies/mirror_mc/spec/mirror --samples $(MIRROR_N) --cells $(BUILD)
 
+# A1's and A2's offsets and the MP5 to MP4 ratio over fixed-seed mismatch samples at tt, against hand estimates
+# from the kit's mismatch parameters
+OFFSETS_N ?= 300
+
+study-offsets: $(VENV)/installed
+	signoff sim signoff/bandgap.toml offsets --schematic --corner tt --samples $(OFFSETS_N) -j $(MC_CORES) --out $(BUILD)/studies/offsets
+	$(PY) designs/bandgap/offsets_report.py --bench $(BUILD)/studies/offsets/spec/offsets --samples $(OFFSETS_N) --netlist designs/bandgap/bandgap.spice
+
 # the trim switch's on-resistance at the three corners, behind SWITCH_RON_WIDTH in lucprim.prims.res
 SWITCH_CORNERS := tt:mos_tt:27:1.2 slow_cold_low:mos_ss:-40:1.08 fast_hot_high:mos_ff:125:1.32
 
@@ -217,6 +228,15 @@ study-switch-ron:
 	  (cd $$folder && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/designs/res/switch_ron.sp > run.log 2>&1) || exit 1; \
 	  echo "$$name $$(grep -E '^ron_width_ohm_um =' $$folder/run.log)"; \
 	done
+
+# the shortest benches of the plain block at the crossings of the specification's ranges that the
+# three sign-off corners leave out, run once by hand and not in CI
+CROSSING_CORES ?= 2
+
+study-crossings:
+	signoff sim designs/bandgap/crossings.toml op line startup startup_dead loop tc --schematic \
+	  --corner ss_fast_passives,ff_slow_passives,slow_cold_high,fast_hot_low,fast_mos_slow_hbt,sf,fs \
+	  -j $(CROSSING_CORES) --out $(BUILD)/studies/crossings
 
 clean:
 	rm -rf $(BUILD)

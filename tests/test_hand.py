@@ -144,21 +144,34 @@ def design():
 
 
 def test_resistors_from_the_netlists(design):
-    assert design.r2_units == 22
-    assert design.r4_units == sp.Rational(115, 3)
-    assert design.r1_units == sp.Rational(49, 10)
-    assert design.a == sp.Rational(220, 49)
-    assert design.b == sp.Rational(66, 115)
-    assert (design.q1_units, design.q2_units) == (16, 128)
-    assert design.a1_input == pytest.approx((16e-6, 8e-6))
+    # R2: 21 in series, then 1 in parallel with 4 in series, 21 + 1 * 4 / (1 + 4) = 109/5
+    assert design.r2_units == sp.Rational(109, 5)
+    assert design.r4_units == 38
+    # R1 at code 4: 3 + 2 / (1 + 4/24) = 3 + 12/7 = 33/7
+    assert design.r1_units == sp.Rational(33, 7)
+    # A = (109/5) / (33/7) = 763/165, B = (109/5) / 38 = 109/190
+    assert design.a == sp.Rational(763, 165)
+    assert design.b == sp.Rational(109, 190)
+    assert (design.q1_units, design.q2_units) == (25, 200)
+    assert design.a1_input == pytest.approx((40e-6, 16e-6))
+    assert design.a2_input == pytest.approx((10e-6, 16e-6))
 
 
 def test_r1_against_the_trim_formula():
-    # doc/bandgap_trim.md: R1(k) = Ru (4 + 36 / (36 + k)) with ideal switches
+    # R1(k) = Ru (3 + 2 / (1 + k/24)) with ideal switches: R1B's 2 units against 48, 24 and 12 units
+    # that add k/48 of a unit's conductance, so 1 / (1/2 + k/48) = 48 / (24 + k)
     trim, header = hand.netlist_cell(ROOT / "designs" / "bandgap" / "bandgap_r1.spice", "bandgap_r1")
     for code in range(8):
         units = hand.unit_resistance(trim, "TOP", "BOTTOM", "x", hand.trim_nets(code))
-        assert units == 4 + sp.Rational(36, 36 + code), code
+        assert units == 3 + sp.Rational(48, 24 + code), code
+
+
+def test_unit_in_parallel_with_a_string():
+    # 2 in series, then 1 in parallel with 3 in series: 2 + 1 * 3 / (1 + 3) = 11/4
+    cell = [["XR1", "a", "b", "0", "rppd", "w=1u", "l=19u"], ["XR2", "b", "c", "0", "rppd", "w=1u", "l=19u"],
+            ["XR3", "c", "d", "0", "rppd", "w=1u", "l=19u"], ["XR4", "c", "d_1", "0", "rppd", "w=1u", "l=19u"],
+            ["XR5", "d_1", "d_2", "0", "rppd", "w=1u", "l=19u"], ["XR6", "d_2", "d", "0", "rppd", "w=1u", "l=19u"]]
+    assert hand.unit_resistance(cell, "a", "d") == sp.Rational(11, 4)
 
 
 def test_resistor_geometry_must_match(tmp_path):
@@ -185,8 +198,9 @@ def test_a2_offset_gain_is_b():
 
 def test_a1_offset_gain_of_this_design(design):
     gain = float(hand.a1_offset_gain().subs({hand.A: design.a, hand.B: design.b, hand.RATIO: design.ratio}))
-    assert gain == pytest.approx(220 / 49 + 66 / 115 / math.log(8), rel=1e-12)
-    assert gain == pytest.approx(4.766, abs=0.001)
+    # 763/165 + (109/190) / ln 8 = 4.6242 + 0.5737 / 2.0794 = 4.6242 + 0.2759
+    assert gain == pytest.approx(763 / 165 + 109 / 190 / math.log(8), rel=1e-12)
+    assert gain == pytest.approx(4.900, abs=0.001)
 
 
 def test_mirror_and_area_gains_agree():
@@ -199,8 +213,15 @@ def test_mirror_and_area_gains_agree():
 def test_spread_budget(design):
     budget, total, point = hand.spread_budget(hand.read_model_card(), design)
     rows = {row[0]: row for row in budget}
-    assert rows["A1 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(16 * 8), rel=1e-9)
-    assert rows["A2 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(2 * 16), rel=1e-9)
+    # the input pairs alone: sqrt(2) 3.9 mV um / sqrt(40 um 16 um) = 218 uV for A1, within the plan's
+    # 350 uV target for pair and load, and sqrt(2) 3.9 mV um / sqrt(10 um 16 um) = 436 uV for A2,
+    # within its 0.8 mV target
+    assert rows["A1 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(40 * 16), rel=1e-9)
+    assert rows["A2 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(10 * 16), rel=1e-9)
+    assert rows["A1 offset"][1] < 350e-6 and rows["A2 offset"][1] < 0.8e-3
+    # 10 % for each unit over sqrt(25) and sqrt(200)
+    assert rows["Q1 area, 25 units"][1] == pytest.approx(0.10 / 5, rel=1e-12)
+    assert rows["Q2 area, 200 units"][1] == pytest.approx(0.10 / math.sqrt(200), rel=1e-12)
     assert total == pytest.approx(math.sqrt(sum(row[4] ** 2 for row in budget)), rel=1e-12)
     assert 0.58 < point.vref < 0.62
 
@@ -244,6 +265,21 @@ def test_offset_bench_runs_at_the_model_code():
     code = sum(1 << bit for bit in range(3) if sources[f"trim{bit}"] == "{vdd}")
     assert sorted(sources.values()) == ["0", "0", "{vdd}"]
     assert code == hand.TRIM_CODE
+
+
+def test_bench_units_through_subcircuits(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("units\n.subckt npn_three c e sub\nX1 c c e sub npn13G2 Nx=1\nX2 c c e sub npn13G2\n"
+                     "+ Nx=1\nX3 c c e sub npn13G2 Nx=1\n.ends npn_three\nXQ1 vx1 0 0 npn_three\n"
+                     "XQ2_1 vx2 0 0 npn_three\nXQ2_2 vx2 0 0 npn_three\nXQ2_3 vx2 vx2 0 0 npn13G2 Nx=1\n.end\n")
+    assert hand.bench_units(bench) == {"vx1": 3, "vx2": 7}
+
+
+def test_bench_units_refuse_a_unit_that_is_not_a_diode(tmp_path):
+    bench = tmp_path / "bench.sp"
+    bench.write_text("units\nXQ1 vx1 vb1 0 0 npn13G2 Nx=1\n.end\n")
+    with pytest.raises(hand.HandModelError, match="XQ1 is not a diode-connected"):
+        hand.bench_units(bench)
 
 
 def test_broken_bench_fails(tmp_path):
@@ -293,7 +329,7 @@ def test_command_prints_the_table():
     run = run_module()
     assert run.returncode == 0, run.stderr
     assert "eq. 3.12 total                               61.3" in run.stdout
-    assert "A1 offset gain = A + B/ln(N) = 4.7658" in run.stdout
+    assert "A1 offset gain = A + B/ln(N) = 4.9001" in run.stdout
 
 
 def test_command_fails_without_ngspice(tmp_path):

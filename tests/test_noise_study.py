@@ -143,8 +143,8 @@ def test_resize_changes_only_the_named_settings():
     committed = (ROOT / "designs" / "bandgap" / "bandgap.spice").read_text()
     resized = noise_study.resize(committed, "XA1", {"w_load": "40u", "l_load": "4u"})
     changed = [(old, new) for old, new in zip(committed.splitlines(), resized.splitlines()) if old != new]
-    assert changed == [("+ w_input=16u l_input=8u w_load=20u l_load=2u w_tail=4u l_tail=8u",
-                        "+ w_input=16u l_input=8u w_load=40u l_load=4u w_tail=4u l_tail=8u")]
+    assert changed == [("+ w_input=40u l_input=16u w_load=44u l_load=5u w_tail=4u l_tail=8u",
+                        "+ w_input=40u l_input=16u w_load=40u l_load=4u w_tail=4u l_tail=8u")]
     with pytest.raises(noise_study.StudyError, match="no instance XMP9"):
         noise_study.resize(committed, "XMP9", {"w": "9u"})
     with pytest.raises(noise_study.StudyError, match="XMP1 holds 0 settings of nf"):
@@ -154,8 +154,8 @@ def test_resize_changes_only_the_named_settings():
 @pytest.mark.parametrize("variant, area", [
     ("committed", 0.0),
     ("vbp_9um", 6 * (9.3 ** 2 - 6.6 ** 2)),
-    ("a1_input_32_16", 2 * (32 * 16 - 16 * 8)),
-    ("a1_load_40_4", 2 * (40 * 4 - 20 * 2)),
+    ("a1_input_32_16", 2 * (32 * 16 - 40 * 16)),
+    ("a1_load_40_4", 2 * (40 * 4 - 44 * 5)),
 ])
 def test_added_gate_area(variant, area):
     assert noise_study.added_area(variant) == pytest.approx(area)

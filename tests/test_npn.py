@@ -43,7 +43,7 @@ def test_centroid_16_units():
     assert dummy_ring(rows)
 
 
-@pytest.mark.parametrize("units, side", [(4, 8), (9, 11)])
+@pytest.mark.parametrize("units, side", [(4, 8), (9, 11), (25, 17)])
 def test_centroid_square_units(units, side):
     rows = pattern("1:8", centroid=True, units=units)
     assert (len(rows), len(rows[0])) == (side, side)

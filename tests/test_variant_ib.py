@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "bandgap"
 
 variant_ib = load_script(DESIGN / "variant_ib.py", "variant_ib")
+hand = load_script(ROOT / "src" / "lucprim" / "model" / "hand.py", "hand")
 
 
 def instances(text, pattern):
@@ -24,8 +25,8 @@ def test_committed_netlist_is_the_generators_output():
 
 def test_every_base_goes_through_its_resistor():
     text = variant_ib.variant((DESIGN / "bandgap.spice").read_text())
-    assert len(instances(text, r"XQ1_\d+ VX1 VB1 VSS VSS npn13G2")) == 16
-    assert len(instances(text, r"XQ2_\d+ VX2 VB2 VE2 VSS npn13G2")) == 128
+    assert len(instances(text, r"XQ1_\d+ VX1 VB1 VSS VSS npn13G2")) == 25
+    assert len(instances(text, r"XQ2_\d+ VX2 VB2 VE2 VSS npn13G2")) == 200
     assert not instances(text, r"XQ[12]_\d+ (VX1 VX1|VX2 VX2)")
     assert len(instances(text, r"XRB1_\d+ ")) == variant_ib.RB1_UNITS
     assert len(instances(text, r"XRB2_\d+ ")) == variant_ib.RB2_UNITS
@@ -48,16 +49,30 @@ def test_r1_and_r2_gain_their_units():
     text = variant_ib.variant((DESIGN / "bandgap.spice").read_text())
     assert instances(text, r"XR1 ") == ["XR1 R1S VSS TRIM0 TRIM1 TRIM2 VSS bandgap_r1"]
     assert len(instances(text, r"XR1S_\d+ VE2 R1S VSS rppd")) == variant_ib.R1_SERIES_UNITS
-    assert instances(text, r"XR2_22 ") == ["XR2_22 R2_21 R2F VSS rppd w=1u l=19u"]
-    assert len(instances(text, r"XR2_F\d+ R2F VSS VSS rppd")) == variant_ib.R2_FOOT_UNITS
+    # both ends of the plain block's R2 on VSS, the single unit and the string of four, move to the foot
+    assert instances(text, r"XR2_F[15] ") == ["XR2_F1 R2F R2_FOOT VSS rppd w=1u l=19u",
+                                              "XR2_F5 R2F_4 R2_FOOT VSS rppd w=1u l=19u"]
+    on_vss = [line for line in instances(text, r"XR2_\w+ ") if "VSS" in line.split()[1:3]]
+    assert on_vss == [f"XR2_FOOT_{unit} R2_FOOT VSS VSS rppd w=1u l=19u"
+                      for unit in range(1, variant_ib.R2_FOOT_UNITS + 1)]
+
+
+def test_r2_is_the_plain_one_and_its_foot(tmp_path):
+    netlist = tmp_path / "bandgap_ib.spice"
+    netlist.write_text(variant_ib.variant((DESIGN / "bandgap.spice").read_text()))
+    cell, _ = hand.netlist_cell(netlist, "bandgap")
+    # the plain block's 21 + 1 * 4 / (1 + 4) = 109/5 units, then 3 in parallel: 109/5 + 1/3 = 332/15
+    assert hand.unit_resistance(cell, "VREF", "VSS", "XR2_") == hand.sp.Rational(332, 15)
 
 
 def test_a_plain_netlist_missing_a_device_fails():
     plain = (DESIGN / "bandgap.spice").read_text()
     with pytest.raises(ValueError, match="expected devices"):
-        variant_ib.variant(plain.replace("XQ2_128 VX2 VX2 VE2 VSS npn13G2 Nx=1\n", ""))
+        variant_ib.variant(plain.replace("XQ2_200 VX2 VX2 VE2 VSS npn13G2 Nx=1\n", ""))
     with pytest.raises(ValueError, match="expected devices"):
         variant_ib.variant(plain.replace("XR1 VE2 ", "XR1 VX2 "))
+    with pytest.raises(ValueError, match="expected devices"):
+        variant_ib.variant(plain.replace("XQ1_1 VX1 VX1 VSS", "XQ1_1 VX1 VB VSS"))
 
 
 def test_command_line_refuses_an_empty_chain(tmp_path):

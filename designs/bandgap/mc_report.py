@@ -9,14 +9,20 @@ from pathlib import Path
 from lucprim.figures import FigureError as ReportError
 from lucprim.figures import number, parse_figures, sample_logs
 
-TARGET_MV = 599.4
+# the target of designs/bandgap/tc.sp, which tests/test_mc_report.py compares with this value
+TARGET_MV = 598.6
 TC_LIMIT_PPM = 40.0
+END_CODE_LIMIT_PCT = 1.0
 CODES = range(8)
 END_CODES = (0, 7)
 MIDDLE_CODE = 4
 MC_NAMES = ("vref", "offset_a1_uv", "offset_a2_uv")
 TC_NAMES = ("trim_code", "vref_trim_mv", "tc_ppm")
-CODE_LINE = re.compile(r"code (\d+): vref\(27 C\) (\S+) V, box TC (\S+) ppm/C, .*")
+CODE_LINE = re.compile(r"code (\d+): vref\(27 C\) (\S+) V")
+# The tc bench chooses its code on the six digits that it prints, and this report checks the choice
+# on the same digits. Two codes that lie equally far from the target in those digits differ only in
+# the rounding of binary arithmetic, which may fall either way in ngspice, so either counts as nearest.
+TIE_V = 1e-9
 LARGEST_FIGURE_BYTES = 100_000
 
 
@@ -45,10 +51,18 @@ def parse_codes(text, where):
         if code not in CODES or code in vrefs:
             raise ReportError(f"{where}: code {code} is out of range or printed twice")
         vrefs[code] = number(match[2], f"{where}, code {code}")
-        number(match[3], f"{where}, code {code} box TC")
     if missing := [code for code in CODES if code not in vrefs]:
         raise ReportError(f"{where}: no line for code {', '.join(map(str, missing))}")
     return vrefs
+
+
+def check_choice(vrefs, code, where):
+    """Fails unless code is the one whose VREF at 27 C lies nearest the target."""
+    gaps = {other: abs(vref - TARGET_MV / 1e3) for other, vref in vrefs.items()}
+    nearest = min(gaps, key=lambda other: (gaps[other], other))
+    if gaps[code] - gaps[nearest] > TIE_V:
+        raise ReportError(f"{where}: trim_code is {code}, but code {nearest} lies nearer {TARGET_MV} mV "
+                          f"({1e3 * gaps[nearest]:.3f} mV against {1e3 * gaps[code]:.3f} mV)")
 
 
 def read_samples(mc_folder, tc_folder, samples):
@@ -61,8 +75,10 @@ def read_samples(mc_folder, tc_folder, samples):
         code = tc["trim_code"]
         if code not in CODES:
             raise ReportError(f"{tc_logs[sample]}: trim_code {code:g} is not a code from 0 to 7")
+        vrefs = parse_codes(text, str(tc_logs[sample]))
+        check_choice(vrefs, int(code), str(tc_logs[sample]))
         result.append(Sample(sample, mc["vref"], mc["offset_a1_uv"], mc["offset_a2_uv"], int(code),
-                             tc["vref_trim_mv"], tc["tc_ppm"], parse_codes(text, str(tc_logs[sample]))))
+                             tc["vref_trim_mv"], tc["tc_ppm"], vrefs))
     return result
 
 
@@ -83,6 +99,7 @@ def summarise(samples):
     a1_mean, a1_sigma = mean_sigma([sample.offset_a1_uv for sample in samples])
     a2_mean, a2_sigma = mean_sigma([sample.offset_a2_uv for sample in samples])
     codes = Counter(sample.trim_code for sample in samples)
+    end_codes = sum(codes[code] for code in END_CODES)
     return {
         "samples": len(samples),
         "vref_mean_mv": vref_mean,
@@ -96,7 +113,9 @@ def summarise(samples):
         "tc_over_limit": sum(sample.tc_ppm > TC_LIMIT_PPM for sample in samples),
         "tc_holds": tc_mean + 3 * tc_sigma <= TC_LIMIT_PPM,
         "codes": [codes[code] for code in CODES],
-        "end_codes": sum(codes[code] for code in END_CODES),
+        "end_codes": end_codes,
+        "end_code_pct": 100 * end_codes / len(samples),
+        "end_codes_hold": 100 * end_codes <= END_CODE_LIMIT_PCT * len(samples),
         "residual_worst": worst(samples, lambda sample: abs(sample.vref_trim_mv - TARGET_MV)),
         "pairing_worst": worst(samples, lambda sample: 1e6 * abs(sample.vref - sample.vref_by_code[MIDDLE_CODE])),
         "a1_mean_uv": a1_mean,
@@ -110,7 +129,8 @@ def render(summary):
     tc_sample, tc_worst = summary["tc_worst"]
     residual_sample, residual = summary["residual_worst"]
     pairing_sample, pairing = summary["pairing_worst"]
-    verdict = "met" if summary["tc_holds"] else "NOT MET"
+    tc_verdict = "met" if summary["tc_holds"] else "NOT MET"
+    end_verdict = "met" if summary["end_codes_hold"] else "NOT MET"
     rows = [
         (f"untrimmed VREF at code {MIDDLE_CODE}, mean", f"{summary['vref_mean_mv']:.3f} mV"),
         ("untrimmed VREF, sigma", f"{summary['vref_sigma_mv']:.3f} mV"),
@@ -122,7 +142,7 @@ def render(summary):
         ("trimmed TC, mean + 3 sigma", f"{summary['tc_three_sigma_ppm']:.2f} ppm/C"),
         (f"samples above {TC_LIMIT_PPM:g} ppm/C", f"{summary['tc_over_limit']}"),
         ("trim code histogram, codes 0 to 7", " ".join(map(str, summary["codes"]))),
-        ("samples at code 0 or 7", f"{summary['end_codes']}"),
+        ("samples at code 0 or 7", f"{summary['end_codes']} ({summary['end_code_pct']:.2f} %)"),
         (f"|VREF trimmed - {TARGET_MV} mV|, worst", f"{residual:.3f} mV (sample {residual_sample})"),
         (f"|VREF(mc) - VREF(tc, code {MIDDLE_CODE})|, worst", f"{pairing:.3f} uV (sample {pairing_sample})"),
         ("A1 offset, mean", f"{summary['a1_mean_uv']:.1f} uV"),
@@ -133,7 +153,8 @@ def render(summary):
     width = max(len(name) for name, _ in rows)
     lines = [f"bandgap mc at tt, schematic, {summary['samples']} fixed-seed samples"]
     lines += [f"  {name:<{width}}  {value}" for name, value in rows]
-    lines.append(f"lucprim:case-tc-mismatch, trimmed TC at most {TC_LIMIT_PPM:g} ppm/C at 3 sigma: {verdict}")
+    lines.append(f"lucprim:case-tc-mismatch, trimmed TC at most {TC_LIMIT_PPM:g} ppm/C at 3 sigma: {tc_verdict}")
+    lines.append(f"end codes, at most {END_CODE_LIMIT_PCT:g} % of samples trimmed to code 0 or 7: {end_verdict}")
     return "\n".join(lines)
 
 
@@ -183,11 +204,16 @@ def main(argv=None):
     except (ReportError, OSError) as error:
         print(f"mc_report: {error}", file=sys.stderr)
         return 1
+    missed = []
     if not summary["tc_holds"]:
-        print(f"mc_report: lucprim:case-tc-mismatch is not met, the trimmed TC's mean + 3 sigma is "
-              f"{summary['tc_three_sigma_ppm']:.2f} ppm/C", file=sys.stderr)
-        return 1
-    return 0
+        missed.append(f"lucprim:case-tc-mismatch is not met, the trimmed TC's mean + 3 sigma is "
+                      f"{summary['tc_three_sigma_ppm']:.2f} ppm/C")
+    if not summary["end_codes_hold"]:
+        missed.append(f"the end-code target is not met, {summary['end_codes']} of {summary['samples']} samples "
+                      f"({summary['end_code_pct']:.2f} %) trim to code 0 or 7, more than {END_CODE_LIMIT_PCT:g} %")
+    for line in missed:
+        print(f"mc_report: {line}", file=sys.stderr)
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

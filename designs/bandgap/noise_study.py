@@ -394,7 +394,8 @@ def limits(configs=(LIMITS, CONFIG)):
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise StudyError(f"cannot read the rows of {config}: {error}")
         for row in rows:
-            if row.get("figure") in JUDGED:
+            # the Monte Carlo rows read the same figures as statistics, and the study runs nominal devices
+            if row.get("figure") in JUDGED and "samples" not in row:
                 found[row["figure"]] = (row["name"], row.get("min"), row.get("max"))
     if missing := [figure for figure in JUDGED if figure not in found]:
         raise StudyError(f"no row holds {', '.join(missing)}")

@@ -7,11 +7,16 @@ import sys
 from pathlib import Path
 
 PLAN_MV = 13.3
-UNITS = (1, 16)
+PLAN_CELSIUS = 27
+UNITS = (1, 16, 25)
+# the suffix of each temperature's figures in the log; the deck sweeps each sample from 27 C to 125 C
+TEMPERATURES = {"": 27, "_hot": 125}
+SWEEP_ROWS = 11
 SAMPLES = 200
-NAMES = [f"sigma_vref_n{n}_mv" for n in UNITS] + [f"sigma_vbe1_n{n}_mv" for n in UNITS] + ["mean_vref_n16_mv"]
+FIGURES = ("sigma_vref", "sigma_vbe1", "mean_vref")
+NAMES = [f"{figure}_n{units}{suffix}_mv" for suffix in TEMPERATURES for figure in FIGURES for units in UNITS]
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-SOLVED = re.compile(r"^No\. of Data Rows : 1\s*$")
+ROWS = re.compile(r"^No\. of Data Rows : (\d+)\s*$")
 
 
 class ReportError(Exception):
@@ -21,15 +26,20 @@ class ReportError(Exception):
 def read_figures(path, samples=SAMPLES):
     """The figures of NAMES from the log's 'name = value' lines. Each must appear once, as a positive number.
 
-    A sample whose op fails leaves the vectors of the sample before it in place, so the deck would count that
-    sample twice without a word. ngspice reports each op that it solves, and the log must hold one for each sample."""
+    A sample whose op or sweep fails leaves the vectors of the sample before it in place, so the deck would count
+    that sample twice without a word. ngspice reports the rows of each analysis that it solves, and the log must
+    hold one op and one full sweep for each sample."""
     path = Path(path)
     try:
         lines = path.read_text(errors="replace").splitlines()
     except OSError:
         raise ReportError(f"there is no {path}") from None
-    if (solved := sum(1 for line in lines if SOLVED.match(line))) != samples:
+    rows = [int(match[1]) for line in lines if (match := ROWS.match(line))]
+    if (solved := rows.count(1)) != samples:
         raise ReportError(f"{path} reports {solved} solved operating points, not one for each of {samples} samples")
+    if (swept := rows.count(SWEEP_ROWS)) != samples:
+        raise ReportError(f"{path} reports {swept} temperature sweeps of {SWEEP_ROWS} points, "
+                          f"not one for each of {samples} samples")
     found = {}
     for number, line in enumerate(lines, 1):
         match = LINE.match(line)
@@ -49,20 +59,36 @@ def read_figures(path, samples=SAMPLES):
     return found
 
 
-def expected_mv(units):
-    return PLAN_MV / math.sqrt(units)
+def kelvin(celsius):
+    return celsius + 273.15
+
+
+def expected_mv(units, celsius=PLAN_CELSIUS):
+    """The plan's figure, scaled with absolute temperature as nVT is."""
+    return PLAN_MV / math.sqrt(units) * kelvin(celsius) / kelvin(PLAN_CELSIUS)
 
 
 def report(figures):
-    lines = [f"{'n':>3}  {'sigma(VREF) mV':>14}  {'13.3/sqrt(n) mV':>15}  {'ratio':>6}  {'sigma(VBE1) mV':>14}"]
-    for units in UNITS:
-        sigma = figures[f"sigma_vref_n{units}_mv"]
-        lines.append(f"{units:>3}  {sigma:>14.2f}  {expected_mv(units):>15.2f}  {sigma / expected_mv(units):>6.3f}"
-                     f"  {figures[f'sigma_vbe1_n{units}_mv']:>14.3f}")
-    narrowing = figures[f"sigma_vref_n{UNITS[0]}_mv"] / figures[f"sigma_vref_n{UNITS[-1]}_mv"]
-    lines.append(f"sigma(VREF) at n = {UNITS[0]} over n = {UNITS[-1]}: {narrowing:.2f}, "
-                 f"against {math.sqrt(UNITS[-1] / UNITS[0]):g} for 1/sqrt(n)")
-    lines.append(f"mean VREF at n = {UNITS[-1]}: {figures[f'mean_vref_n{UNITS[-1]}_mv']:.2f} mV")
+    lines = [f"{'temp C':>6}  {'n':>3}  {'sigma(VREF) mV':>14}  {'plan mV':>7}  {'ratio':>6}  {'sigma(VBE1) mV':>14}"
+             f"  {'mean VREF mV':>12}"]
+    for suffix, celsius in TEMPERATURES.items():
+        for units in UNITS:
+            sigma = figures[f"sigma_vref_n{units}{suffix}_mv"]
+            plan = expected_mv(units, celsius)
+            lines.append(f"{celsius:>6}  {units:>3}  {sigma:>14.2f}  {plan:>7.2f}  {sigma / plan:>6.3f}"
+                         f"  {figures[f'sigma_vbe1_n{units}{suffix}_mv']:>14.3f}"
+                         f"  {figures[f'mean_vref_n{units}{suffix}_mv']:>12.2f}")
+    smallest = UNITS[0]
+    for units in UNITS[1:]:
+        narrowing = figures[f"sigma_vref_n{smallest}_mv"] / figures[f"sigma_vref_n{units}_mv"]
+        lines.append(f"sigma(VREF) at n = {smallest} over n = {units}: {narrowing:.2f}, "
+                     f"against {math.sqrt(units / smallest):g} for 1/sqrt(n)")
+    (cold, cold_celsius), (hot, hot_celsius) = TEMPERATURES.items()
+    growth = ", ".join(f"n = {units} {figures[f'sigma_vref_n{units}{hot}_mv'] / figures[f'sigma_vref_n{units}{cold}_mv']:.3f}"
+                       for units in UNITS)
+    lines.append(f"sigma(VREF) at {hot_celsius} C over {cold_celsius} C: {growth}, "
+                 f"against {kelvin(hot_celsius) / kelvin(cold_celsius):.3f} for absolute temperature")
+    lines.append(f"plan: {PLAN_MV} mV/sqrt(n) at {PLAN_CELSIUS} C, scaled with absolute temperature")
     return "\n".join(lines)
 
 

@@ -7,6 +7,7 @@ Cref vref 0 20p
 Vt0 trim0 0 {vdd*b0}
 Vt1 trim1 0 {vdd*b1}
 Vt2 trim2 0 {vdd*b2}
+.nodeset v(xdut.vbp)=0.6 v(xdut.vbp4)=0.6
 .control
 * signoff refuses a deck that never runs at the corner's temperature
 op

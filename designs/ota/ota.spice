@@ -1,7 +1,8 @@
 * Two-stage Miller OTA. INP is the non-inverting input and INN the inverting one.
 * START must be at VDD in operation.
 * The tail and the second-stage sink mirror the bias diode on NB. For zero systematic offset,
-* w_drive must equal 2 * w_load * w_sink / w_tail at equal lengths.
+* w_drive/l_drive must equal 2 * (w_load/l_load) * (w_sink/w_tail), with the tail and the sink
+* at equal lengths, so that the load and the second-stage PMOS run at the same current density.
 .subckt ota INP INN OUT NB START VDD VSS
 + w_input=16u l_input=8u w_load=20u l_load=2u w_tail=4u l_tail=8u
 + w_drive=40u l_drive=2u fingers_drive=4 w_sink=4u l_sink=8u

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from fractions import Fraction
 from pathlib import Path
 
@@ -768,12 +768,58 @@ def break_input(text, cell="bandgap", instance="XA1", net="VX2", new_net="A1_INP
     return "\n".join(lines[start:end + 1]) + "\n"
 
 
+def bench_units(path):
+    """The diode-connected npn13G2 units of a bench deck, counted on each collector node through its subcircuits."""
+    found = [(number, words(body)) for number, body in statements(read_text(path)) if number > 1]
+    subcircuits, top, inside = {}, [], None
+    for _, tokens in found:
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and len(tokens) > 1:
+            inside = tokens[1].lower()
+            subcircuits[inside] = ([node.lower() for node in positional(tokens[2:])], [])
+        elif keyword == ".ends":
+            inside = None
+        elif keyword.startswith("x"):
+            (subcircuits[inside][1] if inside else top).append(tokens)
+
+    def count(instances, trail):
+        units = {}
+        for tokens in instances:
+            fixed = positional(tokens)
+            model, nodes = fixed[-1].lower(), [node.lower() for node in fixed[1:-1]]
+            if model == "npn13g2":
+                nx = spice_number(assignments(tokens).get("nx", "1"))
+                if nx != 1 or len(nodes) < 2 or nodes[0] != nodes[1]:
+                    raise HandModelError(f"{path}: {tokens[0]} is not a diode-connected Nx=1 unit")
+                inner = {nodes[0]: 1}
+            elif model in subcircuits:
+                if model in trail:
+                    raise HandModelError(f"{path}: {model} calls itself")
+                ports, body = subcircuits[model]
+                if len(ports) != len(nodes):
+                    raise HandModelError(f"{path}: {tokens[0]} has {len(nodes)} nodes, {model} has {len(ports)} ports")
+                inner = {}
+                for node, number in count(body, (*trail, model)).items():
+                    if node not in ports:
+                        raise HandModelError(f"{path}: {model} has npn13G2 collectors on its internal node {node}")
+                    outer = nodes[ports.index(node)]
+                    inner[outer] = inner.get(outer, 0) + number
+            else:
+                continue
+            for node, number in inner.items():
+                units[node] = units.get(node, 0) + number
+        return units
+
+    return count(top, ())
+
+
 @dataclass(frozen=True)
 class Row:
     figure: str
     form: str
     hand: float
     ngspice: float
+    bench: str
 
     @property
     def margin(self):
@@ -789,22 +835,30 @@ def compare(root=None, card=None, design=None):
     folder = repository(root)
     card = card or read_model_card()
     design = design or read_design(folder)
-    slopes = design_slopes(card, design)
-    dvbe = run_bench(folder / "designs" / "npn" / "dvbe_slope.sp", ("dvbe_slope_uv_per_k",))
+
+    # the hand slope at the bench's own unit counts, which need not be the design's
+    slope_bench = folder / "designs" / "npn" / "dvbe_slope.sp"
+    units = bench_units(slope_bench)
+    if "vx1" not in units or "vx2" not in units:
+        raise HandModelError(f"{slope_bench}: no npn13G2 units on vx1 and vx2")
+    counted = replace(design, q1_units=units["vx1"], q2_units=units["vx2"])
+    slopes = design_slopes(card, counted)
+    dvbe = run_bench(slope_bench, ("dvbe_slope_uv_per_k",))
     simulated_slope = dvbe["dvbe_slope_uv_per_k"]
+    slope_basis = f"{slope_bench.name}, {counted.q1_units} and {counted.q2_units} units"
 
     bandgap = folder / "designs" / "bandgap"
     cells = "".join([break_input(read_text(bandgap / "bandgap.spice"), where=str(bandgap / "bandgap.spice")),
                      read_text(bandgap / "bandgap_r1.spice"), read_text(folder / "designs" / "ota" / "ota.spice")])
     offset = run_bench(bandgap / "offset_gain.sp", ("offset_gain",), cells)
     full_gain = float(a1_offset_gain().subs({A: design.a, B: design.b, RATIO: design.ratio}))
-    ratio = f"ln {design.ratio}"
+    offset_basis = f"offset_gain.sp, code {design.trim_code}"
     return [
-        Row("dVBE slope (uV/K)", f"k/q {ratio}", 1e6 * slopes.plain, simulated_slope),
-        Row("dVBE slope (uV/K)", f"nf(T) k/q {ratio}", 1e6 * slopes.emission, simulated_slope),
-        Row("dVBE slope (uV/K)", "nf(T) and VER", 1e6 * slopes.early, simulated_slope),
-        Row("A1 offset gain", f"A + B/{ratio}", full_gain, offset["offset_gain"]),
-        Row("A1 offset gain", "A", float(design.a), offset["offset_gain"]),
+        Row("dVBE slope (uV/K)", f"k/q ln {counted.ratio}", 1e6 * slopes.plain, simulated_slope, slope_basis),
+        Row("dVBE slope (uV/K)", f"nf(T) k/q ln {counted.ratio}", 1e6 * slopes.emission, simulated_slope, slope_basis),
+        Row("dVBE slope (uV/K)", "nf(T) and VER", 1e6 * slopes.early, simulated_slope, slope_basis),
+        Row("A1 offset gain", f"A + B/ln {design.ratio}", full_gain, offset["offset_gain"], offset_basis),
+        Row("A1 offset gain", "A", float(design.a), offset["offset_gain"], offset_basis),
     ]
 
 
@@ -885,12 +939,12 @@ def report(root=None):
 
 
 def comparison_report(rows):
-    body = [(row.figure, row.form, f"{row.hand:.5g}", f"{row.ngspice:.5g}", f"{row.margin:+.2f}",
+    body = [(row.figure, row.form, row.bench, f"{row.hand:.5g}", f"{row.ngspice:.5g}", f"{row.margin:+.2f}",
              "yes" if row.within else "MISS") for row in rows]
     lines = ["", f"Hand model against ngspice at tt: the dVBE slope from {COLD_C} to {HOT_C} C, "
-             f"A1's offset gain at 27 C and code {TRIM_CODE}", "",
-             table(("figure", "hand form", "hand", "ngspice", "hand vs ngspice (%)", f"within {LIMIT_PERCENT} %"),
-                   body)]
+             "A1's offset gain at 27 C", "",
+             table(("figure", "hand form", "ngspice bench", "hand", "ngspice", "hand vs ngspice (%)",
+                    f"within {LIMIT_PERCENT} %"), body)]
     misses = [row for row in rows if not row.within]
     if misses:
         lines.append("")

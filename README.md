@@ -21,6 +21,8 @@ The bandgap's and the primitives' studies and figures run outside CI.
 | `make vref-plot` | writes `doc/figures/bandgap_vref_temp.png`, VREF against temperature at the three corners |
 | `make mc N=300` | runs the `mc` and `tc` benches over N mismatch samples at tt, prints their statistics and writes `doc/figures/bandgap_mc.png` (`doc/bandgap_mc.md`) |
 | `make study-npn-mc` | runs the Monte Carlo of the npn pair alone (`doc/bandgap_npn_mc.md`) |
+| `make study-offsets` | runs the `offsets` bench over 300 mismatch samples at tt and compares A1's and A2's offsets and the MP5 to MP4 ratio with hand estimates from the kit's mismatch parameters (`doc/bandgap.md`, Mismatch) |
+| `make study-crossings` | runs the bandgap's shortest benches once at seven crossings of process, supply, temperature and passives outside the three sign-off corners (`doc/bandgap.md`, Corner crossings) |
 | `make study-noise` | runs the noise study (`doc/bandgap_noise.md`) |
 | `make bandgap-ib` | runs every row on the base-current variant (`doc/bandgap_ib.md`) |
 | `make startup-check` | repeats the bandgap's start from 0 V at tt as a plain transient with no uic and no nodeset, the second simulation behind the start-up figure (`doc/bandgap.md`, Start-up) |
