@@ -230,7 +230,7 @@ study-switch-ron:
 	done
 
 # the shortest benches of the plain block at the crossings of the specification's ranges that the
-# three sign-off corners leave out, run once by hand and not in CI
+# three sign-off corners leave out, run once outside CI
 CROSSING_CORES ?= 2
 
 study-crossings:

@@ -12,7 +12,7 @@ op
 if v(vref) lt 0.3
  set dead
 end
-* VREF's source resistance and 20 pF form a pole near 77 kHz, inside the band, so the gate load gives the larger figure.
+* VREF's source resistance and 20 pF form a pole near 74 kHz, inside the band, so the gate load gives the larger figure.
 * signoff judges every value printed under a name, so the row takes the larger of the two.
 foreach load 20p 10f
  alter cref $load

@@ -6,6 +6,8 @@ Cref vref 0 20p
 Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 0
+* The mc bench's nodeset on the core's nodes is not used here. It halves the run time, but the
+* sweep's first point at -40 C then failed to converge in 2 of 300 samples at tt.
 .nodeset v(xdut.vbp)=0.6 v(xdut.vbp4)=0.6
 .control
 * signoff refuses a deck that never runs at the corner's temperature
@@ -22,6 +24,9 @@ set code = 0
 set found = 0
 set ends_before = 0
 set v27_before = 0
+* The code is changed with alter and the circuit is never reset. After a reset, ngspice solves
+* the first point of the next sweep from the nodeset, and at -40 C that point lay 0.58 mV off
+* the curve (tt, code 4).
 foreach bit2 0 1
  foreach bit1 0 1
   foreach bit0 0 1

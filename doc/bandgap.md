@@ -2,17 +2,56 @@
 
 ## Design
 
-The bandgap reference gives 599.4 mV from a 1.2 V supply. It sums a PTAT current and a VBE current into its output resistor R2:
+The bandgap reference gives about 598.6 mV from a 1.2 V supply. It sums a PTAT current and a VBE current into its output resistor R2:
 
     VREF = (R2/R1)·ΔVBE + (R2/R4)·VBE1
 
-Amplifier A1 holds the collectors of Q1 (16 npn13G2 units) and Q2 (128 units) at the same potential, so that ΔVBE of the 1:8 pair lies across R1 and sets the core current. Amplifier A2 copies VBE1 onto R4. PMOS copies of both currents flow into R2. R1 carries a 3-bit trim that is set once at 27 C. The core current also biases both amplifiers, and a start-up circuit pulls A1's output low until the core current flows. "lucprim architecture", section "Bandgap reference", gives the topology and its design values.
+Amplifier A1 holds the collectors of Q1 (25 npn13G2 units) and Q2 (200 units) at the same potential, so that ΔVBE of the 1:8 pair lies across R1 and sets the core current. Amplifier A2 copies VBE1 onto R4. PMOS copies of both currents flow into R2. R1 carries a 3-bit trim that is set once at 27 C. The core current also biases both amplifiers, and a start-up circuit pulls A1's output low until the core current flows. "lucprim architecture", section "Bandgap reference", gives the topology and its design values, and its section "Matching" gives the targets to which the devices below were sized.
 
 | netlist | contents |
 | --- | --- |
 | `designs/bandgap/bandgap.spice` | the block, subcircuit `bandgap` |
 | `designs/bandgap/bandgap_r1.spice` | R1 with its trim switches (`doc/bandgap_trim.md`) |
 | `designs/ota/ota.spice` | the two-stage OTA, used as A1 and as A2 (`doc/ota.md`) |
+
+## Devices
+
+Every resistor is an rppd unit of w = 1 um and l = 19 um, and every npn13G2 is a unit of Nx = 1. W is the total width of a device, and a device drawn as several instances in the netlist is counted in the last column but one. The group is the layout cell that will hold the device ("lucprim architecture", section "Layout").
+
+| device | function | kind | W / L (um) | instances | group |
+| --- | --- | --- | --- | --- | --- |
+| Q1 | diode-connected, collector and base on VX1 | npn13G2 | | 25 | `bandgap_npn` |
+| Q2 | diode-connected, collector and base on VX2, emitters on VE2 | npn13G2 | | 200 | `bandgap_npn` |
+| MP1, MP2 | core sources into VX1 and VX2 | sg13_lv_pmos | 6.6 / 6.6 | 1 each | `bandgap_src` |
+| MP3 | copy of the core current into VREF | sg13_lv_pmos | 6.6 / 6.6 | 1 | `bandgap_src` |
+| MP6, MP7, MP8 | IPTAT output, bias into NB, start-up detector DET | sg13_lv_pmos | 6.6 / 6.6 | 1 each | `bandgap_src` |
+| MP4, MP5 | VBE current into R4 and its copy into VREF | sg13_lv_pmos | 6.6 / 6.6 | 4 each | `bandgap_copy` |
+| RS4, RS5 | source degeneration of MP4 and MP5, two parallel strings of 16 units | rppd | 1 / 19 | 32 each | `bandgap_res` |
+| R1A, R1B | fixed and trimmed parts of R1 | rppd | 1 / 19 | 3 and 2 | `bandgap_res` |
+| RT0, RT1, RT2 | trim resistors in parallel with R1B | rppd | 1 / 19 | 48, 24 and 12 | `bandgap_res` |
+| MT0, MT1, MT2 | trim switches, sources at VSS | sg13_lv_nmos | 0.25, 0.5 and 1 / 0.3 | 1 each | `bandgap_res` |
+| R2 | output resistor, 21 units and one unit in parallel with four (21.8 units) | rppd | 1 / 19 | 26 | `bandgap_res` |
+| R4 | VBE resistor | rppd | 1 / 19 | 38 | `bandgap_res` |
+| A1 | two-stage OTA on VX1 and VX2, output VBP | see below | | 1 | `ota_a1` |
+| A2 | two-stage OTA on VX1 and VR4, output VBP4 | see below | | 1 | `ota_a2` |
+| MN1 | bias diode on NB | sg13_lv_nmos | 4 / 8 | 1 | top level |
+| MS1, MS2, MS3 | start-up sink on DET | sg13_lv_nmos | 0.15 / 20 | 1 each | top level |
+| MS4 | start-up current into NB | sg13_lv_pmos | 0.5 / 5 | 1 | top level |
+
+The two amplifiers are one OTA (`designs/ota/ota.spice`, `doc/ota.md`) at two sizes. Each input pair and each load is drawn as two halves of W/2, cross-quad style, and the widths below are those of one side.
+
+| OTA device | function | A1, W / L (um) | A2, W / L (um) |
+| --- | --- | --- | --- |
+| M1, M2 | input pair, one side | 40 / 16 | 10 / 16 |
+| M3, M4 | PMOS mirror load, one side | 44 / 5 | 12.5 / 5 |
+| M5 | tail, mirrored from NB | 4 / 8 | 1 / 8 |
+| M6 | second stage, four fingers of 10 um | 40 / 2 | 40 / 2 |
+| M7 | second-stage sink, mirrored from NB | 4.55 / 8 | 4 / 8 |
+| M8 | start-up pull-up on the first-stage output | 0.3 / 1 | 0.3 / 1 |
+| MZ | nulling resistor in triode | 1 / 1.5 | 1.5 / 1 |
+| CC | Miller capacitor, cap_cmim | 75 × 75 | 70 × 70 |
+
+The sink of A1 is 4.55 um wide, so that its second stage runs at the current density of its load (W/L of M6 equal to twice that of one side of the load, times the ratio of sink to tail). A1's offset on nominal devices is then −87 uV at tt (`op` bench, see Performance).
 
 The block exists as a schematic only. Its layout is not drawn yet, so no figure below has been signed off, and none includes extraction.
 
@@ -22,8 +61,8 @@ The block exists as a schematic only. Its layout is not drawn yet, so no figure 
 | --- | --- | --- |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground and substrate |
-| VREF | output | reference voltage, trimmed at 27 C to the code nearest to 599.4 mV (`tc` bench); loads must be MOS gates only, at most 20 pF in total |
-| IPTAT | output | PMOS copy of the core current, 2.28 uA at tt into an NMOS diode (`op` bench) |
+| VREF | output | reference voltage, trimmed at 27 C to the code nearest to 598.6 mV (`tc` bench); loads must be MOS gates only, at most 20 pF in total |
+| IPTAT | output | PMOS copy of the core current, 2.36 uA at tt into an NMOS diode (`op` bench) |
 | TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels; TRIM0 is the least significant bit |
 
 ## Operating conditions
@@ -44,30 +83,35 @@ The figures come from `signoff run signoff/bandgap.toml` on the schematic netlis
 
 | row | limit | tt | slow_cold_low | fast_hot_high | status |
 | --- | --- | --- | --- | --- | --- |
-| TC, box method after trim | at most 40 ppm/C | 11.3 | 22.1 | 11.0 | met on the schematic |
-| supply current at 1.2 V | at most 60 uA | 25.8 | 20.7 | 33.5 | met on the schematic |
-| line, 1.08 to 1.32 V | at most 3 mV | 0.07 | 0.81 | 0.74 | met on the schematic |
-| start-up to 1 %, later of 20 pF and 10 fF | at most 20 us | 10.93 | 6.43 | 10.79 | met on the schematic |
-| start-up bench, largest node voltage at the first time point (project row) | at most 1 mV | 0.118 | 0.106 | 0.143 | met on the schematic |
-| start-up from the dead state, later of 20 pF and 10 fF (project row) | at most 20 us | 8.99 | 4.98 | 9.68 | met on the schematic |
+| TC, box method after trim | at most 40 ppm/C | 19.5 | 20.1 | 17.1 | met on the schematic |
+| supply current at 1.2 V | at most 60 uA | 26.9 | 21.5 | 35.0 | met on the schematic |
+| line, 1.08 to 1.32 V | at most 3 mV | 0.28 | 0.56 | 1.00 | met on the schematic |
+| start-up to 1 %, later of 20 pF and 10 fF | at most 20 us | 11.67 | 12.16 | 12.27 | met on the schematic |
+| start-up bench, largest node voltage at the first time point (project row) | at most 1 mV | 0.116 | 0.105 | 0.143 | met on the schematic |
+| start-up from the dead state, later of 20 pF and 10 fF (project row) | at most 20 us | 10.75 | 11.02 | 10.83 | met on the schematic |
 | dead-state bench, largest distance from the dead state at the first time point (project row) | at most 1 mV | 0.0003 | 0.0000006 | 0.104 | met on the schematic |
-| A1 phase margin | at least 55 deg | 68.5 | 93.0 | 63.5 | met on the schematic |
-| A2 phase margin (project row) | at least 55 deg | 70.9 | 82.5 | 70.0 | met on the schematic |
-| spread, σ/mean of untrimmed VREF, 40 samples | at most 0.01 | 0.0076 | 0.0068 | 0.0092 | met on the schematic |
-| PSRR at 1 MHz (stretch) | at least 25 dB | 27.0 | 28.3 | 28.4 | met on the schematic |
-| noise, 10 Hz to 100 kHz, larger of 20 pF and 10 fF (stretch) | at most 60 uVrms | 146.2 | 130.1 | 173.2 | missed |
+| A1 phase margin | at least 55 deg | 68.0 | 96.9 | 61.3 | met on the schematic |
+| A2 phase margin (project row) | at least 55 deg | 65.8 | 84.1 | 62.2 | met on the schematic |
+| spread, σ/mean of untrimmed VREF, 40 samples | at most 0.01 | 0.0073 | 0.0059 | 0.0096 | met on the schematic |
+| spread over 200 samples, `spread_200` (project row) | at most 0.01 | 0.0067 | 0.0056 | 0.0085 | met on the schematic |
+| trimmed TC under mismatch, mean + 3σ over 100 samples, `tc_mismatch` (project row) | at most 40 ppm/C | 36.8 | | | met on the schematic |
+| PSRR at 1 MHz (stretch) | at least 25 dB | 31.4 | 29.6 | 34.1 | met on the schematic |
+| noise, 10 Hz to 100 kHz, larger of 20 pF and 10 fF (stretch) | at most 60 uVrms | 117.5 | 104.7 | 136.8 | missed |
 | area (stretch) | at most 0.03 mm² | | | | not measured, no layout |
 
-The supply rejection at 1 MHz is the lower of two loads on VREF, 1 pF and 20 pF. The light load sets it, and with 20 pF the rejection is 47.9 dB at tt, 49.7 dB at slow_cold_low and 48.8 dB at fast_hot_high. At DC it is 70.8, 40.9 and 56.5 dB.
+The supply rejection at 1 MHz is the lower of two loads on VREF, 1 pF and 20 pF. The light load sets it, and with 20 pF the rejection is 52.2 dB at tt, 50.9 dB at slow_cold_low and 54.4 dB at fast_hot_high. At DC it is 58.7, 43.2 and 52.9 dB.
 
 The operating point at the middle trim code (code 4) gives the following figures. They come from the `op` bench of the same run.
 
 | quantity | tt | slow_cold_low | fast_hot_high |
 | --- | --- | --- | --- |
-| untrimmed VREF at 1.2 V (mV) | 599.73 | 602.32 | 597.57 |
-| IPTAT at 1.2 V (uA) | 2.28 | 1.61 | 3.36 |
+| untrimmed VREF at 1.2 V (mV) | 599.85 | 602.30 | 598.31 |
+| IPTAT at 1.2 V (uA) | 2.36 | 1.67 | 3.49 |
+| A1 offset, v(VX2) − v(VX1), nominal devices (uV) | −86.9 | −83.4 | −86.4 |
+| A2 offset, v(VR4) − v(VX1), nominal devices (uV) | 210.4 | 248.1 | 249.0 |
+| A1 input-pair VDS at 1.08 V (mV) | 307 | 195 | 481 |
 
-The noise row is missed by a factor of two to three. It is read at both loads and the larger figure is kept (finding B2 of `doc/design_review.rst`). The source resistance of about 103 kOhm at VREF (finding S3) and 20 pF form a pole at 1/(2π · 103 kOhm · 20 pF) ≈ 77 kHz, inside the band, so the gate load gives the larger figure at every corner. With 20 pF the noise is 131.6 uVrms at tt, 115.8 uVrms at slow_cold_low and 157.9 uVrms at fast_hot_high. The following shares come from the noise study at 20 pF. At tt, A1's first stage gives 61 % of the noise power, its PMOS load more than its input pair, and the PMOS sources on VBP give 21 %. Flicker noise is 56 % of the power and white noise 44 %, and the white part alone, 87.5 uVrms at tt, lies above the row. Larger gate area therefore cannot meet the row on its own. The study in `doc/bandgap_noise.md` (`make study-noise`) weighs gate area against the phase margins and the area row. Until the row is met it stays in `signoff/pending`.
+The noise row is missed by a factor of 1.7 to 2.3. It is read at both loads and the larger figure is kept (finding B2 of `doc/design_review.rst`). The source resistance at VREF is R2, 21.8 units or about 108 kOhm (finding S3), and with 20 pF it forms a pole at 1/(2π · 108 kOhm · 20 pF) ≈ 74 kHz, inside the band, so the gate load gives the larger figure at every corner. With 20 pF the noise is 102.5 uVrms at tt, 90.3 uVrms at slow_cold_low and 121.2 uVrms at fast_hot_high. The larger gate area of the matching resize lowered the noise by 20 to 21 % against the first schematic (146.2, 130.1 and 173.2 uVrms). The shares in `doc/bandgap_noise.md` come from the noise study of the first schematic and were not run again. That study found A1's first stage giving 61 % of the noise power at tt and the white part alone, 87.5 uVrms at 20 pF, above the row, so gate area cannot meet the row on its own. Until the row is met it stays in `signoff/pending`.
 
 ## Start-up
 
@@ -84,57 +128,140 @@ The figures below come from the same run as the performance table.
 
 | figure | tt | slow_cold_low | fast_hot_high |
 | --- | --- | --- | --- |
-| from 0 V, 20 pF, settling (us) | 10.93 | 6.43 | 10.79 |
-| from 0 V, 10 fF, settling (us) | 3.87 | 5.88 | 3.23 |
-| from 0 V, 10 fF, peak of VREF (mV) | 971.2 | 895.6 | 745.9 |
-| dead state, 20 pF, settling (us) | 8.99 | 4.98 | 9.68 |
-| dead state, 10 fF, settling (us) | 3.13 | 4.92 | 2.22 |
-| dead state, 10 fF, peak of VREF (mV) | 985.6 | 899.3 | 812.6 |
+| from 0 V, 20 pF, settling (us) | 11.67 | 12.16 | 12.27 |
+| from 0 V, 10 fF, settling (us) | 2.59 | 6.24 | 4.95 |
+| from 0 V, 10 fF, peak of VREF (mV) | 677.7 | 970.6 | 608.1 |
+| dead state, 20 pF, settling (us) | 10.75 | 11.02 | 10.83 |
+| dead state, 10 fF, settling (us) | 3.85 | 5.24 | 3.29 |
+| dead state, 10 fF, peak of VREF (mV) | 1010.7 | 997.7 | 610.4 |
 
-With 20 pF, VREF rises to its final value without overshoot, and this load gives the later settling time, and so the row's figure, at every corner. With a gate load VREF overshoots to nearly 1 V before it settles, and a circuit on VREF must tolerate that level during start-up.
+With 20 pF, VREF rises to its final value without overshoot, and this load gives the later settling time, and so the row's figure, at every corner. With a gate load VREF overshoots before it settles, to about 1 V from the dead state at tt and slow_cold_low, and a circuit on VREF must tolerate that level during start-up.
 
-`make startup-check` repeats the start from 0 V at tt with 20 pF as a plain transient, with no uic and no nodeset (`designs/bandgap/startup_check.sp`). ngspice then finds the initial point itself with VDD at 0 V, and the settling time is read as the last crossing of either edge of the 1 % band about VREF averaged from 55 to 60 us. It gives 10.94 us with VDD and VBP at 0 V at the first point, against the bench's 10.93 us, a difference of 0.07 %.
+`make startup-check` repeats the start from 0 V at tt with 20 pF as a plain transient, with no uic and no nodeset (`designs/bandgap/startup_check.sp`). ngspice then finds the initial point itself with VDD at 0 V, and the settling time is read as the last crossing of either edge of the 1 % band about VREF averaged from 55 to 60 us. It gives 11.673 us with VDD and VBP at 0 V at the first point, against the bench's 11.67 us, a difference of 0.03 %.
 
 ## Temperature behaviour
 
 ![VREF against temperature](figures/bandgap_vref_temp.png)
 
-The figure is written by `make vref-plot`. It runs the `vref_temp` bench at each corner with the code that the `tc` bench chooses there (4 at tt, 1 at slow_cold_low and 5 at fast_hot_high) and plots VREF in steps of 5 C. Its VREF at 27 C equals the tc bench's trimmed VREF at each corner to the 1 uV that both benches print. The box TC on the 5 C grid is 11.5, 22.7 and 11.1 ppm/C, 0.2 to 0.6 ppm/C above the row's figures, since the row takes 12 temperatures in steps of 15 C, as the specification's method states, and that grid misses the minimum of the curve near 100 C. At every corner VREF rises by about 1.1 mV from 105 to 125 C, and this rise sets the box TC at tt and fast_hot_high. Its cause has not been traced to a device yet.
+The figure is written by `make vref-plot`. It runs the `vref_temp` bench at each corner with the code that the `tc` bench chooses there (4 at tt, 3 at slow_cold_low and 4 at fast_hot_high) and plots VREF in steps of 5 C. Its VREF at 27 C equals the tc bench's trimmed VREF at each corner to the 1 uV that both benches print. The box TC on the 5 C grid is 19.5, 20.2 and 17.3 ppm/C, up to 0.16 ppm/C above the row's figures, since the row takes 12 temperatures in steps of 15 C, as the specification's method states, and that grid misses the minimum of the curve near 95 to 100 C.
+
+At every corner VREF rises by 1.7 to 2.0 mV from 105 to 125 C, and this rise sets the box TC. About 0.8 mV of it at tt comes from the substrate current of the npn13G2 units. A scratch operating point at tt and 125 C, which is not kept in the repository, gave 85 pA of substrate current for each unit. Q2's 200 units then draw 15 nA more than Q1's 25 units, 0.48 % of the core current of 3.1 uA, so ΔVBE rises by VT · 0.48 % = 0.17 mV and VREF by A times that, about 0.76 mV. The rise grew from about 1.1 mV in the first schematic with the larger array of the matching resize. The trim switches add to it when they leak, which is why they are narrow (`doc/bandgap_trim.md`). The rest of the rise has not been traced to a device.
 
 The trim table, with VREF at every code and corner, is given in `doc/bandgap_trim.md`.
 
 ## Mismatch
 
-The spread row holds σ/mean of the untrimmed VREF at code 4 over 40 fixed-seed samples at each corner. The largest figure, 0.0092 at fast_hot_high, is 8 % below the limit. A σ estimated from 40 samples has a standard error of about 11 %, and 300 samples give larger figures. The `mc` bench over 300 samples gives 0.0093 at tt (`make mc N=300`) and 0.0112 at fast_hot_high (`signoff sim signoff/bandgap.toml mc --schematic --corner fast_hot_high --samples 300`), which is past the limit. The block therefore meets the row only with the 40 seeds that the row names, and the miss at 300 samples is listed in `signoff/pending`.
+The devices were sized against the targets of "lucprim architecture", section "Matching", and findings M1 to M4 of `doc/design_review.rst` record why. Gate area went where the offset reaches VREF without being trimmed out. A1's pair and load, A2's pair and load, and the degeneration of MP4 and MP5 grew. Q1 and Q2 grew from 16 and 128 to 25 and 200 units, because the npn13G2 term grows with absolute temperature and the spread rows are untrimmed. MP1, MP2 and MP3 kept their size, because their errors are PTAT-type and the trim removes them, and a larger gate area on VBP would cost A1's phase margin. A1's Miller capacitor grew from 60 × 60 to 75 × 75 um, so that its crossover fell from 318 to 229 kHz at tt, below the poles that the larger pair adds at VX1 and VX2. A2's grew from 40 × 60 to 75 × 75 um for the same reason.
 
-The amplifier offsets exceed the plan's budget. Over the 300 samples at tt, A1's offset, read as v(VX2) − v(VX1), has a σ of 697 uV against 490 uV, and A2's, read as v(VR4) − v(VX1), 1.91 mV against 0.8 mV. Two scratch runs at fast_hot_high with 300 samples show how far the first-stage loads reach. With A1's load at 40/4 um in place of 20/2 um, A1's σ falls to 565 uV and σ/mean to 0.0105. With A2's load at 10/4 um as well, σ/mean is 0.0104. Neither meets the limit, and the committed design is unchanged. The scratch netlists differ from `designs/bandgap/bandgap.spice` in those two parameters only and were not kept.
+### Offset study
 
-The long run at tt, `make mc N=300`, is described in `doc/bandgap_mc.md`. It gives the histogram below and the trimmed TC under mismatch, which the project holds to 40 ppm/C at 3σ (finding S1 of `doc/design_review.rst`). The trimmed TC has a mean of 19.5 ppm/C and a σ of 8.6 ppm/C, so mean + 3σ is 45.4 ppm/C and misses the project's row. Of the 300 samples, 13 lie above 40 ppm/C and 141 trim to code 0 or code 7, because the untrimmed 3σ of 16.7 mV is about twice the 8.6 mV that the trim spans.
+`make study-offsets` runs the `offsets` bench (`designs/bandgap/offsets.sp`) over 300 fixed-seed samples at tt. Each sample prints A1's input-referred offset, read as v(VX2) − v(VX1), A2's, read as v(VR4) − v(VX1), and the ratio of MP5's to MP4's drain current, together with the gm, current and gate area that the hand estimate needs. `designs/bandgap/offsets_report.py` takes σ over the samples and sets a hand estimate beside each σ. The estimate reads the kit's mismatch parameters from its model files, Avt over √(WL) for each device (3.9 mV·um for sg13_lv_nmos, 2.2 mV·um for sg13_lv_pmos), the current-factor terms and the rppd unit's spread. The report fails when a target is missed, when the simulation and the hand estimate differ by more than 20 %, or when an input is missing or garbled.
+
+| quantity | simulated σ | hand estimate | difference | target |
+| --- | --- | --- | --- | --- |
+| A1 input-referred offset | 277.1 uV | 294.5 uV | +6.3 % | at most 350 uV |
+| A2 input-referred offset | 584.5 uV | 586.5 uV | +0.4 % | at most 800 uV |
+| MP5 to MP4 current ratio | 0.127 % | 0.131 % | +3.1 % | at most 0.2 % |
+
+The hand estimate splits each σ into its terms. In A1 the input pair gives 218 uV and the load 197 uV, because the 44/5 um load still runs in moderate inversion with a gm close to the pair's. Its VSG must stay below 0.45 V at slow_cold_low (finding R7), so it cannot be driven deeper into strong inversion. In A2 the pair gives 436 uV and the load 391 uV. In the ratio of MP5 to MP4, the threshold mismatch of the two four-unit devices gives 0.113 %, reduced by the degeneration (gm·Rs of 1.57), and the 32 rppd units on each side give 0.064 %. As gm·Rs grows, the ratio's spread approaches that of the two resistor networks, so each degeneration is two parallel strings of 16 units, which halves the resistor term against the former single string of eight. The rppd unit's spread in the estimate is √((smm_rsh/100)²/(w·l) + (smm_w/w)²/l + (smm_l/l)²/w), 0.417 % for a 1 × 19 um unit. A Monte Carlo of single units over 300 samples gave 0.434 % for 1 × 19 um and 0.510 % for 2 × 5 um against 0.417 % and 0.543 % from the formula, 3.9 % and 6.6 % apart. That check was run once with scratch decks that are not kept in the repository.
+
+### Spread
+
+Two rows hold σ/mean of the untrimmed VREF at code 4 at each corner. The specification's `spread` row takes 40 fixed-seed samples, and the project row `spread_200` takes 200. The table gives both from the run of the performance table, and 300 samples at tt from `make mc N=300`.
+
+| samples | tt | slow_cold_low | fast_hot_high |
+| --- | --- | --- | --- |
+| 40, `spread` | 0.0073 | 0.0059 | 0.0096 |
+| 200, `spread_200` | 0.0067 | 0.0056 | 0.0085 |
+| 300, `make mc N=300` | 0.0065 | | |
+| 200, `--seed 7` | 0.0064 | 0.0056 | 0.0079 |
+| 200, `--seed 11` | 0.0062 | 0.0053 | 0.0078 |
+
+The last two lines are draws that CI never runs, from `signoff sim signoff/bandgap.toml mc --schematic --samples 200 --seed 7` and `--seed 11`, each at the three corners. In the draw of seed 7, one sample at slow_cold_low (sample 70022) still converged only through ngspice's transient fallback, to a VREF of 591.33 mV, and the figure includes it.
+
+The `mc` bench sets a nodeset on the core's nodes (VX1, VX2, VR4, VE2 and VREF) as well as on VBP and VBP4. With a nodeset on VBP and VBP4 alone, sample 75 at slow_cold_low converged only through ngspice's transient fallback, to a VREF of 594.32 mV, while the wider nodeset gives 604.36 mV. The wider nodeset also cuts the run time of a sample by about two thirds. On 40 samples at tt it moved VREF by at most 0.8 uV. The `tc` bench keeps the nodeset on VBP and VBP4 alone, because with the wider one the first point of its sweep, at −40 C, failed to converge in 2 of 300 samples at tt.
+
+The plan's target is 0.85 % at every corner over 200 samples, which fast_hot_high meets with 0.854 %, and the limit of both rows is 1 %. fast_hot_high is the worst corner because the npn13G2 term grows with absolute temperature (4.22 mV at 125 C for the pair alone, `doc/bandgap_npn_mc.md`). Note that the 40-sample row is close to its limit at fast_hot_high. A σ from 40 samples has a standard error of about 11 %, so with a true σ/mean of 0.0085 about one draw of 40 seeds in sixteen would exceed 0.01. This estimate follows from the χ² distribution of the sample variance with 39 degrees of freedom (Wilson and Hilferty's approximation). It is not a run.
+
+### Trimmed TC under mismatch
+
+The project row `tc_mismatch` runs the `tc` bench over 100 fixed-seed samples at tt and holds the mean plus three standard deviations of the trimmed box TC to 40 ppm/C (finding S1). The bench chooses each sample's code from the operating points of the eight codes at 27 C and then sweeps the temperature at that code (finding M4). The run of the performance table gives a mean of 22.0 ppm/C and a σ of 4.93 ppm/C, so mean + 3σ is 36.8 ppm/C.
+
+`make mc N=300` runs the same benches over 300 samples (`doc/bandgap_mc.md`). It gives a mean of 22.4 ppm/C and a σ of 5.52 ppm/C, so mean + 3σ is 38.95 ppm/C, 2.6 % below the limit, and 6 samples lie above 40 ppm/C on their own. 2 of the 300 samples trim to an end code (0.67 %), against the plan's target of at most 1 %. The first schematic gave 45.4 ppm/C and 141 samples on an end code. The goal of 25 ppm/C in the plan is not reached. Two draws that CI never runs, `signoff sim signoff/bandgap.toml tc --schematic --corner tt --samples 100 --seed 7` and `--seed 11`, give the figures below.
+
+| draw | mean (ppm/C) | σ (ppm/C) | mean + 3σ (ppm/C) | samples above 40 ppm/C | samples on an end code |
+| --- | --- | --- | --- | --- | --- |
+| seeds of the row, 100 samples | 22.00 | 4.93 | 36.79 | 0 | 2 |
+| `--seed 7`, 100 samples | 22.27 | 5.21 | 37.91 | 1 | 1 |
+| `--seed 11`, 100 samples | 21.66 | 4.33 | 34.65 | 0 | 0 |
+| `make mc N=300` | 22.38 | 5.52 | 38.95 | 6 | 2 |
 
 ![Monte Carlo at tt](figures/bandgap_mc.png)
 
-The npn pair alone gives σ(VREF) of 3.77 mV at 16 against 128 units, 13 % above the plan's estimate of 3.33 mV (`doc/bandgap_npn_mc.md`).
+The TC under mismatch depends mostly on where the trim leaves each sample. Over the 100 samples of a scratch run at tt with the target at the zero-TC VREF of 597.7 mV, a least-squares fit gave 3.8 ppm/C more for each millivolt by which the trimmed VREF lay below the target, and mean + 3σ was 44.6 ppm/C. With the target at 598.6 mV, where a half step above and below cost about the same (`doc/bandgap_trim.md`), the same draws gave 36.8 ppm/C. Both scratch runs used an earlier form of the tc bench, which reset the circuit between codes, through a scratch configuration, and are not kept. The second gave the same 36.79 ppm/C as the row's run of the committed bench.
+
+## Corner crossings
+
+The three sign-off corners pair slow MOS with a low supply and a cold die, and fast MOS with a high supply and a hot die. The specification's ranges also allow the other crossings of process, supply, temperature and passives. Seven of them were run once, outside CI, on the block's shortest benches (op, line, startup, startup_dead, loop and tc) with `make study-crossings`. The corners are defined in `designs/bandgap/crossings.toml`, which includes the specification's rows from `signoff/bandgap.limits.toml` unchanged.
+
+| corner | MOS | VDD | temperature | resistors, capacitors | HBT |
+| --- | --- | --- | --- | --- | --- |
+| ss_fast_passives | ss | 1.2 V | 27 C | bcs | bcs |
+| ff_slow_passives | ff | 1.2 V | 27 C | wcs | wcs |
+| slow_cold_high | ss | 1.32 V | −40 C | wcs | wcs |
+| fast_hot_low | ff | 1.08 V | 125 C | bcs | bcs |
+| fast_mos_slow_hbt | ff | 1.2 V | 27 C | bcs | wcs |
+| sf | sf | 1.2 V | 27 C | typical | typical |
+| fs | fs | 1.2 V | 27 C | typical | typical |
+
+The figures below come from one run of `make study-crossings` on the schematic netlists of the commit that holds this document, which took 140 s on two cores. The line bench sweeps VDD from 1.08 to 1.32 V at every corner and the supply-current row is taken at 1.2 V, so the corner's own supply bears only on the tc, start-up and loop benches. The start-up columns give the settling time with 20 pF and with 10 fF on VREF.
+
+| corner | supply current at 1.2 V (uA) | line (mV) | start-up from 0 V, 20 pF / 10 fF (us) | start-up from the dead state, 20 pF / 10 fF (us) | A1 phase margin (deg) | A2 phase margin (deg) | TC after trim (ppm/C) | trim code |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| limit | at most 60 | at most 3 | at most 20 | at most 20 | at least 55 | at least 55 | at most 40 | |
+| ss_fast_passives | 29.5 | 0.34 | 10.77 / 3.69 | 9.63 / 2.99 | 76.9 | 70.5 | 17.3 | 4 |
+| ff_slow_passives | 24.8 | 0.22 | 12.75 / 3.81 | 11.74 / 3.20 | 62.1 | 62.3 | 23.8 | 3 |
+| slow_cold_high | 21.5 | 0.56 | 11.94 / 3.38 | 10.91 / 2.50 | 65.4 | 67.2 | 22.2 | 3 |
+| fast_hot_low | 35.0 | 1.00 | 12.99 / 5.11 | 11.36 / 3.86 | 67.3 | 65.3 | 25.7 | 4 |
+| fast_mos_slow_hbt | 30.1 | 0.23 | 10.67 / 3.09 | 9.72 / 2.24 | 63.2 | 59.3 | 18.4 | 2 |
+| sf | 26.8 | 0.26 | 11.77 / 3.49 | 10.73 / 3.45 | 65.4 | 65.0 | 19.4 | 4 |
+| fs | 26.9 | 0.31 | 11.63 / 3.51 | 10.66 / 3.52 | 71.2 | 66.9 | 19.9 | 4 |
+
+The first-point figures check that each start-up bench begins from the state it claims. Each is the largest over both loads and every node that the bench prints at its first time point.
+
+| corner | start from 0 V, first point (mV) | dead state, first point (mV) |
+| --- | --- | --- |
+| limit | at most 1 | at most 1 |
+| ss_fast_passives | 0.116 | 7.2e-05 |
+| ff_slow_passives | 0.124 | 0.0018 |
+| slow_cold_high | 0.128 | 6.6e-07 |
+| fast_hot_low | 0.117 | 0.1 |
+| fast_mos_slow_hbt | 0.124 | 0.0015 |
+| sf | 0.116 | 0.00075 |
+| fs | 0.116 | 0.00017 |
+
+No figure misses its limit at any crossing. The smallest margin is A2's phase margin at fast_mos_slow_hbt, 59.3 deg against 55 deg. Before A2's Miller capacitor grew from 70 × 70 to 75 × 75 um it was 55.5 deg there, so the larger capacitor was kept. The configuration holds only the rows of `signoff/bandgap.limits.toml`, so signoff judged the supply current, line, start-up from 0 V, A1 margin and TC, and the project rows (A2 margin, first points, start-up from the dead state) were compared with their limits from the logs. The mismatch rows and the psrr and noise benches were not run at the crossings.
 
 ## Hand model
 
-`lucprim.model.hand` gives the design equations in sympy, and `make hand-model` prints them with their comparison against ngspice at tt. The comparison runs `designs/npn/dvbe_slope.sp` for the ΔVBE slope over −40 to 125 C at 2 uA a side, and `designs/bandgap/offset_gain.sp`, which injects a DC source in series with A1's input, for A1's offset gain at code 4.
+`lucprim.model.hand` gives the design equations in sympy, and `make hand-model` prints them with their comparison against ngspice at tt. The comparison runs `designs/npn/dvbe_slope.sp` for the ΔVBE slope over −40 to 125 C at 2 uA a side, on an array of 16 and 128 units (the hand slope at 25 and 200 units differs by 0.002 uV/K), and `designs/bandgap/offset_gain.sp`, which injects a DC source in series with A1's input, for A1's offset gain at code 4.
 
 | figure | hand form | hand | ngspice | difference |
 | --- | --- | --- | --- | --- |
 | ΔVBE slope (uV/K) | k/q·ln 8 | 179.19 | 194.59 | −7.91 % |
 | ΔVBE slope (uV/K) | nf(T)·k/q·ln 8 | 191.48 | 194.59 | −1.60 % |
 | ΔVBE slope (uV/K) | nf(T) and the reverse Early voltage | 193.49 | 194.59 | −0.56 % |
-| A1 offset gain | A + B/ln 8 | 4.7658 | 4.7367 | +0.61 % |
-| A1 offset gain | A | 4.4898 | 4.7367 | −5.21 % |
+| A1 offset gain | A + B/ln 8 | 4.9001 | 4.8631 | +0.76 % |
+| A1 offset gain | A | 4.6242 | 4.8631 | −4.91 % |
 
 Every form lies within 10 % of ngspice, the margin that `tests/test_hand.py` holds. The form with nf(T) alone misses the "within about 1 %" of finding R9 by 0.6 %, and its test is kept as an expected failure. The model gives the reference document's error budget of eq. 3.12 as ±61.3 mV and the ΔVBE slope for an area ratio of 20 as 258.152 uV/K, against the document's 2.58154·10⁻⁴ V/K.
 
-The model's spread budget for this design at 27 C is σ(VREF) = 5.08 mV, a σ/mean of 0.85 %. The spread row's run at tt gives 0.76 % over 40 samples, and `make mc N=300` gives 0.93 %, above the model, mostly because the amplifier offsets exceed the plan's budget (see Mismatch).
+The model's spread budget for this design at 27 C is σ(VREF) = 4.10 mV, a σ/mean of 0.69 %. It counts each amplifier's input pair alone, 0.218 mV for A1 and 0.436 mV for A2, and gives Q1 and Q2 2.88 and 0.91 mV. `make mc N=300` gives 0.65 % at tt, 6 % below the model.
 
 ## Variant
 
-The base-current variant of "lucprim architecture", section "Base-current variant", is reported in `doc/bandgap_ib.md`. It gains 1 ppm/C at tt and misses the TC row at the two outer corners, so the plain block is the design that is signed off.
+The base-current variant of "lucprim architecture", section "Base-current variant", is reported in `doc/bandgap_ib.md`. Its figures there belong to the first schematic. On the resized schematic, `signoff sim signoff/bandgap.toml -D variant=ib tc op --schematic` at the three corners gave, in the logs of its nominal runs (the command was stopped during its Monte Carlo samples, before its summary), 14.5, 68.7 and 39.8 ppm/C at tt, slow_cold_low and fast_hot_high, with code 0 chosen at slow_cold_low, so it still misses the TC row there and the plain block is the design that is signed off.
 
 ## Open items
 
-Every row above that is not met on an extracted layout is listed in `signoff/pending` with its figure. The layout of the block, of R1 and of the OTA is not drawn yet, so DRC, LVS, extraction and the area row have not been run.
+Every row above that is not met on an extracted layout is listed in `signoff/pending` with its figure. The layout of the block, of R1 and of the OTA is not drawn yet, so DRC, LVS, extraction and the area row have not been run. Two margins of the schematic are thin and must be watched after extraction. The trimmed TC under mismatch is 2.6 % below its limit over 300 samples, and the 40-sample spread row at fast_hot_high would exceed its limit with about one draw of seeds in sixteen (see Mismatch).

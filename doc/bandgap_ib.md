@@ -2,7 +2,7 @@
 
 ## Design
 
-The variant adds the base-current term of eq. 2.4 of the reference document to the plain bandgap ("lucprim architecture", section "Base-current variant"). Each npn13G2 base is tied to its collector through a resistor, RB1 for the 16 units of Q1 and RB2 for the 128 units of Q2. The voltage across R1 becomes ΔVBE + (RB1 − RB2)·IB, and VREF gains (R2/R1)·(RB1 − RB2)·IB. Since the base current rises faster than linearly with temperature, this term can bend the VREF curve against the residual curvature of VBE.
+The variant adds the base-current term of eq. 2.4 of the reference document to the plain bandgap ("lucprim architecture", section "Base-current variant"). Each npn13G2 base is tied to its collector through a resistor, RB1 for the 25 units of Q1 and RB2 for the 200 units of Q2. The voltage across R1 becomes ΔVBE + (RB1 − RB2)·IB, and VREF gains (R2/R1)·(RB1 − RB2)·IB. Since the base current rises faster than linearly with temperature, this term can bend the VREF curve against the residual curvature of VBE.
 
 The netlist `designs/bandgap/bandgap_ib.spice` is written by `designs/bandgap/variant_ib.py` from `designs/bandgap/bandgap.spice` and must not be edited by hand. The changes are listed below.
 
@@ -13,7 +13,7 @@ The netlist `designs/bandgap/bandgap_ib.spice` is written by `designs/bandgap/va
 | RB1 | none | 11 rhigh units (w = 0.5 um, l = 17 um) in series, 609 kOhm |
 | RB2 | none | 1 rhigh unit, 55.4 kOhm |
 | R1 | from VE2 to VSS | 3 rppd units (w = 1 um, l = 19 um) in parallel, 1.65 kOhm, in series above the trimmed R1 |
-| R2 | 22 rppd units in series | the same, with 3 parallel rppd units of the same size at its foot |
+| R2 | 21 rppd units in series above one unit in parallel with four in series, 21.8 units in all | the same, with 3 parallel rppd units of the same size between it and VSS |
 
 The resistances are taken from an operating point of one unit at 27 C with the kit's typical resistor models (55.4 kOhm for one rhigh unit, 4.95 kOhm for one rppd unit). RB1 − RB2 is about 0.55 MOhm, in the megohm range that the plan foresees for npn13G2's high current gain. The series part of R1 returns the zero-TC point to the trim range, and the foot of R2 returns the trimmed VREF to the plain block's 599.4 mV.
 
@@ -28,6 +28,8 @@ The target runs `signoff run signoff/bandgap.toml -D variant=ib --only spec`, wh
 Note that `signoff/bandgap/ib.toml` sets reltol to 1e-6 for all of the variant's simulations. At the default reltol the DC temperature sweeps converge poorly with the megohm base resistors, and VREF jitters by 0.5 to 1 mV between temperature points, which gives a spurious box TC. One scratch sweep of the plain block at tt and code 4 gave the same VREF at both settings to within 0.1 uV.
 
 ## Results
+
+The measured figures in this document belong to the former sizing of the plain block, with Q1 and Q2 of 16 and 128 units, and were not rerun on the resized netlists.
 
 Both blocks were run on the schematic at the three corners of `signoff/bandgap.limits.toml`. The variant's figures come from `signoff run signoff/bandgap.toml -D variant=ib --only spec`, and the plain block's from `signoff run signoff/bandgap.toml`. The TC is the box TC from −40 to 125 C after the trim code is chosen at 27 C.
 

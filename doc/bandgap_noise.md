@@ -2,7 +2,7 @@
 
 ## Design
 
-The stretch row on noise asks for at most 60 uVrms at VREF from 10 Hz to 100 kHz. The `noise` bench (`designs/bandgap/noise.sp`) measures it with an ngspice `.noise` analysis from VDD to VREF at the middle trim code, once with the 20 pF load of the port table and once with 10 fF, a gate, and prints the integrated output noise of each as `noise.vn_uvrms`. The row takes the larger, which is the gate load's at every corner (finding B2 of `doc/design_review.rst`). The committed schematic misses the row at all three corners of `signoff/bandgap.limits.toml`, with 146.2 uVrms at tt, 130.1 uVrms at slow_cold_low and 173.2 uVrms at fast_hot_high.
+The stretch row on noise asks for at most 60 uVrms at VREF from 10 Hz to 100 kHz. The `noise` bench (`designs/bandgap/noise.sp`) measures it with an ngspice `.noise` analysis from VDD to VREF at the middle trim code, once with the 20 pF load of the port table and once with 10 fF, a gate, and prints the integrated output noise of each as `noise.vn_uvrms`. The row takes the larger, which is the gate load's at every corner (finding B2 of `doc/design_review.rst`). The study below was run on the first schematic, before the matching resize, which missed the row at all three corners of `signoff/bandgap.limits.toml` with 146.2 uVrms at tt, 130.1 uVrms at slow_cold_low and 173.2 uVrms at fast_hot_high. Its variants were defined against that schematic, and the study has not been run on the resized one. The resized schematic gives 117.5, 104.7 and 136.8 uVrms (`doc/bandgap.md`, Performance), and still misses the row.
 
 The study weighs larger gate area against the other rows that it costs. Larger devices lower flicker noise, but the PMOS sources on VBP load A1's output and move A1's second pole, the sources on VBP4 do the same to A2, and all of them add to the area row. Each variant resizes some devices of `designs/bandgap/bandgap.spice` at a constant W/L, so that the currents and the transconductances stay as committed and only the gate area changes. The committed netlist is not changed by the study.
 

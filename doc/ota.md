@@ -17,21 +17,21 @@
 
 | parameter | device | A1 | A2 |
 | --- | --- | --- | --- |
-| w_input, l_input | M1, M2 (each as two halves) | 16 um, 8 um | 2 um, 16 um |
-| w_load, l_load | M3, M4 (each as two halves) | 20 um, 2 um | 5 um, 2 um |
+| w_input, l_input | M1, M2 (each as two halves) | 40 um, 16 um | 10 um, 16 um |
+| w_load, l_load | M3, M4 (each as two halves) | 44 um, 5 um | 12.5 um, 5 um |
 | w_tail, l_tail | M5 | 4 um, 8 um | 1 um, 8 um |
 | w_drive, l_drive, fingers_drive | M6 | 40 um, 2 um, 4 | 40 um, 2 um, 4 |
-| w_sink, l_sink | M7 | 4 um, 8 um | 4 um, 8 um |
+| w_sink, l_sink | M7 | 4.55 um, 8 um | 4 um, 8 um |
 | w_null, l_null | MZ | 1 um, 1.5 um | 1.5 um, 1 um |
-| w_cap, l_cap | CC | 60 um, 60 um (5.4 pF) | 40 um, 60 um (3.6 pF) |
+| w_cap, l_cap | CC | 75 um, 75 um (about 8.4 pF) | 75 um, 75 um (about 8.4 pF) |
 
-The defaults of the subcircuit are A1's values. The bandgap passes every parameter to both instances. The bandgap's bias diode is 4/8 um at the core current, so A1's tail carries about the core current and A2's tail a quarter of it. For zero systematic offset the second stage must run at the load's current density, which holds when w_drive = 2 · w_load · w_sink / w_tail at equal lengths. Both instances meet this.
+The defaults of the subcircuit are A1's values. The bandgap passes every parameter to both instances. The bandgap's bias diode is 4/8 um at the core current, so A1's tail carries about the core current and A2's tail a quarter of it. For zero systematic offset the second stage must run at the load's current density, which holds when w_drive / l_drive = 2 · (w_load / l_load) · (w_sink / w_tail), with the tail and the sink at equal lengths. Both instances meet this, A1 through its sink of 4.55 um (20 against 2 · 8.8 · 1.1375 = 20.02). The sizes come from the matching resize (`doc/bandgap.md`, Mismatch), and the capacitances are those of the kit's cap_cmim at about 1.5 fF/um².
 
 ## Notes
 
 No finger may be wider than 10 um. The kit's sg13_lv_pmos model gives one wide finger far less current than the same width in fingers (finding D1 of `doc/design_review.rst`, `make study-finger-width`).
 
-The table gives the triode resistance of MZ against 1/gm6, from `make study-ota-null` (`signoff sim signoff/bandgap.toml null --schematic`).
+The table gives the triode resistance of MZ against 1/gm6, from `make study-ota-null` (`signoff sim signoff/bandgap.toml null --schematic`) on the first schematic, before the matching resize. It was not run again, and A1's second stage now carries 14 % more current through its wider sink.
 
 | corner | A1, MZ (kOhm) | A1, 1/gm6 (kOhm) | A2, MZ (kOhm) | A2, 1/gm6 (kOhm) |
 | --- | --- | --- | --- | --- |

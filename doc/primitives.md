@@ -6,7 +6,7 @@ Each primitive is a Python class whose result is a `Cell`: one top cell in a `kl
 
 ### Structure
 
-The npn primitive places npn13G2 units (Nx = 1, emitter 0.07 x 0.9 um) on a regular grid. With `--centroid` the ratio must be 1:(k²−1) for odd k, and Q1 takes the centre of each k x k tile. `--units N` tiles the pattern √N by √N, so N must be a square count. The bandgap's array, `--ratio 1:8 --centroid --units 16`, holds 16 units of Q1 and 128 of Q2 on a 12 x 12 grid. Without `--centroid` the units fill the grid row by row, Q1 first, and the free places hold dummies.
+The npn primitive places npn13G2 units (Nx = 1, emitter 0.07 x 0.9 um) on a regular grid. With `--centroid` the ratio must be 1:(k²−1) for odd k, and Q1 takes the centre of each k x k tile. `--units N` tiles the pattern √N by √N, so N must be a square count. The bandgap's array, `--ratio 1:8 --centroid --units 25`, holds 25 units of Q1 and 200 of Q2 on a 15 x 15 grid. The former array, npn_16x128, holds 16 and 128 units on a 12 x 12 grid. Without `--centroid` the units fill the grid row by row, Q1 first, and the free places hold dummies.
 
 A complete ring of dummy units surrounds the grid. Each dummy has its collector, base and emitter tied to VSS in metal.
 
@@ -35,13 +35,13 @@ With `--tie` each base is joined to its collector at the bus, and the ports are 
 
 ### ΔVBE after extraction
 
-The bench `designs/npn/dvbe.sp` feeds Q1 and Q2 of the extracted npn_16x128 and npn_1x8_cb arrays with 2 uA each, the bandgap's core current, as diodes. It prints ΔVBE and its ratio to VT·ln 8. The rows `dvbe_ratio` and `dvbe_ratio_1x8` of `signoff/primitives.toml` are the project's own and hold that ratio between 1.0 and 1.1 at every corner. The plan's design values for one unit against eight, 42.3 mV, 55.1 mV and 74.3 mV at −40, 27 and 125 C, give 1.01 to 1.04. The figures below are from `signoff sim signoff/primitives.toml dvbe` at each corner on 2026-12-25.
+The bench `designs/npn/dvbe.sp` feeds Q1 and Q2 of the extracted npn_16x128, npn_25x200 and npn_1x8_cb arrays with 2 uA each, the bandgap's core current, as diodes. It prints ΔVBE and its ratio to VT·ln 8. The rows `dvbe_ratio`, `dvbe_ratio_25x200` and `dvbe_ratio_1x8` of `signoff/primitives.toml` are the project's own and hold that ratio between 1.0 and 1.1 at every corner. The plan's design values for one unit against eight, 42.3 mV, 55.1 mV and 74.3 mV at −40, 27 and 125 C, give 1.01 to 1.04. The figures of npn_16x128 and npn_1x8_cb below are from `signoff sim signoff/primitives.toml dvbe` at each corner on 2026-12-25. Those of npn_25x200 are from `signoff run signoff/primitives.toml` on 2026-12-26, which gave the same figures for the other two arrays.
 
-| corner | npn_16x128 ΔVBE (mV) | ratio | npn_1x8_cb ΔVBE (mV) | ratio |
-| --- | --- | --- | --- | --- |
-| tt, 27 C | 55.04 | 1.023 | 55.09 | 1.024 |
-| slow_cold_low, −40 C | 42.28 | 1.012 | 42.34 | 1.013 |
-| fast_hot_high, 125 C | 74.38 | 1.043 | 74.26 | 1.041 |
+| corner | npn_16x128 ΔVBE (mV) | ratio | npn_25x200 ΔVBE (mV) | ratio | npn_1x8_cb ΔVBE (mV) | ratio |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 27 C | 55.04 | 1.023 | 55.04 | 1.023 | 55.09 | 1.024 |
+| slow_cold_low, −40 C | 42.28 | 1.012 | 42.28 | 1.012 | 42.34 | 1.013 |
+| fast_hot_high, 125 C | 74.38 | 1.043 | 74.48 | 1.044 | 74.26 | 1.041 |
 
 ## ring
 
@@ -217,7 +217,7 @@ The unit side s follows from `--unit` and the kit's densities cmim_caspec (1.5 f
 
 s is solved from this and rounded to the kit's 5 nm grid. The command prints the drawn unit's capacitance. `--unit 100f` gives s = 8.11 um and 99.956 fF. The pitch is s + 2 um, which leaves 0.8 um between Metal5 plates of different nets (0.6 um for wide metal, M5.f) and at least 1.88 um between TopMetal1 plates (1.64 um, TM1.b).
 
-Without `--ratio` all active units form one capacitor. `--ratio a:b` splits them into capacitor 1 of N·a/(a+b) units and capacitor 2 of N·b/(a+b) units. The inner capacitor is grown from the centre of the array in order of distance, one pair of tiles symmetric about the centre at a time, so that its units are unchanged by a half turn and both centroids coincide exactly. The inner capacitor takes the smaller count where the parity allows it. Its count must be even on an even grid, and odd on an odd grid, where it holds the centre tile. Where a distance group is split, the first choice of pairs that leaves each capacitor joined side by side is taken. `--units 16 --ratio 1:3` places the 4 units of capacitor 1 as the centre 2x2 block and the 12 units of capacitor 2 around it. A ratio whose capacitors cannot both be joined side by side is refused, for example 1:1 on 16 units, 2:1 on 9 and 3:2 on 25. The OTAs' Miller capacitors of 5.4 and 3.6 pF fit as 3:2 on 100 units of 90 fF.
+Without `--ratio` all active units form one capacitor. `--ratio a:b` splits them into capacitor 1 of N·a/(a+b) units and capacitor 2 of N·b/(a+b) units. The inner capacitor is grown from the centre of the array in order of distance, one pair of tiles symmetric about the centre at a time, so that its units are unchanged by a half turn and both centroids coincide exactly. The inner capacitor takes the smaller count where the parity allows it. Its count must be even on an even grid, and odd on an odd grid, where it holds the centre tile. Where a distance group is split, the first choice of pairs that leaves each capacitor joined side by side is taken. `--units 16 --ratio 1:3` places the 4 units of capacitor 1 as the centre 2x2 block and the 12 units of capacitor 2 around it. A ratio whose capacitors cannot both be joined side by side is refused, for example 1:1 on 16 units, 2:1 on 9 and 3:2 on 25. The OTAs' Miller capacitors of the first schematic, 5.4 and 3.6 pF, fit as 3:2 on 100 units of 90 fF. After the matching resize each is about 8.4 pF, a single capacitor of about 94 such units.
 
 Each dummy has both plates on VSS. The Metal5 plates of the dummies are joined into one ring and their TopMetal1 plates into another, and the two rings are tied by rows of TopVia1 in the gaps between dummies, outside the MIM.
 
@@ -351,7 +351,7 @@ The widest trim switch must stay at or below 10 um. At the bounds the bank is at
 
 ## Cells signed off
 
-The cells below are built by `make prims` and judged by `signoff run signoff/primitives.toml`. The figures are from that run on 2026-12-25. The device counts include the dummies.
+The cells below are built by `make prims` and judged by `signoff run signoff/primitives.toml`. The figures are from that run on 2026-12-25, and those of npn_25x200 from the run on 2026-12-26. The device counts include the dummies.
 
 | cell | command | size (um) | area (um²) | wiring (fF) | DRC | LVS |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -359,6 +359,7 @@ The cells below are built by `make prims` and judged by `signoff run signoff/pri
 | npn_4x32 | `luc prim npn --ratio 1:8 --centroid --units 4` | 57.2 x 54.2 | 3101 | 118.2 | pass | pass, 64 devices |
 | npn_9x72 | `luc prim npn --ratio 1:8 --centroid --units 9` | 74.6 x 72.9 | 5435 | 251.1 | pass | pass, 121 devices |
 | npn_16x128 | `luc prim npn --ratio 1:8 --centroid --units 16` | 92.0 x 91.5 | 8416 | 430.6 | pass | pass, 196 devices |
+| npn_25x200 | `luc prim npn --ratio 1:8 --centroid --units 25` | 109.4 x 110.1 | 12046 | 656.6 | pass | pass, 289 devices |
 | npn_1x8_cb | `luc prim npn --ratio 1:8 --centroid --tie` | 38.0 x 35.6 | 1354 | 28.7 | pass | pass, 25 devices |
 | npn_1x7_plain | `luc prim npn --ratio 1:7` | 39.8 x 35.6 | 1417 | 29.3 | pass | pass, 25 devices |
 | ring_vss | `luc prim ring --net VSS` | 22.1 x 22.1 | 487 | 0 | pass | open |
@@ -435,11 +436,11 @@ Two planted faults of `signoff/primitives.toml` test these checks. `guard_ring_d
 
 The LU.b distance is found by bisection on a Minkowski sum of the ties with a polygon inscribed in a circle, so it is never below the true distance and less than 0.01 um above it. Spaces are measured up to 2 um beyond each rule, and a rule with no neighbour that near is reported as a margin of at least 2 um. Note that the script's LU.b is stricter than the deck's, which flags only N+ shapes that do not touch the grown tie region at all and counts a tie without a contact.
 
-`make test` runs the script on every primitive cell. The margins below are from `make check-rules` on 2026-12-25. No cell has a Metal2 to Metal5 part wider than 0.39 um, except the npn arrays' emitter pads on Metal2, which have no neighbour within 2.24 um over a run above 1 um, and the cap arrays' Metal5 plates, which lie 0.8 um apart. No cell has a part wider than 10 um that the script reports, and no cell has any TopMetal2.
+`make test` runs the script on every primitive cell. The margins below are from `make check-rules` on 2026-12-25, and those of npn_25x200 from the run on 2026-12-26. No cell has a Metal2 to Metal5 part wider than 0.39 um, except the npn arrays' emitter pads on Metal2, which have no neighbour within 2.24 um over a run above 1 um, and the cap arrays' Metal5 plates, which lie 0.8 um apart. No cell has a part wider than 10 um that the script reports, and no cell has any TopMetal2.
 
 | cell | LU.b margin (um) | M1.e margin (um) | M2.e margin (um) |
 | --- | --- | --- | --- |
-| npn_1x8, npn_4x32, npn_9x72, npn_16x128, npn_1x8_cb, npn_1x7_plain | 17.900 | 0.890 | at least 2.000 |
+| npn_1x8, npn_4x32, npn_9x72, npn_16x128, npn_25x200, npn_1x8_cb, npn_1x7_plain | 17.900 | 0.890 | at least 2.000 |
 | ring_vss, ring_vdd, ring_vss_20p005_15p005 | no N+ area | at least 2.000 | no wide part |
 | mirror_pmos_1_1_2_w4_l1 | no N+ area | 0.800 | no wide part |
 | mirror_nmos_1_4_w2_l2 | 16.525 | 0.800 | no wide part |
