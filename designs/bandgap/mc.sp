@@ -6,9 +6,8 @@ Cref vref 0 20p
 Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 {vdd}
-* The core's nodes start near their working values. This spares most samples ngspice's gmin
-* stepping and two thirds of their run time, and with a nodeset on VBP and VBP4 alone one sample
-* at slow_cold_low settled through the transient fallback 10 mV below its operating point.
+* The core's nodes start near their working values at 27 C. With a nodeset on VBP and VBP4 alone,
+* one sample at slow_cold_low settled through the transient fallback 10 mV below its operating point.
 .nodeset v(xdut.vbp)=0.6 v(xdut.vbp4)=0.6 v(xdut.vx1)=0.6 v(xdut.vx2)=0.6 v(xdut.vr4)=0.6 v(vref)=0.6
 + v(xdut.ve2)=0.055
 .control

@@ -6,8 +6,8 @@ Cref vref 0 20p
 Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 0
-* The mc bench's nodeset on the core's nodes is not used here. It halves the run time, but the
-* sweep's first point at -40 C then failed to converge in 2 of 300 samples at tt.
+* The mc bench's nodeset on the core's nodes is not used here. With it, the sweep's first point
+* at -40 C failed to converge in 2 of 300 samples at tt.
 .nodeset v(xdut.vbp)=0.6 v(xdut.vbp4)=0.6
 .control
 * VREF at the corner's own temperature and code 0. signoff refuses a deck that never

@@ -179,7 +179,7 @@ Two rows hold σ/mean of the untrimmed VREF at code 4 at each corner. The specif
 
 The last two lines are draws that CI never runs, from `signoff sim signoff/bandgap.toml mc --schematic --samples 200 --seed 7` and `--seed 11`, each at the three corners. In the draw of seed 7, one sample at slow_cold_low (sample 70022) still converged only through ngspice's transient fallback, to a VREF of 591.33 mV, and the figure includes it.
 
-The `mc` bench sets a nodeset on the core's nodes (VX1, VX2, VR4, VE2 and VREF) as well as on VBP and VBP4. With a nodeset on VBP and VBP4 alone, sample 75 at slow_cold_low converged only through ngspice's transient fallback, to a VREF of 594.32 mV, while the wider nodeset gives 604.36 mV. The wider nodeset also cuts the run time of a sample by about two thirds. On 40 samples at tt it moved VREF by at most 0.8 uV. The `tc` bench keeps the nodeset on VBP and VBP4 alone, because with the wider one the first point of its sweep, at −40 C, failed to converge in 2 of 300 samples at tt.
+The `mc` bench sets a nodeset on the core's nodes (VX1, VX2, VR4, VE2 and VREF) as well as on VBP and VBP4. With a nodeset on VBP and VBP4 alone, sample 75 at slow_cold_low converged only through ngspice's transient fallback, to a VREF of 594.32 mV, while the wider nodeset gives 604.36 mV. At tt the wider nodeset also cuts the run time of a sample by about two thirds, while at slow_cold_low and fast_hot_high, where the core's nodes lie 0.15 to 0.2 V from 0.6 V, a sample takes about as long as before. On 40 samples at tt it moved VREF by at most 0.8 uV. The `tc` bench keeps the nodeset on VBP and VBP4 alone, because with the wider one the first point of its sweep, at −40 C, failed to converge in 2 of 300 samples at tt.
 
 The plan's target is 0.85 % at every corner over 200 samples, which fast_hot_high meets with 0.854 %, and the limit of both rows is 1 %. fast_hot_high is the worst corner because the npn13G2 term grows with absolute temperature (4.22 mV at 125 C for the pair alone, `doc/bandgap_npn_mc.md`). Note that the 40-sample row is close to its limit at fast_hot_high. A σ from 40 samples has a standard error of about 11 %, so with a true σ/mean of 0.0085 about one draw of 40 seeds in sixteen would exceed 0.01. This estimate follows from the χ² distribution of the sample variance with 39 degrees of freedom (Wilson and Hilferty's approximation). It is not a run.
 
