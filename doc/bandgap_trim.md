@@ -13,7 +13,7 @@ R1 is the cell `bandgap_r1` (`designs/bandgap/bandgap_r1.spice`). It follows the
 
 A high bit closes its switch and puts its resistor in parallel with R1B. Code 0 therefore gives the largest R1 and the lowest VREF, and each code step lowers R1 by 1.1 to 1.6 % and raises VREF.
 
-The step and the range follow finding M3 of `doc/design_review.rst`. With nearest-code selection, a sample lands on an end code when its untrimmed VREF lies more than three steps from the middle of the range, so the step is about 0.86σ of the untrimmed VREF at tt and the six inner codes span about ±2.6σ. The untrimmed σ at tt is 3.88 mV over 300 samples (`signoff sim signoff/bandgap.toml mc --schematic --corner tt --samples 300`), which sets a step near 3.3 mV. R1B carries two units, twice its former share, so that the trim resistors can stay long enough for steps of similar size across the range.
+The step and the range follow finding M3 of `doc/design_review.rst`. With nearest-code selection, a sample lands on an end code when its untrimmed VREF lies more than three steps from the middle of the range, so the step is about 0.86σ of the untrimmed VREF at tt and the six inner codes span about ±2.6σ. The untrimmed σ at tt is 3.88 mV over 300 samples (`make mc N=300`, `doc/bandgap_mc.md`), which sets a step near 3.3 mV. R1B carries two units, twice its former share, so that the trim resistors can stay long enough for steps of similar size across the range.
 
 The off switches must not leak. At 125 C an off NMOS of W = 8 um at L = 0.3 um, the former width of bit 2, passes 26 nA at the 26 mV across it, which shunts R1B and raised VREF by about 0.7 mV at 125 C at tt. The switches are therefore an eighth of their former width. Their on-resistance is then about 1.8 % of their trim resistor, estimated from the 547 Ohm of the former 2 um switch at tt.
 
