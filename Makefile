@@ -19,12 +19,18 @@ MIRROR_CELLS := mirror_pmos_1_1_2_w4_l1 mirror_nmos_1_4_w2_l2 mirror_nmos_2_1_1_
 PAIR_CENTROID_CELLS := pair_nmos_abba_4_w2_l1 pair_nmos_quad_2_w1_l0p13 pair_pmos_quad_4_w2_l2 pair_nmos_quad_2_w2p005_l2p005
 PAIR_CELLS := $(PAIR_CENTROID_CELLS) pair_pmos_abab_3_w4_l0p5 pair_nmos_abab_3_w3p005_l0p515
 RES_CELLS := res_rppd_5k_12_t3 res_rppd_2k_2_5
-CAP_CELLS := cap_cmim_16_100f cap_cmim_16_1_3_100f cap_cmim_100_3_2_90f
-PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS) $(RES_CELLS) $(CAP_CELLS)
+CAP_RING_CELLS := cap_cmim_16_100f cap_cmim_16_1_3_100f cap_cmim_100_3_2_90f
+CAP_BARE_CELLS := cap_cmim_9_938p87f_bare
+CAP_CELLS := $(CAP_RING_CELLS) $(CAP_BARE_CELLS)
+MOS_CELLS := mos_pmos_4_w10_l2
+PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS) $(RES_CELLS) $(CAP_CELLS) $(MOS_CELLS)
+OTA_CELLS := ota_a1 ota_a2
 
-.PHONY: prims bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-offsets study-switch-ron startup-check study-crossings clean
+.PHONY: prims ota ota-pictures bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-offsets study-switch-ron startup-check study-crossings clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
+
+ota: $(OTA_CELLS:%=$(BUILD)/%.gds)
 
 $(VENV)/installed: $(SOURCES)
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
@@ -84,6 +90,13 @@ $(BUILD)/cap_cmim_16_1_3_100f.gds: $(VENV)/installed
 	$(LUC) prim cap --dev cap_cmim --units 16 --ratio 1:3 --out $(BUILD)
 $(BUILD)/cap_cmim_100_3_2_90f.gds: $(VENV)/installed
 	$(LUC) prim cap --dev cap_cmim --units 100 --ratio 3:2 --unit 90f --out $(BUILD)
+$(BUILD)/cap_cmim_9_938p87f_bare.gds: $(VENV)/installed
+	$(LUC) prim cap --dev cap_cmim --units 9 --unit 938.87f --no-dummies --out $(BUILD)
+$(BUILD)/mos_pmos_4_w10_l2.gds: $(VENV)/installed
+	$(LUC) prim mos --dev sg13_lv_pmos --w 10 --l 2 --fingers 4 --out $(BUILD)
+
+$(BUILD)/ota_%.gds: designs/ota/layout.py $(VENV)/installed
+	$(PY) designs/ota/layout.py ota_$* --out $(BUILD)
 
 check-geometry: prims
 	for cell in $(CENTROID_CELLS); do $(LUC) check npn $(BUILD)/$$cell.gds; done
@@ -93,12 +106,13 @@ check-geometry: prims
 	for cell in $(MIRROR_CELLS); do $(LUC) check mirror $(BUILD)/$$cell.gds; done
 	for cell in $(PAIR_CENTROID_CELLS); do $(LUC) check pair $(BUILD)/$$cell.gds; done
 	for cell in $(RES_CELLS); do $(LUC) check res $(BUILD)/$$cell.gds; done
-	for cell in $(CAP_CELLS); do $(LUC) check cap $(BUILD)/$$cell.gds; done
+	for cell in $(CAP_RING_CELLS); do $(LUC) check cap $(BUILD)/$$cell.gds; done
+	for cell in $(CAP_BARE_CELLS); do $(LUC) check cap $(BUILD)/$$cell.gds --bare; done
 	$(LUC) check grid $(PRIMS:%=$(BUILD)/%.gds)
 
-# margins to LU.b and the wide-metal spacing rules on every primitive cell
-check-rules: prims
-	$(LUC) check rules $(PRIMS:%=$(BUILD)/%.gds)
+# margins to LU.b and the wide-metal spacing rules on every primitive cell and both amplifiers
+check-rules: prims ota
+	$(LUC) check rules $(PRIMS:%=$(BUILD)/%.gds) $(OTA_CELLS:%=$(BUILD)/%.gds)
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q
@@ -106,8 +120,8 @@ unit: $(VENV)/installed
 signoff: prims
 	signoff run signoff/primitives.toml
 
-# the bandgap has no layout yet, so its sign-off holds the schematic to the rows
-bandgap: prims
+# the bandgap has no layout yet, so its sign-off holds the schematic to the rows; the amplifiers have theirs
+bandgap: prims ota
 	signoff run signoff/bandgap.toml
 
 trim-table:
@@ -116,6 +130,10 @@ trim-table:
 
 study-ota-null:
 	signoff sim signoff/bandgap.toml null --schematic
+
+# the pictures of doc/ota.md, rendered from the amplifiers' GDS with the kit's layer colours
+ota-pictures: ota
+	for cell in $(OTA_CELLS); do $(PY) designs/ota/picture.py $(BUILD)/$$cell.gds doc/figures/$$cell.png; done
 
 test: prims unit check-geometry check-rules signoff bandgap
 	@echo "signoff/pending:"

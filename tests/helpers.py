@@ -26,3 +26,14 @@ def broken_gds(folder, metal):
     two_tops = folder / "two_tops.gds"
     layout.write(str(two_tops))
     return [folder / "missing.gds", empty, garbled, two_tops]
+
+
+class KLayoutStarted(Exception):
+    pass
+
+
+def refuse_klayout(monkeypatch, module):
+    """Makes the module's PCell run raise KLayoutStarted, so that a test sees whether its parameters got past the checks."""
+    def refuse(*arguments, **options):
+        raise KLayoutStarted()
+    monkeypatch.setattr(module, "run_pcells", refuse)

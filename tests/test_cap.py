@@ -12,6 +12,8 @@ from lucprim.prims.cap import DUMMY, arrangement, connected, farads, unit_side
 
 from test_cli import assert_one_line_error, luc
 
+from helpers import KLayoutStarted, refuse_klayout
+
 
 def tiles(rows, role):
     return {(column, row) for row, line in enumerate(rows) for column, value in enumerate(line) if value == role}
@@ -164,15 +166,9 @@ def test_unit_bounds(kit, value, passed):
             unit_side(kit, value)
 
 
-class KLayoutStarted(Exception):
-    pass
-
-
 @pytest.fixture
 def no_klayout(monkeypatch):
-    def refuse(*arguments, **options):
-        raise KLayoutStarted()
-    monkeypatch.setattr(cap_module, "run_pcells", refuse)
+    refuse_klayout(monkeypatch, cap_module)
 
 
 @pytest.mark.parametrize("options, problem", [
@@ -315,3 +311,95 @@ def test_units_on_one_grid(split, kit):
     # the dummies' TopVia1 lie in the gaps, outside every MIM
     vias = region("TopVia1")
     assert not vias.is_empty() and (vias & region("MIM")).is_empty()
+
+
+# without dummies
+
+@pytest.fixture(scope="module")
+def bare(kit, tmp_path_factory):
+    cell = Cap(units=4, unit="100f", dummies=False, kit=kit)
+    return cell, cell.write(tmp_path_factory.mktemp("cap_bare"))
+
+
+def test_bare_netlist(bare):
+    cell, (gds, spice, pins) = bare
+    assert cell.name == "cap_cmim_4_100f_bare"
+    text = spice.read_text()
+    assert text.splitlines()[0] == ".subckt cap_cmim_4_100f_bare TOP BOTTOM"
+    lines = instances(text)
+    assert [line[0] for line in lines] == ["XC_1", "XC_2", "XC_3", "XC_4"]
+    assert all(line[1:] == ["TOP", "BOTTOM", "cap_cmim", "w=8.11u", "l=8.11u"] for line in lines)
+    assert "VSS" not in text and "DUMMY" not in text
+    assert cell.counts == {"C": 4}
+
+
+def test_bare_pins(bare):
+    cell, (gds, spice, pins) = bare
+    table = json.loads(pins.read_text())["pins"]
+    assert [(pin["name"], pin["layer"], pin["direction"]) for pin in table] == [
+        ("TOP", "TopMetal1", "inout"), ("BOTTOM", "Metal5", "inout")]
+
+
+def test_bare_array_has_no_dummy_units(bare, kit):
+    cell, (gds, spice, pins) = bare
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*kit.layer(name))))
+
+    corners = sorted((polygon.bbox().left, polygon.bbox().bottom) for polygon in region("MIM").merged().each())
+    assert corners == [(0, 0), (0, 10110), (10110, 0), (10110, 10110)]
+    assert region("TopVia1").is_empty()
+
+
+@pytest.mark.parametrize("units, ratio, ports", [
+    (16, None, ["TOP", "BOTTOM"]),
+    (16, "1:3", ["TOP1", "BOTTOM1", "TOP2", "BOTTOM2"]),
+])
+def test_bare_arrangement(units, ratio, ports):
+    rows = arrangement(units, ratio, dummies=False)
+    assert len(rows) == 4 and all(len(row) == 4 for row in rows)
+    assert not tiles(rows, DUMMY)
+    assert [row[1:-1] for row in arrangement(units, ratio)[1:-1]] == rows
+    assert cap_module.ports(rows) == ports
+
+
+@pytest.mark.parametrize("dummies", [1, 0, "no", None])
+def test_dummies_not_a_bool_refused(kit, no_klayout, dummies):
+    with pytest.raises(CellError, match=re.escape(f"dummies {dummies!r} is not true or false")):
+        Cap(dummies=dummies, kit=kit)
+
+
+@pytest.mark.parametrize("units, passed", [(169, True), (196, False)])
+def test_bare_cell_side_bound(kit, no_klayout, units, passed):
+    # with the dummy ring, 144 units of 8p are already above the bound
+    if passed:
+        with pytest.raises(KLayoutStarted):
+            Cap(units=units, unit="8p", dummies=False, kit=kit)
+    else:
+        with pytest.raises(CellError, match=f"units {units} of 8p give a cell side of 1048.85 um"):
+            Cap(units=units, unit="8p", dummies=False, kit=kit)
+
+
+def test_bare_name_from_the_parameters(kit, monkeypatch):
+    names = []
+
+    def refuse(kit, variants):
+        names.extend(variants)
+        raise KLayoutStarted()
+    monkeypatch.setattr(cap_module, "run_pcells", refuse)
+    for options in ({"units": 9, "ratio": "1:8", "unit": "4.3f", "dummies": False}, {"units": 9, "dummies": True}):
+        with pytest.raises(KLayoutStarted):
+            Cap(kit=kit, **options)
+    assert names == ["cap_cmim_9_1_8_4p3f_bare_unit", "cap_cmim_9_100f_unit"]
+
+
+def test_no_dummies_writes_the_bare_cell(tmp_path, bare):
+    cell, _ = bare
+    run = luc(tmp_path, "prim", "cap", "--units", "4", "--no-dummies", "--out", str(tmp_path / "out"))
+    assert run.returncode == 0, run.stderr
+    name = "cap_cmim_4_100f_bare"
+    assert sorted(os.listdir(tmp_path / "out")) == [f"{name}.gds", f"{name}.pins.json", f"{name}.spice"]
+    assert (tmp_path / "out" / f"{name}.spice").read_text() == cell.spice

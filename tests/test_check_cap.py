@@ -341,3 +341,47 @@ def test_primitive_cell_without_a_corner_dummy_fails(split_cell, tmp_path):
     dummies = named(check_cap(path))["cap.dummies"]
     assert not dummies.passed
     assert "no unit" in dummies.text
+
+
+BARE = [
+    "CCC",
+    "CCC",
+    "CCC",
+]
+
+
+def test_bare_array_passes_as_bare_only(tmp_path):
+    path = draw(tmp_path / "a.gds", BARE)
+    found = check_cap(path, bare=True)
+    assert [result.name for result in found] == ["cap.pitch", "cap.bare"]
+    assert all(result.passed for result in found), [result.text for result in found]
+    assert "all 9 positions of the 3x3 grid hold units of a capacitor" in found[1].text
+    assert not named(check_cap(path))["cap.dummies"].passed
+
+
+@pytest.mark.parametrize("row, pattern, reason", [
+    (0, "CDC", "a unit with a plate on no capacitor's net"),
+    (2, "CCt", "a unit with a plate on no capacitor's net"),
+    (1, "fCC", "a unit with a plate on no capacitor's net"),
+])
+def test_bare_array_with_a_dummy_fails(tmp_path, row, pattern, reason):
+    rows = list(BARE)
+    rows[row] = pattern
+    bare = named(check_cap(draw(tmp_path / "a.gds", rows), bare=True))["cap.bare"]
+    assert not bare.passed
+    assert "1 of 9 positions of the 3x3 grid hold no unit of a capacitor" in bare.text
+    assert reason in bare.text
+
+
+def test_array_with_its_ring_fails_as_bare(tmp_path):
+    bare = named(check_cap(draw(tmp_path / "a.gds", SINGLE), bare=True))["cap.bare"]
+    assert not bare.passed
+    assert "20 of 36 positions of the 6x6 grid" in bare.text
+
+
+def test_bare_option_of_the_command(tmp_path, capsys):
+    path = draw(tmp_path / "a.gds", BARE)
+    assert main([str(path), "--bare"]) == 0
+    assert main([str(path)]) != 0
+    assert main([str(tmp_path / "missing.gds"), "--bare"]) != 0
+    capsys.readouterr()

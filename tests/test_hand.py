@@ -153,8 +153,8 @@ def test_resistors_from_the_netlists(design):
     assert design.a == sp.Rational(763, 165)
     assert design.b == sp.Rational(109, 190)
     assert (design.q1_units, design.q2_units) == (25, 200)
-    assert design.a1_input == pytest.approx((40e-6, 16e-6))
-    assert design.a2_input == pytest.approx((10e-6, 16e-6))
+    assert design.a1_input == pytest.approx((64e-6, 10e-6))
+    assert design.a2_input == pytest.approx((16e-6, 10e-6))
 
 
 def test_r1_against_the_trim_formula():
@@ -213,11 +213,11 @@ def test_mirror_and_area_gains_agree():
 def test_spread_budget(design):
     budget, total, point = hand.spread_budget(hand.read_model_card(), design)
     rows = {row[0]: row for row in budget}
-    # the input pairs alone: sqrt(2) 3.9 mV um / sqrt(40 um 16 um) = 218 uV for A1, within the plan's
-    # 350 uV target for pair and load, and sqrt(2) 3.9 mV um / sqrt(10 um 16 um) = 436 uV for A2,
+    # the input pairs alone: sqrt(2) 3.9 mV um / sqrt(64 um 10 um) = 218 uV for A1, within the plan's
+    # 350 uV target for pair and load, and sqrt(2) 3.9 mV um / sqrt(16 um 10 um) = 436 uV for A2,
     # within its 0.8 mV target
-    assert rows["A1 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(40 * 16), rel=1e-9)
-    assert rows["A2 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(10 * 16), rel=1e-9)
+    assert rows["A1 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(64 * 10), rel=1e-9)
+    assert rows["A2 offset"][1] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(16 * 10), rel=1e-9)
     assert rows["A1 offset"][1] < 350e-6 and rows["A2 offset"][1] < 0.8e-3
     # 10 % for each unit over sqrt(25) and sqrt(200)
     assert rows["Q1 area, 25 units"][1] == pytest.approx(0.10 / 5, rel=1e-12)
@@ -234,8 +234,8 @@ def test_break_input():
     lines = cell.splitlines()
     assert lines[0] == ".subckt bandgap_offset VDD VSS VREF IPTAT TRIM0 TRIM1 TRIM2 VX2 A1_INP"
     assert lines[-1] == ".ends bandgap_offset"
-    assert "XA1 A1_INP VX1 VBP NB DET VDD VSS ota" in lines
-    assert "XA2 VR4 VX1 VBP4 NB DET VDD VSS ota" in lines
+    assert "XA1 A1_INP VX1 VBP NB DET VDD VSS ota_a1" in lines
+    assert "XA2 VR4 VX1 VBP4 NB DET VDD VSS ota_a2" in lines
     assert sum(line.split()[:1] == ["XA1"] for line in lines) == 1
 
 
@@ -344,3 +344,73 @@ def test_command_fails_without_the_kit():
                          env=dict(variables, PYTHONPATH=str(ROOT / "src")), capture_output=True, text=True)
     assert run.returncode == 1
     assert "PDK_ROOT is not set" in run.stderr
+
+
+# amplifier input pairs
+
+AMPLIFIER = """.subckt x INP INN OUT VDD VSS
+XM1_1 D1 INN TAIL VSS sg13_lv_nmos w=8u l=10u ng=1
+XM2_1 OUT INP TAIL VSS sg13_lv_nmos w=8u l=10u ng=1
+XM2_2 OUT INP TAIL VSS sg13_lv_nmos w=4u
++ l=10u ng=1
+XM3_1 D1 INP VDD VDD sg13_lv_pmos w=10u l=10u ng=1
+.ends x
+"""
+
+
+def amplifier_files(folder, cell=AMPLIFIER, instances="XA1 VX2 VX1 OUT VDD VSS x\n"):
+    """designs/ota/x.spice and the bandgap's word list, as read_design reads it."""
+    (folder / "ota").mkdir()
+    (folder / "ota" / "x.spice").write_text(cell)
+    bandgap_path = folder / "bandgap.spice"
+    bandgap_path.write_text(f".subckt bandgap VDD VSS\n{instances}.ends bandgap\n")
+    bandgap, _ = hand.netlist_cell(bandgap_path, "bandgap")
+    return bandgap, bandgap_path
+
+
+def test_amplifier_input_sums_the_units_on_inp(tmp_path):
+    bandgap, where = amplifier_files(tmp_path)
+    width, length = hand.amplifier_input(tmp_path, bandgap, "XA1", where)
+    assert (width, length) == pytest.approx((12e-6, 10e-6), rel=1e-12)
+
+
+@pytest.mark.parametrize("lengths", [("10u", "5u"), ("5u", "10u")])
+def test_amplifier_input_of_two_lengths(tmp_path, lengths):
+    first, second = lengths
+    cell = AMPLIFIER.replace("w=8u l=10u ng=1\nXM2_2", f"w=8u l={first} ng=1\nXM2_2").replace("+ l=10u", f"+ l={second}")
+    bandgap, where = amplifier_files(tmp_path, cell)
+    with pytest.raises(hand.HandModelError, match="the units on INP are of 2 lengths, not one"):
+        hand.amplifier_input(tmp_path, bandgap, "XA1", where)
+
+
+@pytest.mark.parametrize("cell, problem", [
+    (AMPLIFIER.replace("INP TAIL", "INN TAIL"), "no sg13_lv_nmos unit has its gate on INP"),
+    (AMPLIFIER.replace("w=4u", "w=4x"), "XM2_2 has no numeric w and l"),
+    (AMPLIFIER.replace("+ l=10u ng=1", "+ ng=1"), "XM2_2 has no numeric w and l"),
+])
+def test_amplifier_input_refused(tmp_path, cell, problem):
+    bandgap, where = amplifier_files(tmp_path, cell)
+    with pytest.raises(hand.HandModelError, match=problem):
+        hand.amplifier_input(tmp_path, bandgap, "XA1", where)
+
+
+@pytest.mark.parametrize("instances, count", [
+    ("XA2 VR4 VX1 OUT VDD VSS x\n", 0),
+    ("XA1 VX2 VX1 OUT VDD VSS x\nxa1 VR4 VX1 OUT VDD VSS x\n", 2),
+])
+def test_amplifier_instance_not_one(tmp_path, instances, count):
+    bandgap, where = amplifier_files(tmp_path, instances=instances)
+    with pytest.raises(hand.HandModelError, match=f"bandgap.spice has {count} instances XA1, not one"):
+        hand.amplifier_input(tmp_path, bandgap, "XA1", where)
+
+
+def test_amplifier_cell_file_missing(tmp_path):
+    bandgap, where = amplifier_files(tmp_path, instances="XA1 VX2 VX1 OUT VDD VSS y\n")
+    with pytest.raises(hand.ModelCardError, match=r"cannot read .*ota/y\.spice"):
+        hand.amplifier_input(tmp_path, bandgap, "XA1", where)
+
+
+def test_amplifier_cell_missing_from_its_file(tmp_path):
+    bandgap, where = amplifier_files(tmp_path, AMPLIFIER.replace("x INP", "z INP").replace(".ends x", ".ends z"))
+    with pytest.raises(hand.ModelCardError, match=r"x\.spice has no \.subckt x"):
+        hand.amplifier_input(tmp_path, bandgap, "XA1", where)

@@ -1,15 +1,18 @@
 import json
 import os
+import re
 from fractions import Fraction
 
 import klayout.db as db
 import pytest
 
-from lucprim import CellError, Mirror, Pair
+from lucprim import CellError, Mirror, Mos, Pair
 from lucprim.prims import mirror, mos, pair
 from lucprim.prims.mos import DUMMY, MAX_DUMMIES, count, size
 
 from test_cli import assert_one_line_error, luc
+
+from helpers import KLayoutStarted, refuse_klayout
 
 
 def centroid(roles, name):
@@ -172,14 +175,19 @@ def test_mirror_pins(example_mirror):
     assert table["G"]["layer"] == "Metal1"
 
 
-def test_mirror_rows_of_units(example_mirror, kit):
-    cell, (gds, spice, pins) = example_mirror
+def gate_channels(gds, kit):
+    """The layout and the boxes of its gate channels, GatPoly over Activ, left to right."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
     gates = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("GatPoly")))) & \
         db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
-    channels = sorted(polygon.bbox() for polygon in gates.merged().each())
+    return layout, sorted(polygon.bbox() for polygon in gates.merged().each())
+
+
+def test_mirror_rows_of_units(example_mirror, kit):
+    cell, (gds, spice, pins) = example_mirror
+    layout, channels = gate_channels(gds, kit)
     assert len(channels) == 10
     assert len({(box.width(), box.height(), box.bottom) for box in channels}) == 1
     steps = {second.left - first.left for first, second in zip(channels, channels[1:])}
@@ -234,3 +242,123 @@ def test_examples_write_three_files(tmp_path, arguments, name):
     run = luc(tmp_path, *arguments, "--out", str(tmp_path / "out"))
     assert run.returncode == 0, run.stderr
     assert sorted(os.listdir(tmp_path / "out")) == [f"{name}.gds", f"{name}.pins.json", f"{name}.spice"]
+
+
+# single device
+
+@pytest.fixture(scope="module")
+def pmos_device(kit, tmp_path_factory):
+    cell = Mos(kit=kit)
+    return cell, cell.write(tmp_path_factory.mktemp("mos_pmos"))
+
+
+@pytest.fixture(scope="module")
+def nmos_device(kit, tmp_path_factory):
+    cell = Mos(dev="sg13_lv_nmos", w=1, l=0.13, fingers=3, dummies=2, kit=kit)
+    return cell, cell.write(tmp_path_factory.mktemp("mos_nmos"))
+
+
+@pytest.mark.parametrize("fixture, name, bulk, model, size", [
+    ("pmos_device", "mos_pmos_4_w10_l2", "VDD", "sg13_lv_pmos", ["w=10u", "l=2u"]),
+    ("nmos_device", "mos_nmos_3_w1_l0p13", "VSS", "sg13_lv_nmos", ["w=1u", "l=0.13u"]),
+])
+def test_mos_netlist(request, fixture, name, bulk, model, size):
+    cell, (gds, spice, pins) = request.getfixturevalue(fixture)
+    assert cell.name == name and gds.name == f"{name}.gds"
+    text = spice.read_text()
+    assert text == cell.spice
+    assert text.splitlines()[0] == f".subckt {name} D G S {bulk}"
+    assert text.splitlines()[-1] == f".ends {name}"
+    lines = instances(text)
+    dummies = len(cell.roles) - cell.fingers
+    assert len(lines) == cell.fingers + dummies
+    assert [line[0] for line in lines] == ([f"XDUMMY_{index}" for index in range(1, dummies // 2 + 1)]
+                                           + [f"XM_{index}" for index in range(1, cell.fingers + 1)]
+                                           + [f"XDUMMY_{index}" for index in range(dummies // 2 + 1, dummies + 1)])
+    for line in lines:
+        terminals = [bulk] * 4 if line[0].startswith("XDUMMY") else ["D", "G", "S", bulk]
+        assert line[1:] == terminals + [model] + size + ["ng=1"]
+    assert "m=" not in text
+
+
+def test_mos_pins(pmos_device, kit):
+    cell, (gds, spice, pins) = pmos_device
+    table = {pin["name"]: pin for pin in json.loads(pins.read_text())["pins"]}
+    assert set(table) == {"D", "G", "S", "VDD"}
+    assert (table["D"]["layer"], table["S"]["layer"], table["G"]["layer"]) == ("Metal2", "Metal2", "Metal1")
+    assert (table["G"]["direction"], table["VDD"]["layer"], table["VDD"]["direction"]) == ("input", "Metal1", "supply")
+    # the bulk pin is a piece of the tap ring: on the ring's Activ, below the source and drain tracks
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    activ = db.Region(top.begin_shapes_rec(layout.layer(*kit.layer("Activ"))))
+    box = db.Region(db.DBox(*table["VDD"]["box"]).to_itype(layout.dbu))
+    assert (box - activ).is_empty()
+    assert table["VDD"]["box"][3] < min(table["D"]["box"][1], table["S"]["box"][1])
+
+
+def test_mos_units_in_one_row(pmos_device, kit):
+    cell, (gds, spice, pins) = pmos_device
+    layout, channels = gate_channels(gds, kit)
+    assert len(channels) == len(cell.roles) == 6
+    assert {(box.width(), box.height(), box.bottom) for box in channels} == {(2000, 10000, channels[0].bottom)}
+    assert {second.left - first.left for first, second in zip(channels, channels[1:])} == {round(cell.pitch / layout.dbu)}
+
+
+@pytest.fixture
+def no_klayout(monkeypatch):
+    refuse_klayout(monkeypatch, mos)
+
+
+@pytest.mark.parametrize("options, problem", [
+    ({"fingers": 0}, "fingers 0 is outside 1 to 64"),
+    ({"fingers": 65}, "fingers 65 is outside 1 to 64"),
+    ({"fingers": True}, "fingers True is not a whole number"),
+    ({"fingers": 4.0}, "fingers 4.0 is not a whole number"),
+    ({"dummies": 9}, "dummies 9 is outside 0 to 8"),
+    ({"w": "4.002"}, "w 4.002 um is not a multiple of the kit's 0.005 um grid"),
+    ({"l": "1.0025"}, "l 1.0025 um is not a multiple of the kit's 0.005 um grid"),
+    ({"w": "10.005"}, "w 10.005 um is outside the kit's range for sg13_lv_pmos"),
+    ({"dev": "nokit_pmos"}, "unknown device nokit_pmos"),
+    ({"name": "mos-1"}, "cell name 'mos-1' is not a plain identifier"),
+])
+def test_mos_refused_before_klayout(kit, no_klayout, options, problem):
+    with pytest.raises(CellError, match=re.escape(problem)):
+        Mos(kit=kit, **options)
+
+
+@pytest.mark.parametrize("options", [{}, {"fingers": 64, "dummies": 8}, {"fingers": 1, "dummies": 0},
+                                     {"dev": "sg13_lv_nmos", "w": "0.15", "l": "0.13"}])
+def test_mos_good_parameters_reach_klayout(kit, no_klayout, options):
+    with pytest.raises(KLayoutStarted):
+        Mos(kit=kit, **options)
+
+
+@pytest.mark.parametrize("arguments, problem", [
+    (["--fingers", "0"], "fingers 0 is outside 1 to 64"),
+    (["--fingers", "65"], "fingers 65 is outside 1 to 64"),
+    (["--fingers", "4x"], "'4x' is not a whole number"),
+    (["--dummies", "9"], "dummies 9 is outside 0 to 8"),
+    (["--w", "4.002"], "w 4.002 um is not a multiple of the kit's 0.005 um grid"),
+    (["--l", "0.1"], "l 0.1 um is outside the kit's range"),
+    (["--dev", "nokit_pmos"], "unknown device nokit_pmos"),
+    (["--name", "mos-1"], "cell name 'mos-1'"),
+    (["--kit", "nokit"], "unknown kit nokit"),
+])
+def test_mos_bad_input(tmp_path, tmp_path_factory, arguments, problem):
+    # no klayout on PATH, so a parameter that got past the checks would fail on the PCells instead
+    environment = dict(os.environ, PATH=str(tmp_path_factory.mktemp("bin")))
+    run = luc(tmp_path, "prim", "mos", *arguments, "--out", str(tmp_path / "out"), environment=environment)
+    assert_one_line_error(run, problem)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_mos_example_writes_three_files(tmp_path):
+    arguments = ["--dev", "sg13_lv_nmos", "--w", "2", "--l", "0.5", "--fingers", "2", "--dummies", "0"]
+    run = luc(tmp_path, "prim", "mos", *arguments, "--out", str(tmp_path / "out"))
+    assert run.returncode == 0, run.stderr
+    name = "mos_nmos_2_w2_l0p5"
+    assert sorted(os.listdir(tmp_path / "out")) == [f"{name}.gds", f"{name}.pins.json", f"{name}.spice"]
+    text = (tmp_path / "out" / f"{name}.spice").read_text()
+    assert text.splitlines()[0] == f".subckt {name} D G S VSS"
+    assert [line[1:5] for line in instances(text)] == [["D", "G", "S", "VSS"]] * 2

@@ -141,10 +141,10 @@ def test_faults_are_told_from_figures():
 
 def test_resize_changes_only_the_named_settings():
     committed = (ROOT / "designs" / "bandgap" / "bandgap.spice").read_text()
-    resized = noise_study.resize(committed, "XA1", {"w_load": "40u", "l_load": "4u"})
+    resized = noise_study.resize(committed, "XMP1", {"w": "9.3u", "l": "9.3u"})
     changed = [(old, new) for old, new in zip(committed.splitlines(), resized.splitlines()) if old != new]
-    assert changed == [("+ w_input=40u l_input=16u w_load=44u l_load=5u w_tail=4u l_tail=8u",
-                        "+ w_input=40u l_input=16u w_load=40u l_load=4u w_tail=4u l_tail=8u")]
+    assert changed == [("XMP1 VX1 VBP VDD VDD sg13_lv_pmos w=6.6u l=6.6u ng=1",
+                        "XMP1 VX1 VBP VDD VDD sg13_lv_pmos w=9.3u l=9.3u ng=1")]
     with pytest.raises(noise_study.StudyError, match="no instance XMP9"):
         noise_study.resize(committed, "XMP9", {"w": "9u"})
     with pytest.raises(noise_study.StudyError, match="XMP1 holds 0 settings of nf"):
@@ -154,11 +154,16 @@ def test_resize_changes_only_the_named_settings():
 @pytest.mark.parametrize("variant, area", [
     ("committed", 0.0),
     ("vbp_9um", 6 * (9.3 ** 2 - 6.6 ** 2)),
-    ("a1_input_32_16", 2 * (32 * 16 - 40 * 16)),
-    ("a1_load_40_4", 2 * (40 * 4 - 44 * 5)),
+    ("sources_fourfold", 14 * (13.2 ** 2 - 6.6 ** 2)),
 ])
 def test_added_gate_area(variant, area):
     assert noise_study.added_area(variant) == pytest.approx(area)
+
+
+def test_gate_area_needs_both_sizes():
+    committed = (ROOT / "designs" / "bandgap" / "bandgap.spice").read_text()
+    with pytest.raises(noise_study.StudyError, match="XMP1: a variant sets w and l, not w"):
+        noise_study.gate_area(committed, "XMP1", {"w": "9u"})
 
 
 def test_limits_come_from_the_signoff_rows():

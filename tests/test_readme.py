@@ -16,7 +16,7 @@ PYTHON = re.search(r"```python\n(.*?)```", README, re.S).group(1)
 
 
 def test_every_primitive_has_an_example():
-    assert [command.split()[2] for command in COMMANDS] == ["npn", "ring", "mirror", "pair", "res", "cap"]
+    assert [command.split()[2] for command in COMMANDS] == ["npn", "ring", "mirror", "pair", "mos", "res", "cap"]
 
 
 @pytest.mark.parametrize("command", COMMANDS, ids=[command.split()[2] for command in COMMANDS])

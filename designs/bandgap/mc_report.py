@@ -10,7 +10,7 @@ from lucprim.figures import FigureError as ReportError
 from lucprim.figures import number, parse_figures, sample_logs
 
 # the target of designs/bandgap/tc.sp, which tests/test_mc_report.py compares with this value
-TARGET_MV = 598.6
+TARGET_MV = 599.1
 TC_LIMIT_PPM = 40.0
 END_CODE_LIMIT_PCT = 1.0
 CODES = range(8)

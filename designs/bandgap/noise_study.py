@@ -30,11 +30,11 @@ DEAD_MV = 300.0
 
 # The first pattern that a device's name matches decides its group.
 GROUPS = (
-    ("a1_input", r"\.xa1\.xm[12][ab]\."),
-    ("a1_load", r"\.xa1\.xm[34][ab]\."),
+    ("a1_input", r"\.xa1\.xm[12]_\d+\."),
+    ("a1_load", r"\.xa1\.xm[34]_\d+\."),
     ("a1_other", r"\.xa1\."),
-    ("a2_input", r"\.xa2\.xm[12][ab]\."),
-    ("a2_load", r"\.xa2\.xm[34][ab]\."),
+    ("a2_input", r"\.xa2\.xm[12]_\d+\."),
+    ("a2_load", r"\.xa2\.xm[34]_\d+\."),
     ("a2_other", r"\.xa2\."),
     ("vbp_core", r"\.xmp[12]\."),
     ("vbp_output", r"\.xmp3\."),
@@ -71,23 +71,12 @@ def merged(*parts):
 VBP_9UM = square(SOURCES_VBP, 9.3)
 VBP_13UM = square(SOURCES_VBP, 13.2)
 VBP4_13UM = square(SOURCES_VBP4, 13.2)
-A1_INPUT_32_16 = {"XA1": {"w_input": "32u", "l_input": "16u"}}
-A1_LOAD_40_4 = {"XA1": {"w_load": "40u", "l_load": "4u"}}
-A1_LOAD_80_8 = {"XA1": {"w_load": "80u", "l_load": "8u"}}
-A2_LOAD_10_4 = {"XA2": {"w_load": "10u", "l_load": "4u"}}
-
-# gate area of each OTA device pair as a multiple of w*l: the input pair and the load are four halves of w/2
-OTA_GATES = {"input": 2, "load": 2, "tail": 1, "drive": 1, "sink": 1, "null": 1}
-
 VARIANTS = {
     "committed": {},
     "vbp_9um": VBP_9UM,
     "vbp_13um": VBP_13UM,
     "vbp4_13um": VBP4_13UM,
-    "a1_input_32_16": A1_INPUT_32_16,
-    "a1_load_40_4": A1_LOAD_40_4,
-    "a1_load_80_8": A1_LOAD_80_8,
-    "all_fourfold": merged(VBP_13UM, VBP4_13UM, A1_INPUT_32_16, A1_LOAD_40_4, A2_LOAD_10_4),
+    "sources_fourfold": merged(VBP_13UM, VBP4_13UM),
 }
 
 
@@ -224,13 +213,9 @@ def setting(text, instance, key):
 
 def gate_area(text, instance, parameters):
     """Gate area in um2 of the devices whose sizes the parameters set, with the instance's settings in text."""
-    if set(parameters) == {"w", "l"}:
-        return micrometres(setting(text, instance, "w")) * micrometres(setting(text, instance, "l"))
-    devices = {key.partition("_")[2] for key in parameters}
-    if unknown := sorted(key for key in parameters if key[:2] not in ("w_", "l_") or key[2:] not in OTA_GATES):
-        raise StudyError(f"{instance}: no gate area is known for {', '.join(unknown)}")
-    return sum(OTA_GATES[device] * micrometres(setting(text, instance, f"w_{device}"))
-               * micrometres(setting(text, instance, f"l_{device}")) for device in devices)
+    if set(parameters) != {"w", "l"}:
+        raise StudyError(f"{instance}: a variant sets w and l, not {', '.join(sorted(parameters))}")
+    return micrometres(setting(text, instance, "w")) * micrometres(setting(text, instance, "l"))
 
 
 def added_area(variant):
@@ -290,7 +275,8 @@ def prepare(variant):
     (folder / "bandgap.spice").write_text(f"* {origin}\n{bandgap}")
     cells = {"bandgap": f"{folder.relative_to(ROOT)}/bandgap.spice",
              "bandgap_r1": "designs/bandgap/bandgap_r1.spice",
-             "ota": "designs/ota/ota.spice"}
+             "ota_a1": "designs/ota/ota_a1.spice",
+             "ota_a2": "designs/ota/ota_a2.spice"}
     parts = [f'# {origin}\ninclude = "signoff/bandgap.limits.toml"\nname = "noise_study_{variant}"\n']
     parts += [toml_table("cell", {"name": name, "layout": "", "schematic": path}) for name, path in cells.items()]
     parts += [toml_table("bench", entry) for entry in bench_entries()]

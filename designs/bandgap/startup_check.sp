@@ -3,7 +3,8 @@ bandgap start-up check at tt: a plain transient from 0 V with no uic and no node
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .lib cornerHBT.lib hbt_typ
-.include ../ota/ota.spice
+.include ../ota/ota_a1.spice
+.include ../ota/ota_a2.spice
 .include bandgap_r1.spice
 .include bandgap.spice
 .temp 27

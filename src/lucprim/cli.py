@@ -66,6 +66,13 @@ def parser():
     pair.add_argument("--style", default="abba", help="abab, abba or quad (default abba)")
     pair.add_argument("--dummies", type=_count, default=1, help="dummy units at each end of every row (default 1)")
 
+    mos = prims.add_parser("mos", help="one MOS device of equal unit fingers in a row, with dummies and a tap ring")
+    mos.add_argument("--dev", default="sg13_lv_pmos", help="sg13_lv_nmos or sg13_lv_pmos (default sg13_lv_pmos)")
+    mos.add_argument("--w", default="10", help="unit gate width in um (default 10)")
+    mos.add_argument("--l", default="2", help="unit gate length in um (default 2)")
+    mos.add_argument("--fingers", type=_count, default=4, help="unit devices (default 4)")
+    mos.add_argument("--dummies", type=_count, default=1, help="dummy units at each end of the row (default 1)")
+
     res = prims.add_parser("res", help="rppd resistor bank of equal units, interdigitated, with an NMOS-switched trim")
     res.add_argument("--dev", default="rppd", help="kit resistor (rppd)")
     res.add_argument("--unit", default="5k", help="resistance of one unit, such as 5k or 2500 (default 5k)")
@@ -80,8 +87,9 @@ def parser():
     cap.add_argument("--units", type=_count, default=16, help="active units, a square count (default 16)")
     cap.add_argument("--unit", default="100f", help="capacitance of one unit, such as 100f (default 100f)")
     cap.add_argument("--ratio", help="units of two capacitors, such as 1:3, in common centroid")
+    cap.add_argument("--no-dummies", action="store_true", help="leave out the dummy ring, where only the value matters")
 
-    for sub in (npn, ring, mirror, pair, res, cap):
+    for sub in (npn, ring, mirror, pair, mos, res, cap):
         sub.add_argument("--name", help="cell name (default from the parameters)")
         sub.add_argument("--out", default="build", help="output folder (default build)")
         sub.add_argument("--kit", default="ihp-sg13g2", help="process kit under PDK_ROOT")
@@ -101,7 +109,7 @@ def main(argv=None):
         from .checks import geometry
         return geometry.main(arguments.arguments)
     from .kit import Kit
-    from .prims import Cap, Mirror, Npn, Pair, Res, Ring
+    from .prims import Cap, Mirror, Mos, Npn, Pair, Res, Ring
     try:
         kit = Kit(arguments.kit)
         check_folder(arguments.out)
@@ -114,13 +122,16 @@ def main(argv=None):
         elif arguments.primitive == "pair":
             cell = Pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
                         style=arguments.style, dummies=arguments.dummies, name=arguments.name, kit=kit)
+        elif arguments.primitive == "mos":
+            cell = Mos(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
+                       dummies=arguments.dummies, name=arguments.name, kit=kit)
         elif arguments.primitive == "res":
             cell = Res(dev=arguments.dev, unit=arguments.unit, w=arguments.w, series=arguments.series,
                        resistors=arguments.resistors, trim=arguments.trim, step=arguments.step,
                        name=arguments.name, kit=kit)
         elif arguments.primitive == "cap":
             cell = Cap(dev=arguments.dev, units=arguments.units, unit=arguments.unit, ratio=arguments.ratio,
-                       name=arguments.name, kit=kit)
+                       dummies=not arguments.no_dummies, name=arguments.name, kit=kit)
         else:
             cell = Ring(net=arguments.net, box=arguments.box, width=arguments.width, tap=arguments.tap,
                         name=arguments.name, kit=kit)

@@ -172,6 +172,30 @@ def _dummies_result(design, grid):
     return Result("cap.dummies", False, len(wrong), 0, where, text)
 
 
+def _bare_result(design, grid):
+    """Every position of the grid holds a unit of a capacitor, none a dummy, for an array drawn without its ring."""
+    columns, rows, places = grid
+    count_x, count_y = len(columns.lines), len(rows.lines)
+    wrong = []
+    for j in range(count_y):
+        for i in range(count_x):
+            members = places.get((i, j))
+            if not members:
+                wrong.append((i, j, "no unit"))
+                continue
+            unit = members[0]
+            if not _plate_labels(unit.top_labels) or not _plate_labels(unit.bottom_labels):
+                wrong.append((i, j, "a unit with a plate on no capacitor's net"))
+    size = f"{count_x}x{count_y} grid"
+    if not wrong:
+        where = design.um(Fraction(columns.lines[0], 2), Fraction(rows.lines[0], 2))
+        return Result("cap.bare", True, 0, 0, where, f"all {count_x * count_y} positions of the {size} hold units of a capacitor")
+    i, j, reason = wrong[0]
+    where = design.um(Fraction(columns.lines[i], 2), Fraction(rows.lines[j], 2))
+    text = f"{len(wrong)} of {count_x * count_y} positions of the {size} hold no unit of a capacitor; first at {where} um: {reason}"
+    return Result("cap.bare", False, len(wrong), 0, where, text)
+
+
 def _capacitors(design, plates):
     """The plate-label suffixes found: [''] for one capacitor, ['1', '2'] for two."""
     found = {label for names in plates.names.values() for label in names if PLATE.fullmatch(label)}
@@ -247,14 +271,16 @@ def _dbu_text(value):
     return f"{value:.1f}" if abs(value - round(value, 1)) < 1e-9 else f"{value:.3f}"
 
 
-def check_cap(path, tolerance_dbu=1):
-    """Pitch and orientation, dummy ring and, for two capacitors, common centroid of a cap_cmim array cell."""
+def check_cap(path, tolerance_dbu=1, bare=False):
+    """Pitch and orientation, dummy ring (or, for a bare array, no dummies) and, for two capacitors, common
+    centroid of a cap_cmim array cell."""
     design = _Design(path, layers(), LABEL_PURPOSES)
     plates = _plates(design)
     units = _units(design, plates)
     grid = _grid(design, units)
     suffixes = _capacitors(design, plates)
-    results = [_pitch_result(design, units, grid, tolerance_dbu), _dummies_result(design, grid)]
+    ring = _bare_result(design, grid) if bare else _dummies_result(design, grid)
+    results = [_pitch_result(design, units, grid, tolerance_dbu), ring]
     if suffixes == ["1", "2"]:
         results.append(_centroid_result(design, plates, units, tolerance_dbu))
     return results
@@ -263,7 +289,8 @@ def check_cap(path, tolerance_dbu=1):
 def main(argv=None):
     parser = ArgumentParser(prog="cap", description="Pitch, dummy ring and common centroid of a cap_cmim array.")
     parser.add_argument("gds")
-    return run(parser, argv, lambda options: check_cap(options.gds))
+    parser.add_argument("--bare", action="store_true", help="an array drawn without its dummy ring")
+    return run(parser, argv, lambda options: check_cap(options.gds, bare=options.bare))
 
 
 if __name__ == "__main__":

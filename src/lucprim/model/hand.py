@@ -503,15 +503,30 @@ def trim_nets(code):
     return [f"TRIM{bit}" for bit in range(3) if code >> bit & 1]
 
 
-def instance_parameter(cell_words, instance, name, where):
+def amplifier_input(folder, bandgap, instance, where):
+    """Width and length of one side of an amplifier's input pair, the units on INP summed, from the cell
+    that the instance names in designs/ota."""
+    lines = [tokens for tokens in bandgap if tokens[0].lower() == instance.lower()]
+    if len(lines) != 1:
+        raise HandModelError(f"{where} has {len(lines)} instances {instance}, not one")
+    cell = positional(lines[0])[-1]
+    path = folder / "ota" / f"{cell}.spice"
+    cell_words, _ = netlist_cell(path, cell)
+    widths, lengths = [], set()
     for tokens in cell_words:
-        if tokens[0].lower() == instance.lower():
-            value = assignments(tokens).get(name)
-            number = spice_number(value) if value else None
-            if number is None:
-                raise HandModelError(f"{where}: {instance} has no numeric {name}")
-            return number
-    raise HandModelError(f"{where} has no instance {instance}")
+        fixed = positional(tokens)
+        if len(fixed) == 6 and fixed[-1].lower() == "sg13_lv_nmos" and fixed[2].lower() == "inp":
+            size = assignments(tokens[len(fixed):])
+            width, length = (spice_number(size.get(key, "")) for key in ("w", "l"))
+            if not width or not length:
+                raise HandModelError(f"{path}: {tokens[0]} has no numeric w and l")
+            widths.append(width)
+            lengths.add(length)
+    if not widths:
+        raise HandModelError(f"{path}: no sg13_lv_nmos unit has its gate on INP")
+    if len(lengths) != 1:
+        raise HandModelError(f"{path}: the units on INP are of {len(lengths)} lengths, not one")
+    return sum(widths), lengths.pop()
 
 
 @dataclass(frozen=True)
@@ -557,10 +572,7 @@ def read_design(root=None, code=TRIM_CODE):
     for net in ("vx1", "vx2"):
         if net not in counts:
             raise HandModelError(f"{bandgap_path}: no npn13G2 unit has its collector on {net.upper()}")
-    sizes = {}
-    for amplifier in ("XA1", "XA2"):
-        sizes[amplifier] = tuple(instance_parameter(bandgap, amplifier, name, bandgap_path)
-                                 for name in ("w_input", "l_input"))
+    sizes = {amplifier: amplifier_input(folder, bandgap, amplifier, bandgap_path) for amplifier in ("XA1", "XA2")}
     return Design(
         r1_units=unit_resistance(trim, top, bottom, "x", trim_nets(code), r1_path),
         r2_units=unit_resistance(bandgap, "VREF", "VSS", "XR2_", (), bandgap_path),
@@ -849,7 +861,8 @@ def compare(root=None, card=None, design=None):
 
     bandgap = folder / "designs" / "bandgap"
     cells = "".join([break_input(read_text(bandgap / "bandgap.spice"), where=str(bandgap / "bandgap.spice")),
-                     read_text(bandgap / "bandgap_r1.spice"), read_text(folder / "designs" / "ota" / "ota.spice")])
+                     read_text(bandgap / "bandgap_r1.spice"),
+                     read_text(folder / "designs" / "ota" / "ota_a1.spice"), read_text(folder / "designs" / "ota" / "ota_a2.spice")])
     offset = run_bench(bandgap / "offset_gain.sp", ("offset_gain",), cells)
     full_gain = float(a1_offset_gain().subs({A: design.a, B: design.b, RATIO: design.ratio}))
     offset_basis = f"offset_gain.sp, code {design.trim_code}"

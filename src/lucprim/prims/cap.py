@@ -7,8 +7,7 @@ import klayout.db as db
 from ..cell import Cell, CellError, Pin, check_name
 from ..kit import Kit
 from ..pcell import run_pcells
-from ..route import Drawing
-from .ring import assemble
+from ..layout import Drawing, assemble
 
 DEVICES = {"cap_cmim": "cmim"}
 DUMMY = "D"
@@ -158,8 +157,9 @@ def split(side, inner_count):
     return None
 
 
-def arrangement(units, ratio=None):
-    """Rows of roles, bottom row first, with a complete ring of dummies: 'C' for one capacitor, 'C1' and 'C2' for two."""
+def arrangement(units, ratio=None, dummies=True):
+    """Rows of roles, bottom row first, with a complete ring of dummies unless dummies is false: 'C' for one
+    capacitor, 'C1' and 'C2' for two."""
     side = side_count(units)
     if ratio is None:
         core = [[SINGLE] * side for _ in range(side)]
@@ -179,15 +179,18 @@ def arrangement(units, ratio=None):
         if inner is None:
             raise CellError(f"{problem}: the units of each capacitor cannot all be joined side by side")
         core = [[inner_role if (column, row) in inner else outer_role for column in range(side)] for row in range(side)]
+    if not dummies:
+        return core
     width = side + 2
     return [[DUMMY] * width] + [[DUMMY] + row + [DUMMY] for row in core] + [[DUMMY] * width]
 
 
 def ports(rows):
     roles = {role for row in rows for role in row}
+    ground = ["VSS"] if DUMMY in roles else []
     if SINGLE in roles:
-        return ["TOP", "BOTTOM", "VSS"]
-    return ["TOP1", "BOTTOM1", "TOP2", "BOTTOM2", "VSS"]
+        return ["TOP", "BOTTOM"] + ground
+    return ["TOP1", "BOTTOM1", "TOP2", "BOTTOM2"] + ground
 
 
 def plates(role):
@@ -246,12 +249,15 @@ def widen_plate(kit, layout, unit, plate, side):
 
 
 class Cap(Cell):
-    """A square array of equal cap_cmim units in a complete ring of dummy units, one capacitor or two in common centroid."""
+    """A square array of equal cap_cmim units, one capacitor or two in common centroid, in a complete ring of dummy
+    units. Without dummies, as for a capacitor whose value alone matters, the array is the active units only."""
 
-    def __init__(self, dev="cap_cmim", units=16, unit="100f", ratio=None, name=None, kit=None):
+    def __init__(self, dev="cap_cmim", units=16, unit="100f", ratio=None, dummies=True, name=None, kit=None):
         if dev not in DEVICES:
             raise CellError(f"unknown device {dev}: the cap primitive draws {', '.join(DEVICES)}")
-        rows = arrangement(units, ratio)
+        if not isinstance(dummies, bool):
+            raise CellError(f"dummies {dummies!r} is not true or false")
+        rows = arrangement(units, ratio, dummies)
         kit = kit or Kit()
         asked = str(unit).strip()
         value = farads(unit, "unit")
@@ -267,7 +273,8 @@ class Cap(Cell):
             for role in row:
                 counts[role] = counts.get(role, 0) + 1
         split_text = "" if ratio is None else "_" + "_".join(map(str, parse_ratio(ratio)))
-        name = check_name(name or f"{dev}_{units}{split_text}_{femtofarads_text(value)}")
+        bare = "" if dummies else "_bare"
+        name = check_name(name or f"{dev}_{units}{split_text}_{femtofarads_text(value)}{bare}")
 
         pieces = run_pcells(kit, {f"{name}_unit": (DEVICES[dev], {"w": f"{side:g}u", "l": f"{side:g}u"})})
         layout, top, draw, (unit,) = assemble(kit, pieces, name, [f"{name}_unit"])
@@ -304,8 +311,9 @@ class Cap(Cell):
             pins.append(Pin(top_net, "TopMetal1", box, "inout"))
             box = draw.pin("Metal5", bottom_net, x + bottom.left, y, x, y + side)
             pins.append(Pin(bottom_net, "Metal5", box, "inout"))
-        box = draw.pin("Metal5", "VSS", bottom.left, 0, 0, side)
-        pins.append(Pin("VSS", "Metal5", box, "supply"))
+        if dummies:
+            box = draw.pin("Metal5", "VSS", bottom.left, 0, 0, side)
+            pins.append(Pin("VSS", "Metal5", box, "supply"))
         pins.sort(key=lambda pin: ports(rows).index(pin.name))
 
         super().__init__(name, layout, netlist(name, rows, side, dev), pins)

@@ -2,10 +2,12 @@ import re
 
 import klayout.db as db
 
-from ..cell import CellError, Pin
+from ..cell import Cell, CellError, Pin, check_name
+from ..kit import Kit
 from ..grid import refuse_off_grid
 from ..pcell import run_pcells
-from .ring import assemble, draw_ring, tile_variant
+from ..layout import assemble
+from .ring import draw_ring, tile_variant
 
 DEVICES = {
     "sg13_lv_nmos": {"pcell": "nmos", "kind": "nmos", "bulk": "VSS", "tap": "ptap1"},
@@ -310,3 +312,25 @@ def netlist(name, ports, rows, nets, bulk, dev, w, l):
             lines.append(f"X{instance} {drain} {gate} {source} {bulk} {dev} w={size_text(w)} l={size_text(l)} ng=1")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+class Mos(Cell):
+    """One MOS device of equal unit fingers in a row, with drain D, gate G and source S."""
+
+    def __init__(self, dev="sg13_lv_pmos", w=10, l=2, fingers=4, dummies=1, name=None, kit=None):
+        info = device(dev)
+        kit = kit or Kit()
+        w = size(kit, dev, "w", w)
+        l = size(kit, dev, "l", l)
+        fingers = count("fingers", fingers, 1, MAX_UNITS)
+        dummies = count("dummies", dummies, 0, MAX_DUMMIES)
+        roles = [DUMMY] * dummies + ["M"] * fingers + [DUMMY] * dummies
+        name = check_name(name or f"mos_{info['kind']}_{fingers}_w{name_part(w)}_l{name_part(l)}")
+        bulk = info["bulk"]
+        nets = {"M": ("D", "G", "S")}
+        layout, pins, pitch = draw_units(kit, name, dev, w, l, [roles], nets, ["G"], "S", ["D"])
+        spice = netlist(name, ["D", "G", "S", bulk], [roles], nets, bulk, dev, w, l)
+        super().__init__(name, layout, spice, pins)
+        self.roles = roles
+        self.fingers = fingers
+        self.pitch = pitch

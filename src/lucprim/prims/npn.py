@@ -6,7 +6,8 @@ import klayout.db as db
 from ..cell import Cell, CellError, Pin, check_name
 from ..kit import Kit
 from ..pcell import run_pcells
-from .ring import assemble, draw_ring, tile_variant
+from ..layout import assemble
+from .ring import draw_ring, tile_variant
 
 DEVICES = ("npn13G2",)
 DUMMY = "D"

@@ -10,7 +10,8 @@ from ..grid import refuse_off_grid
 from ..kit import Kit
 from ..pcell import run_pcells
 from .mos import name_part, parse_length, size as mos_size, size_text
-from .ring import assemble, draw_ring, tile_variant
+from ..layout import assemble
+from .ring import draw_ring, tile_variant
 
 DEVICES = {"rppd": {"pcell": "rppd", "suffix": "G2"}}
 SWITCH = "sg13_lv_nmos"

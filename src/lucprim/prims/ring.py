@@ -8,7 +8,7 @@ from ..cell import Cell, CellError, Pin, check_name
 from ..grid import refuse_off_grid
 from ..kit import Kit
 from ..pcell import run_pcells
-from ..route import Drawing
+from ..layout import assemble
 
 GROUND_NETS = ("VSS", "GND", "VSUB")
 SUPPLY_NETS = ("VDD", "VCC")
@@ -150,22 +150,6 @@ def _tile_positions(low, high, pitch, grid):
 
 def _box_region(box, dbu):
     return db.Region(db.DBox(*box).to_itype(dbu))
-
-
-def copy_cell(source_layout, name, target_layout):
-    """Copy a flat cell from one layout into another under the same name."""
-    target = target_layout.create_cell(name)
-    target.copy_tree(source_layout.cell(name))
-    return target
-
-
-def assemble(kit, pieces, name, parts):
-    """A new layout with an empty top cell, a Drawing on it, and a copy of each named PCell piece."""
-    layout = db.Layout()
-    layout.dbu = pieces.dbu
-    top = layout.create_cell(name)
-    copies = [copy_cell(pieces, part, layout) for part in parts]
-    return layout, top, Drawing(kit, layout, top), copies
 
 
 class Ring(Cell):

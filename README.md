@@ -1,15 +1,15 @@
 # lucprim
 
-lucprim is a Python library of layout primitives for the IHP SG13G2 process (1.2 V core devices), with a bandgap reference and the charge pump of a PLL built from them. The bandgap exists as a schematic with its benches. Its layout and the charge pump are not built yet. Each primitive is drawn from the kit's own PCells, placed and routed in `klayout.db`, and written as a GDS layout, a SPICE subcircuit and a pin list.
+lucprim is a Python library of layout primitives for the IHP SG13G2 process (1.2 V core devices), with a bandgap reference and the charge pump of a PLL built from them. The bandgap exists as a schematic with its benches, and its two amplifiers as laid-out cells. The bandgap's layout and the charge pump are not built yet. Each primitive is drawn from the kit's own PCells, placed and routed in `klayout.db`, and written as a GDS layout, a SPICE subcircuit and a pin list.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make bandgap` | sets up `.venv` if it is missing, writes every primitive cell into `build/`, and runs `signoff run signoff/bandgap.toml` on the bandgap schematic |
+| `make bandgap` | sets up `.venv` if it is missing, writes every primitive cell and the amplifier cells `ota_a1` and `ota_a2` into `build/`, and runs `signoff run signoff/bandgap.toml`, which signs off the amplifier cells and holds the bandgap schematic to its rows |
 | `make test` | does the same, then runs the unit tests, the project's geometric checks and rule margins, and `signoff run signoff/primitives.toml`, and prints `signoff/pending` |
 
-`make prims` writes the primitive cells alone. `make trim-table` prints the figures of the bandgap's trim table (`doc/bandgap_trim.md`). `make study-finger-width` runs the deck behind finding D1 of `doc/design_review.rst`.
+`make prims` writes the primitive cells alone, and `make ota` the amplifier cells (`doc/ota.md`). `make trim-table` prints the figures of the bandgap's trim table (`doc/bandgap_trim.md`). `make study-finger-width` runs the deck behind finding D1 of `doc/design_review.rst`.
 
 `make study-cp-mirror` runs the Monte Carlo study of a 4/1 um NMOS mirror that `doc/design_review.rst` cites under S2.
 
@@ -27,6 +27,7 @@ The bandgap's and the primitives' studies and figures run outside CI.
 | `make bandgap-ib` | runs every row on the base-current variant (`doc/bandgap_ib.md`) |
 | `make startup-check` | repeats the bandgap's start from 0 V at tt as a plain transient with no uic and no nodeset, the second simulation behind the start-up figure (`doc/bandgap.md`, Start-up) |
 | `make study-mirror-mc` | runs the mirror bench over 200 mismatch samples at tt and compares each ratio's spread with a hand estimate (`doc/primitives.md`) |
+| `make ota-pictures` | renders `doc/figures/ota_a1.png` and `doc/figures/ota_a2.png` from the amplifiers' GDS |
 | `make study-switch-ron` | prints the trim switch's on-resistance times width at the three corners, behind the res primitive's switch sizing (`doc/primitives.md`) |
 
 `make bench` compares the run time of `luc prim npn --ratio 1:8 --centroid --units 16` with a bare KLayout script that places the same PCells without routing, and prints the ratio. It is not a test.
@@ -45,8 +46,9 @@ The project needs the process kit ihp-sg13g2 under `$PDK_ROOT`, KLayout, Magic, 
 | ring | `luc prim ring --net VSS [--box x1,y1,x2,y2] [--width W]` | a closed ptap1 ring, or an ntap1 ring in an NWell for a supply net, with Metal1 and a label of its net |
 | mirror | `luc prim mirror --dev sg13_lv_pmos --w 4 --l 1 --ratio 1:1:2 --dummies 1` | one row of MOS units, mirror-symmetric so that every output's gate centroid lies on the reference's, with dummies and a tap ring |
 | pair | `luc prim pair --dev sg13_lv_nmos --w 2 --l 1 --fingers 4 --style abba` | a matched MOS pair with a common source, as abab, abba or a cross-quad (quad), with dummies and a tap ring |
+| mos | `luc prim mos --dev sg13_lv_pmos --w 10 --l 2 --fingers 4` | one MOS device of equal one-finger units in a row, with dummies and a tap ring |
 | res | `luc prim res --dev rppd --unit 5k --series 12 --trim 3 [--resistors 2:5] [--step 1%]` | equal rppd units in one row with a dummy at each end and a ptap1 guard ring; several resistors interdigitated about one centroid; an NMOS-switched binary trim at the low end |
-| cap | `luc prim cap --dev cap_cmim --units 16 [--unit 100f] [--ratio 1:3]` | a square array of equal cap_cmim units with a complete dummy ring; two capacitors in common centroid where a ratio is given |
+| cap | `luc prim cap --dev cap_cmim --units 16 [--unit 100f] [--ratio 1:3] [--no-dummies]` | a square array of equal cap_cmim units with a complete dummy ring, or none; two capacitors in common centroid where a ratio is given |
 
 The same cells are available from Python:
 
@@ -62,11 +64,11 @@ miller = Cap(dev="cap_cmim", units=16)
 miller.write("build")
 ```
 
-`doc/primitives.md` describes the cells, their ports and their figures. `luc check npn|ring|mirror|pair|res|cap GDS` runs the project's own geometric checks, `luc check grid GDS ...` finds vertices off the kit's 5 nm grid, and `luc check rules GDS ...` measures the margins to the kit's LU.b and wide-metal spacing rules. signoff makes none of them. Every length given to a primitive must be a multiple of the 5 nm grid.
+`doc/primitives.md` describes the cells, their ports and their figures. A block is assembled from placed cells with `lucprim.layout` (`Block`), as `designs/ota/layout.py` does for the amplifiers. `luc check npn|ring|mirror|pair|res|cap GDS` runs the project's own geometric checks, `luc check grid GDS ...` finds vertices off the kit's 5 nm grid, and `luc check rules GDS ...` measures the margins to the kit's LU.b and wide-metal spacing rules. signoff makes none of them. Every length given to a primitive must be a multiple of the 5 nm grid.
 
 ## Bandgap
 
-The bandgap sums a PTAT current and a VBE current into its output resistor R2, with two amplifiers that hold the core and the VBE copy (finding R0 of `doc/design_review.rst`). Its netlists are `designs/bandgap/bandgap.spice` (the block), `designs/bandgap/bandgap_r1.spice` (R1 with its 3-bit trim) and `designs/ota/ota.spice` (the two-stage OTA used as A1 and A2). The benches are ngspice decks under `designs/bandgap/` and are run by `signoff run signoff/bandgap.toml` at tt, slow_cold_low and fast_hot_high. `doc/bandgap.md` is the block's datasheet, with its ports and the figure of every row. The `loop` bench is `designs/bandgap/loop.py`, which inserts a Tian probe on VBP and VBP4 into the netlist that signoff passes it.
+The bandgap sums a PTAT current and a VBE current into its output resistor R2, with two amplifiers that hold the core and the VBE copy (finding R0 of `doc/design_review.rst`). Its netlists are `designs/bandgap/bandgap.spice` (the block), `designs/bandgap/bandgap_r1.spice` (R1 with its 3-bit trim) and `designs/ota/ota_a1.spice` and `designs/ota/ota_a2.spice` (the two-stage OTA cells A1 and A2, with their layouts drawn by `designs/ota/layout.py`). The benches are ngspice decks under `designs/bandgap/` and are run by `signoff run signoff/bandgap.toml` at tt, slow_cold_low and fast_hot_high. `doc/bandgap.md` is the block's datasheet, with its ports and the figure of every row, and `doc/ota.md` the amplifiers', with their open-loop bench `designs/ota/ota_open.sp`. The `loop` bench is `designs/bandgap/loop.py`, which inserts a Tian probe on VBP and VBP4 into the netlist that signoff passes it.
 
 ## Open items
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The bandgap reference gives about 598.6 mV from a 1.2 V supply. It sums a PTAT current and a VBE current into its output resistor R2:
+The bandgap reference gives about 599 mV from a 1.2 V supply. It sums a PTAT current and a VBE current into its output resistor R2:
 
     VREF = (R2/R1)·ΔVBE + (R2/R4)·VBE1
 
@@ -12,7 +12,8 @@ Amplifier A1 holds the collectors of Q1 (25 npn13G2 units) and Q2 (200 units) at
 | --- | --- |
 | `designs/bandgap/bandgap.spice` | the block, subcircuit `bandgap` |
 | `designs/bandgap/bandgap_r1.spice` | R1 with its trim switches (`doc/bandgap_trim.md`) |
-| `designs/ota/ota.spice` | the two-stage OTA, used as A1 and as A2 (`doc/ota.md`) |
+| `designs/ota/ota_a1.spice` | amplifier A1, subcircuit `ota_a1` (`doc/ota.md`) |
+| `designs/ota/ota_a2.spice` | amplifier A2, subcircuit `ota_a2` (`doc/ota.md`) |
 
 ## Devices
 
@@ -32,28 +33,26 @@ Every resistor is an rppd unit of w = 1 um and l = 19 um, and every npn13G2 is a
 | MT0, MT1, MT2 | trim switches, sources at VSS | sg13_lv_nmos | 0.25, 0.5 and 1 / 0.3 | 1 each | `bandgap_res` |
 | R2 | output resistor, 21 units and one unit in parallel with four (21.8 units) | rppd | 1 / 19 | 26 | `bandgap_res` |
 | R4 | VBE resistor | rppd | 1 / 19 | 38 | `bandgap_res` |
-| A1 | two-stage OTA on VX1 and VX2, output VBP | see below | | 1 | `ota_a1` |
-| A2 | two-stage OTA on VX1 and VR4, output VBP4 | see below | | 1 | `ota_a2` |
-| MN1 | bias diode on NB | sg13_lv_nmos | 4 / 8 | 1 | top level |
+| A1 | two-stage OTA on VX1 and VX2, output VBP | cell `ota_a1` | | 1 | `ota_a1` |
+| A2 | two-stage OTA on VX1 and VR4, output VBP4 | cell `ota_a2` | | 1 | `ota_a2` |
+| MN1 | bias diode on NB, the unit that the amplifiers' tails and sinks copy | sg13_lv_nmos | 1 / 8 | 4 | top level |
 | MS1, MS2, MS3 | start-up sink on DET | sg13_lv_nmos | 0.15 / 20 | 1 each | top level |
 | MS4 | start-up current into NB | sg13_lv_pmos | 0.5 / 5 | 1 | top level |
 
-The two amplifiers are one OTA (`designs/ota/ota.spice`, `doc/ota.md`) at two sizes. Each input pair and each load is drawn as two halves of W/2, cross-quad style, and the widths below are those of one side.
+The two amplifiers are the fixed cells `ota_a1` and `ota_a2`, two sizes of one two-stage Miller OTA. Their devices, layouts and own rows are given in `doc/ota.md`. The cells replace the parametrised OTA of the matching resize. The changes below follow from the layout, and every gate area is kept except that of A1's load, which is 200 um² a side against 220 um².
 
-| OTA device | function | A1, W / L (um) | A2, W / L (um) |
-| --- | --- | --- | --- |
-| M1, M2 | input pair, one side | 40 / 16 | 10 / 16 |
-| M3, M4 | PMOS mirror load, one side | 44 / 5 | 12.5 / 5 |
-| M5 | tail, mirrored from NB | 4 / 8 | 1 / 8 |
-| M6 | second stage, four fingers of 10 um | 40 / 2 | 40 / 2 |
-| M7 | second-stage sink, mirrored from NB | 4.55 / 8 | 4 / 8 |
-| M8 | start-up pull-up on the first-stage output | 0.3 / 1 | 0.3 / 1 |
-| MZ | nulling resistor in triode | 1 / 1.5 | 1.5 / 1 |
-| CC | Miller capacitor, cap_cmim | 75 × 75 | 70 × 70 |
+| device | matching resize | amplifier cells |
+| --- | --- | --- |
+| A1 input pair, each side | 40 / 16 um as two halves | 64 / 10 um, 8 units of 8 / 10 um |
+| A2 input pair, each side | 10 / 16 um as two halves | 16 / 10 um, 2 units of 8 / 10 um |
+| A1 load, each side | 44 / 5 um as two halves | 40 / 5 um, 4 units of 10 / 5 um |
+| A1 second-stage sink | 4.55 / 8 um against a 4 / 8 um tail | 5 units of 1 / 8 um against 4 in the tail |
+| bias diode MN1 | one 4 / 8 um device | 4 units of 1 / 8 um |
+| Miller capacitor CC of A1 and of A2 | one 75 × 75 um cap_cmim | one 75 × 75 um cap_cmim, 8.45 pF, drawn as nine units of 938.87 fF |
 
-The sink of A1 is 4.55 um wide, so that its second stage runs at the current density of its load (W/L of M6 equal to twice that of one side of the load, times the ratio of sink to tail). A1's offset on nominal devices is then −87 uV at tt (`op` bench, see Performance).
+The input pairs are 10 um long, the longest gate that the kit's PCells draw, and keep their gate area of 640 um² (A1) and 160 um² (A2) a side. The tail, the sink and the bias diode are drawn as the same 1/8 um unit, so A1's sink is five units against four in the tail, and its second stage runs at the current density of its load (`doc/ota.md`, Devices). A1's systematic offset on nominal devices is then +86.9 uV at tt (`op` bench, see Performance).
 
-The block exists as a schematic only. Its layout is not drawn yet, so no figure below has been signed off, and none includes extraction.
+The layout of the block is not drawn yet. The amplifier cells have layouts, which pass DRC and LVS (`doc/ota.md`), but every bandgap figure below is of the schematic netlists and none includes extraction.
 
 ## Ports
 
@@ -61,8 +60,8 @@ The block exists as a schematic only. Its layout is not drawn yet, so no figure 
 | --- | --- | --- |
 | VDD | supply | 1.08 to 1.32 V |
 | VSS | supply | ground and substrate |
-| VREF | output | reference voltage, trimmed at 27 C to the code nearest to 598.6 mV (`tc` bench); loads must be MOS gates only, at most 20 pF in total |
-| IPTAT | output | PMOS copy of the core current, 2.36 uA at tt into an NMOS diode (`op` bench) |
+| VREF | output | reference voltage, trimmed at 27 C to the code nearest to 599.1 mV (`tc` bench); loads must be MOS gates only, at most 20 pF in total |
+| IPTAT | output | PMOS copy of the core current, 2.37 uA at tt into an NMOS diode (`op` bench) |
 | TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels; TRIM0 is the least significant bit |
 
 ## Operating conditions
@@ -79,39 +78,42 @@ The tc bench sweeps the temperature from −40 to 125 C at every corner, and the
 
 ## Performance
 
-The figures come from `signoff run signoff/bandgap.toml` on the schematic netlists of the commit that holds this document, which ended in SIGNOFF OPEN because no layout exists. Each bench is described in "lucprim architecture", section "Specification rows".
+The figures come from `signoff run signoff/bandgap.toml` on 2026-12-26, on the schematic netlists of the commit that holds this document, because the block has no layout. Each bench is described in "lucprim architecture", section "Specification rows". Figures that are marked as of the matching-resize schematic come from runs before the amplifier cells and have not been updated.
 
 | row | limit | tt | slow_cold_low | fast_hot_high | status |
 | --- | --- | --- | --- | --- | --- |
-| TC, box method after trim | at most 40 ppm/C | 19.5 | 20.1 | 17.1 | met on the schematic |
-| supply current at 1.2 V | at most 60 uA | 26.9 | 21.5 | 35.0 | met on the schematic |
-| line, 1.08 to 1.32 V | at most 3 mV | 0.28 | 0.56 | 1.00 | met on the schematic |
-| start-up to 1 %, later of 20 pF and 10 fF | at most 20 us | 11.67 | 12.16 | 12.27 | met on the schematic |
-| start-up bench, largest node voltage at the first time point (project row) | at most 1 mV | 0.116 | 0.105 | 0.143 | met on the schematic |
-| start-up from the dead state, later of 20 pF and 10 fF (project row) | at most 20 us | 10.75 | 11.02 | 10.83 | met on the schematic |
-| dead-state bench, largest distance from the dead state at the first time point (project row) | at most 1 mV | 0.0003 | 0.0000006 | 0.104 | met on the schematic |
-| A1 phase margin | at least 55 deg | 68.0 | 96.9 | 61.3 | met on the schematic |
-| A2 phase margin (project row) | at least 55 deg | 65.8 | 84.1 | 62.2 | met on the schematic |
-| spread, σ/mean of untrimmed VREF, 40 samples | at most 0.01 | 0.0073 | 0.0059 | 0.0096 | met on the schematic |
-| spread over 200 samples, `spread_200` (project row) | at most 0.01 | 0.0067 | 0.0056 | 0.0085 | met on the schematic |
-| trimmed TC under mismatch, mean + 3σ over 100 samples, `tc_mismatch` (project row) | at most 40 ppm/C | 36.8 | | | met on the schematic |
-| PSRR at 1 MHz (stretch) | at least 25 dB | 31.4 | 29.6 | 34.1 | met on the schematic |
-| noise, 10 Hz to 100 kHz, larger of 20 pF and 10 fF (stretch) | at most 60 uVrms | 117.5 | 104.7 | 136.8 | missed |
+| TC, box method after trim | at most 40 ppm/C | 19.63 | 20.16 | 17.32 | met on the schematic |
+| supply current at 1.2 V | at most 60 uA | 27.20 | 21.76 | 35.50 | met on the schematic |
+| line, 1.08 to 1.32 V | at most 3 mV | 0.114 | 0.722 | 0.860 | met on the schematic |
+| start-up to 1 %, later of 20 pF and 10 fF | at most 20 us | 11.63 | 12.23 | 11.93 | met on the schematic |
+| start-up bench, largest node voltage at the first time point (project row) | at most 1 mV | | | 0.143 | met on the schematic |
+| start-up from the dead state, later of 20 pF and 10 fF (project row) | at most 20 us | 10.82 | 11.06 | 10.69 | met on the schematic |
+| dead-state bench, largest distance from the dead state at the first time point (project row) | at most 1 mV | | | 0.104 | met on the schematic |
+| A1 phase margin | at least 55 deg | 71.62 | 104.73 | 64.21 | met on the schematic |
+| A2 phase margin (project row) | at least 55 deg | 62.58 | 85.22 | 59.71 | met on the schematic |
+| spread, σ/mean of untrimmed VREF, 40 samples | at most 0.01 | 0.00680 | 0.00544 | 0.00903 | met on the schematic |
+| spread over 200 samples, `spread_200` (project row) | at most 0.01 | 0.00626 | 0.00518 | 0.00802 | met on the schematic |
+| trimmed TC under mismatch, mean + 3σ over 100 samples, `tc_mismatch` (project row) | at most 40 ppm/C | 37.21 | | | met on the schematic |
+| PSRR at 1 MHz (stretch) | at least 25 dB | 33.78 | 30.97 | 37.69 | met on the schematic |
+| noise, 10 Hz to 100 kHz, larger of 20 pF and 10 fF (stretch) | at most 60 uVrms | 109.5 | 98.5 | 125.3 | missed |
 | area (stretch) | at most 0.03 mm² | | | | not measured, no layout |
 
-The supply rejection at 1 MHz is the lower of two loads on VREF, 1 pF and 20 pF. The light load sets it, and with 20 pF the rejection is 52.2 dB at tt, 50.9 dB at slow_cold_low and 54.4 dB at fast_hot_high. At DC it is 58.7, 43.2 and 52.9 dB.
+The two first-point rows are given at their worst corner, fast_hot_high. At tt and slow_cold_low the start from 0 V gives 0.116 and 0.104 mV, and the start from the dead state 0.0003 and below 0.001 mV, from the nominal runs of `signoff sim signoff/bandgap.toml op psrr startup startup_dead --schematic --samples 0` on 2026-12-26 on the same netlists. The amplifier cells' own rows, open-loop gain and offset on the extracted cells, are given in `doc/ota.md`.
 
-The operating point at the middle trim code (code 4) gives the following figures. They come from the `op` bench of the same run.
+The supply rejection at 1 MHz is the lower of two loads on VREF, 1 pF and 20 pF, and the light load sets it. With 20 pF the rejection is 54.6 dB at tt, 52.3 dB at slow_cold_low and 58.0 dB at fast_hot_high, and at DC it is 66.9, 42.6 and 55.1 dB, from the same nominal runs.
+
+The operating point at the middle trim code (code 4) gives the following figures. They come from the `op` bench of the same run, the slow_cold_low and fast_hot_high VREF and all IPTAT figures from the nominal runs named above.
 
 | quantity | tt | slow_cold_low | fast_hot_high |
 | --- | --- | --- | --- |
-| untrimmed VREF at 1.2 V (mV) | 599.85 | 602.30 | 598.31 |
-| IPTAT at 1.2 V (uA) | 2.36 | 1.67 | 3.49 |
-| A1 offset, v(VX2) − v(VX1), nominal devices (uV) | −86.9 | −83.4 | −86.4 |
-| A2 offset, v(VR4) − v(VX1), nominal devices (uV) | 210.4 | 248.1 | 249.0 |
-| A1 input-pair VDS at 1.08 V (mV) | 307 | 195 | 481 |
+| untrimmed VREF at 1.2 V (mV) | 600.63 | 602.99 | 599.18 |
+| IPTAT at 1.2 V (uA) | 2.37 | 1.68 | 3.49 |
+| A1 offset, v(VX2) − v(VX1), nominal devices (uV) | 86.9 | 77.7 | 103.5 |
+| A2 offset, v(VR4) − v(VX1), nominal devices (uV) | 96.3 | 69.0 | 187.5 |
+| A1 input-pair VDS at 1.2 V (mV) | 422 | 323 | 577 |
+| A1 input-pair VDS at 1.08 V (mV) | 305 | 206 | 460 |
 
-The noise row is missed by a factor of 1.7 to 2.3. It is read at both loads and the larger figure is kept (finding B2 of `doc/design_review.rst`). The source resistance at VREF is R2, 21.8 units or about 108 kOhm (finding S3), and with 20 pF it forms a pole at 1/(2π · 108 kOhm · 20 pF) ≈ 74 kHz, inside the band, so the gate load gives the larger figure at every corner. With 20 pF the noise is 102.5 uVrms at tt, 90.3 uVrms at slow_cold_low and 121.2 uVrms at fast_hot_high. The larger gate area of the matching resize lowered the noise by 20 to 21 % against the first schematic (146.2, 130.1 and 173.2 uVrms). The shares in `doc/bandgap_noise.md` come from the noise study of the first schematic and were not run again. That study found A1's first stage giving 61 % of the noise power at tt and the white part alone, 87.5 uVrms at 20 pF, above the row, so gate area cannot meet the row on its own. Until the row is met it stays in `signoff/pending`.
+The noise row is missed by a factor of 1.6 to 2.1. It is read at both loads and the larger figure is kept (finding B2 of `doc/design_review.rst`). The source resistance at VREF is R2, 21.8 units or about 108 kOhm (finding S3), and with 20 pF it forms a pole at 1/(2π · 108 kOhm · 20 pF) ≈ 74 kHz, inside the band, so the gate load gives the larger figure at every corner. With 20 pF the noise is 95.9 uVrms at tt, 85.2 uVrms at slow_cold_low and 111.4 uVrms at fast_hot_high. The matching-resize schematic gave 117.5, 104.7 and 136.8 uVrms on the row, and the first schematic 146.2, 130.1 and 173.2 uVrms. Why the amplifier cells lowered the noise against the matching resize was not examined. The shares in `doc/bandgap_noise.md` come from the noise study of the first schematic and were not rerun. That study found A1's first stage giving 61 % of the noise power at tt and the white part alone, 87.5 uVrms at 20 pF, above the row, so gate area cannot meet the row on its own. Until the row is met it stays in `signoff/pending`.
 
 ## Start-up
 
@@ -124,34 +126,32 @@ The start-up circuit compares MP8, a PMOS copy of the core current, with a sink 
 
 Under `tran ... uic`, ngspice starts from the values of the deck's nodeset, which sets 0.6 V on VBP and VBP4 for the working operating point. The `startup` bench therefore sets an `.ic` of 0 V on every nodeset node and on every named node of the block, of R1 and of both amplifiers, and prints each of them at the first time point (finding B1 of `doc/design_review.rst`). `tests/test_startup_bench.py` derives the named nodes from the netlists and the nodeset nodes from every bench of the block, and fails when the list lacks one. The numbered nodes inside the resistor strings have no `.ic` and start at 0 V under uic. The `startup_dead` bench runs without uic, so the held nodes reach every piece of an extracted net. It prints VDD against its DC value, VBP and VBP4 against VDD, and the sources of MP4 and MP5 against VBP4 at the first time point. Both first-point figures are project rows.
 
-The figures below come from the same run as the performance table.
+The settling times below come from the same run as the performance table.
 
 | figure | tt | slow_cold_low | fast_hot_high |
 | --- | --- | --- | --- |
-| from 0 V, 20 pF, settling (us) | 11.67 | 12.16 | 12.27 |
-| from 0 V, 10 fF, settling (us) | 2.59 | 6.24 | 4.95 |
-| from 0 V, 10 fF, peak of VREF (mV) | 677.7 | 970.6 | 608.1 |
-| dead state, 20 pF, settling (us) | 10.75 | 11.02 | 10.83 |
-| dead state, 10 fF, settling (us) | 3.85 | 5.24 | 3.29 |
-| dead state, 10 fF, peak of VREF (mV) | 1010.7 | 997.7 | 610.4 |
+| from 0 V, 20 pF, settling (us) | 11.63 | 12.23 | 11.93 |
+| from 0 V, 10 fF, settling (us) | 2.67 | 6.16 | 4.31 |
+| dead state, 20 pF, settling (us) | 10.82 | 11.06 | 10.69 |
+| dead state, 10 fF, settling (us) | 3.74 | 5.18 | 2.93 |
 
-With 20 pF, VREF rises to its final value without overshoot, and this load gives the later settling time, and so the row's figure, at every corner. With a gate load VREF overshoots before it settles, to about 1 V from the dead state at tt and slow_cold_low, and a circuit on VREF must tolerate that level during start-up.
+With 20 pF, VREF rises to its final value without overshoot, and this load gives the later settling time, and so the row's figure, at every corner. With a gate load VREF overshoots before it settles. On the matching-resize schematic its peak with 10 fF was 677.7, 970.6 and 608.1 mV from 0 V and 1010.7, 997.7 and 610.4 mV from the dead state at tt, slow_cold_low and fast_hot_high. These peaks have not been updated for the amplifier cells. A circuit on VREF must tolerate about 1 V during start-up.
 
-`make startup-check` repeats the start from 0 V at tt with 20 pF as a plain transient, with no uic and no nodeset (`designs/bandgap/startup_check.sp`). ngspice then finds the initial point itself with VDD at 0 V, and the settling time is read as the last crossing of either edge of the 1 % band about VREF averaged from 55 to 60 us. It gives 11.673 us with VDD and VBP at 0 V at the first point, against the bench's 11.67 us, a difference of 0.03 %.
+`make startup-check` repeats the start from 0 V at tt with 20 pF as a plain transient, with no uic and no nodeset (`designs/bandgap/startup_check.sp`). ngspice then finds the initial point itself with VDD at 0 V, and the settling time is read as the last crossing of either edge of the 1 % band about VREF averaged from 55 to 60 us. On the matching-resize schematic it gave 11.673 us with VDD and VBP at 0 V at the first point, against that schematic's bench figure of 11.67 us, a difference of 0.03 %. The check was not rerun with the amplifier cells.
 
 ## Temperature behaviour
 
 ![VREF against temperature](figures/bandgap_vref_temp.png)
 
-The figure is written by `make vref-plot`. It runs the `vref_temp` bench at each corner with the code that the `tc` bench chooses there (4 at tt, 3 at slow_cold_low and 4 at fast_hot_high) and plots VREF in steps of 5 C. Its VREF at 27 C equals the tc bench's trimmed VREF at each corner to the 1 uV that both benches print. The box TC on the 5 C grid is 19.5, 20.2 and 17.3 ppm/C, up to 0.16 ppm/C above the row's figures, since the row takes 12 temperatures in steps of 15 C, as the specification's method states, and that grid misses the minimum of the curve near 95 to 100 C.
+The figure is written by `make vref-plot`. It runs the `vref_temp` bench at each corner with the code that the `tc` bench chooses there (4 at tt, 3 at slow_cold_low and 4 at fast_hot_high, as in the sign-off run of 2026-12-26) and plots VREF in steps of 5 C. The run of 2026-12-26 gives VREF at 27 C equal to the tc bench's trimmed VREF at each corner (600.63, 600.23 and 598.66 mV) to the 10 uV that both benches print, and a box TC on the 5 C grid of 19.63, 20.29 and 17.41 ppm/C, up to 0.13 ppm/C above the row's figures, since the row takes 12 temperatures in steps of 15 C, as the specification's method states. The next paragraph is of the matching-resize schematic and has not been updated for the amplifier cells.
 
-At every corner VREF rises by 1.7 to 2.0 mV from 105 to 125 C, and this rise sets the box TC. About 0.8 mV of it at tt comes from the substrate current of the npn13G2 units. A scratch operating point at tt and 125 C, which is not kept in the repository, gave 85 pA of substrate current for each unit. Q2's 200 units then draw 15 nA more than Q1's 25 units, 0.48 % of the core current of 3.1 uA, so ΔVBE rises by VT · 0.48 % = 0.17 mV and VREF by A times that, about 0.76 mV. The rise grew from about 1.1 mV in the first schematic with the larger array of the matching resize. The trim switches add to it when they leak, which is why they are narrow (`doc/bandgap_trim.md`). The rest of the rise has not been traced to a device.
+On the matching-resize schematic VREF rose by 1.7 to 2.0 mV from 105 to 125 C at every corner, and this rise set the box TC. About 0.8 mV of it at tt came from the substrate current of the npn13G2 units. A scratch operating point at tt and 125 C, which is not kept in the repository, gave 85 pA of substrate current for each unit. Q2's 200 units then draw 15 nA more than Q1's 25 units, 0.48 % of the core current of 3.1 uA, so ΔVBE rises by VT · 0.48 % = 0.17 mV and VREF by A times that, about 0.76 mV. The rise grew from about 1.1 mV in the first schematic with the larger array of the matching resize. The trim switches add to it when they leak, which is why they are narrow (`doc/bandgap_trim.md`). The rest of the rise has not been traced to a device.
 
 The trim table, with VREF at every code and corner, is given in `doc/bandgap_trim.md`.
 
 ## Mismatch
 
-The devices were sized against the targets of "lucprim architecture", section "Matching", and findings M1 to M4 of `doc/design_review.rst` record why. Gate area went where the offset reaches VREF without being trimmed out. A1's pair and load, A2's pair and load, and the degeneration of MP4 and MP5 grew. Q1 and Q2 grew from 16 and 128 to 25 and 200 units, because the npn13G2 term grows with absolute temperature and the spread rows are untrimmed. MP1, MP2 and MP3 kept their size, because their errors are PTAT-type and the trim removes them, and a larger gate area on VBP would cost A1's phase margin. A1's Miller capacitor grew from 60 × 60 to 75 × 75 um, so that its crossover fell from 318 to 229 kHz at tt, below the poles that the larger pair adds at VX1 and VX2. A2's grew from 40 × 60 to 75 × 75 um for the same reason.
+The devices were sized against the targets of "lucprim architecture", section "Matching", and findings M1 to M4 of `doc/design_review.rst` record why. Gate area went where the offset reaches VREF without being trimmed out. A1's pair and load, A2's pair and load, and the degeneration of MP4 and MP5 grew. Q1 and Q2 grew from 16 and 128 to 25 and 200 units, because the npn13G2 term grows with absolute temperature and the spread rows are untrimmed. MP1, MP2 and MP3 kept their size, because their errors are PTAT-type and the trim removes them, and a larger gate area on VBP would cost A1's phase margin. A1's Miller capacitor grew from 60 × 60 to 75 × 75 um, so that its crossover fell from 318 to 229 kHz at tt, below the poles that the larger pair adds at VX1 and VX2. A2's grew from 40 × 60 to 75 × 75 um for the same reason. The amplifier cells keep that capacitance as nine cap_cmim units of 938.87 fF (`doc/ota.md`). With the cells, a nominal scratch run of the loop bench gave A1's loop a crossover of 265.8, 273.9 and 301.7 kHz and A2's 376.4, 369.1 and 369.7 kHz at tt, slow_cold_low and fast_hot_high.
 
 ### Offset study
 
@@ -159,50 +159,56 @@ The devices were sized against the targets of "lucprim architecture", section "M
 
 | quantity | simulated σ | hand estimate | difference | target |
 | --- | --- | --- | --- | --- |
-| A1 input-referred offset | 277.1 uV | 294.5 uV | +6.3 % | at most 350 uV |
-| A2 input-referred offset | 584.5 uV | 586.5 uV | +0.4 % | at most 800 uV |
-| MP5 to MP4 current ratio | 0.127 % | 0.131 % | +3.1 % | at most 0.2 % |
+| A1 input-referred offset | 253.6 uV | 278.0 uV | +9.6 % | at most 350 uV |
+| A2 input-referred offset | 484.9 uV | 544.9 uV | +12.4 % | at most 800 uV |
+| MP5 to MP4 current ratio | 0.1266 % | 0.1304 % | +3.0 % | at most 0.2 % |
 
-The hand estimate splits each σ into its terms. In A1 the input pair gives 218 uV and the load 197 uV, because the 44/5 um load still runs in moderate inversion with a gm close to the pair's. Its VSG must stay below 0.45 V at slow_cold_low (finding R7), so it cannot be driven deeper into strong inversion. In A2 the pair gives 436 uV and the load 391 uV. In the ratio of MP5 to MP4, the threshold mismatch of the two four-unit devices gives 0.113 %, reduced by the degeneration (gm·Rs of 1.57), and the 32 rppd units on each side give 0.064 %. As gm·Rs grows, the ratio's spread approaches that of the two resistor networks, so each degeneration is two parallel strings of 16 units, which halves the resistor term against the former single string of eight. The rppd unit's spread in the estimate is √((smm_rsh/100)²/(w·l) + (smm_w/w)²/l + (smm_l/l)²/w), 0.417 % for a 1 × 19 um unit. A Monte Carlo of single units over 300 samples gave 0.434 % for 1 × 19 um and 0.510 % for 2 × 5 um against 0.417 % and 0.543 % from the formula, 3.9 % and 6.6 % apart. That check was run once with scratch decks that are not kept in the repository.
+The table comes from `make study-offsets` on 2026-12-26, on the schematic with the amplifier cells. The bench sums the units of each amplifier, eight a side of A1's pair and four of its load, and two a side of A2's pair and load. The matching-resize schematic gave 277.1 uV for A1, 584.5 uV for A2 and 0.127 % for the ratio.
+
+The hand estimate splits each σ into its terms. In A1 the input pair gives 218.0 uV, the load 171.7 uV and the current factor 15.8 uV. The 40/5 um load runs in moderate inversion, with a gm that is not small against the pair's. Its VSG must stay below 0.45 V at slow_cold_low (finding R7), so it cannot be driven deeper into strong inversion. In A2 the pair gives 436.0 uV, the load 325.4 uV and the current factor 29.8 uV. In the ratio of MP5 to MP4, the threshold mismatch of the two four-unit devices gives 0.1131 %, reduced by the degeneration, the current factor 0.0138 %, and the 32 rppd units on each side give 0.0635 %. On the matching-resize schematic gm·Rs of the degeneration was 1.57, and this figure has not been updated. As gm·Rs grows, the ratio's spread approaches that of the two resistor networks, so each degeneration is two parallel strings of 16 units, which halves the resistor term against the former single string of eight. The rppd unit's spread in the estimate is √((smm_rsh/100)²/(w·l) + (smm_w/w)²/l + (smm_l/l)²/w), 0.417 % for a 1 × 19 um unit. A Monte Carlo of single units over 300 samples gave 0.434 % for 1 × 19 um and 0.510 % for 2 × 5 um against 0.417 % and 0.543 % from the formula, 3.9 % and 6.6 % apart. That check was run once with scratch decks that are not kept in the repository.
 
 ### Spread
 
-Two rows hold σ/mean of the untrimmed VREF at code 4 at each corner. The specification's `spread` row takes 40 fixed-seed samples, and the project row `spread_200` takes 200. The table gives both from the run of the performance table, and 300 samples at tt from `make mc N=300`.
+Two rows hold σ/mean of the untrimmed VREF at code 4 at each corner. The specification's `spread` row takes 40 fixed-seed samples, and the project row `spread_200` takes 200. The table gives both from the run of the performance table, and 300 samples at tt from `make mc N=300 MC_CORES=6` on 2026-12-26.
 
 | samples | tt | slow_cold_low | fast_hot_high |
 | --- | --- | --- | --- |
-| 40, `spread` | 0.0073 | 0.0059 | 0.0096 |
-| 200, `spread_200` | 0.0067 | 0.0056 | 0.0085 |
-| 300, `make mc N=300` | 0.0065 | | |
-| 200, `--seed 7` | 0.0064 | 0.0056 | 0.0079 |
-| 200, `--seed 11` | 0.0062 | 0.0053 | 0.0078 |
+| 40, `spread` | 0.00680 | 0.00544 | 0.00903 |
+| 200, `spread_200` | 0.00626 | 0.00518 | 0.00802 |
+| 300, `make mc N=300` | 0.006088 | | |
+| 200, `--seed 7`, matching-resize schematic | 0.0064 | 0.0056 | 0.0079 |
+| 200, `--seed 11`, matching-resize schematic | 0.0062 | 0.0053 | 0.0078 |
 
-The last two lines are draws that CI never runs, from `signoff sim signoff/bandgap.toml mc --schematic --samples 200 --seed 7` and `--seed 11`, each at the three corners. In the draw of seed 7, one sample at slow_cold_low (sample 70022) still converged only through ngspice's transient fallback, to a VREF of 591.33 mV, and the figure includes it.
+The last two lines are draws that CI never runs, from `signoff sim signoff/bandgap.toml mc --schematic --samples 200 --seed 7` and `--seed 11`, each at the three corners. They were run on the matching-resize schematic, before the amplifier cells, and were not rerun. In the draw of seed 7, one sample at slow_cold_low (sample 70022) converged only through ngspice's transient fallback, to a VREF of 591.33 mV, and the figure includes it.
 
-The `mc` bench sets a nodeset on the core's nodes (VX1, VX2, VR4, VE2 and VREF) as well as on VBP and VBP4. With a nodeset on VBP and VBP4 alone, sample 75 at slow_cold_low converged only through ngspice's transient fallback, to a VREF of 594.32 mV, while the wider nodeset gives 604.36 mV. At tt the wider nodeset also cuts the run time of a sample by about two thirds, while at slow_cold_low and fast_hot_high, where the core's nodes lie 0.15 to 0.2 V from 0.6 V, a sample takes about as long as before. On 40 samples at tt it moved VREF by at most 0.8 uV. The `tc` bench keeps the nodeset on VBP and VBP4 alone, because with the wider one the first point of its sweep, at −40 C, failed to converge in 2 of 300 samples at tt.
+The `mc` bench sets a nodeset that holds the working point at 27 C and carries it to the corner's temperature with a DC temperature sweep, and VREF is read at the sweep's last point (`doc/bandgap_mc.md`, Design). Over the 600 samples of the sign-off run, 200 at each corner, no run needed gmin stepping or the transient fallback. The `tc` and `offsets` benches use the same nodeset.
 
-The plan's target is 0.85 % at every corner over 200 samples, which fast_hot_high meets with 0.854 %, and the limit of both rows is 1 %. fast_hot_high is the worst corner because the npn13G2 term grows with absolute temperature (4.22 mV at 125 C for the pair alone, `doc/bandgap_npn_mc.md`). Note that the 40-sample row is close to its limit at fast_hot_high. A σ from 40 samples has a standard error of about 11 %, so with a true σ/mean of 0.0085 about one draw of 40 seeds in sixteen would exceed 0.01. This estimate follows from the χ² distribution of the sample variance with 39 degrees of freedom (Wilson and Hilferty's approximation). It is not a run.
+The plan's target is 0.85 % at every corner over 200 samples, which every corner meets, fast_hot_high with 0.802 %, and the limit of both rows is 1 %. fast_hot_high is the worst corner because the npn13G2 term grows with absolute temperature. The npn-only Monte Carlo of `doc/bandgap_npn_mc.md` gives 4.22 mV at 125 C for the pair alone, and it was not rerun. Note that the 40-sample row is closer to its limit at fast_hot_high, with 0.00903. A σ from 40 samples has a standard error of about 11 %, so with a true σ/mean of 0.00802 about one draw of 40 seeds in 67 (1.5 %) would exceed 0.01. This estimate follows from the χ² distribution of the sample variance with 39 degrees of freedom (Wilson and Hilferty's approximation gives the same). It is not a run.
 
 ### Trimmed TC under mismatch
 
-The project row `tc_mismatch` runs the `tc` bench over 100 fixed-seed samples at tt and holds the mean plus three standard deviations of the trimmed box TC to 40 ppm/C (finding S1). The bench chooses each sample's code from the operating points of the eight codes at 27 C and then sweeps the temperature at that code (finding M4). The run of the performance table gives a mean of 22.0 ppm/C and a σ of 4.93 ppm/C, so mean + 3σ is 36.8 ppm/C.
+The project row `tc_mismatch` runs the `tc` bench over 100 fixed-seed samples at tt and holds the mean plus three standard deviations of the trimmed box TC to 40 ppm/C (finding S1). The bench chooses each sample's code from the operating points of the eight codes at 27 C and then sweeps the temperature at that code (finding M4). The run of the performance table gives a mean of 22.23 ppm/C and a σ of 4.99 ppm/C, so mean + 3σ is 37.21 ppm/C, 7 % below the limit. signoff prints mean − 3σ and mean + 3σ, from which the mean and σ are taken.
 
-`make mc N=300` runs the same benches over 300 samples (`doc/bandgap_mc.md`). It gives a mean of 22.4 ppm/C and a σ of 5.52 ppm/C, so mean + 3σ is 38.95 ppm/C, 2.6 % below the limit, and 6 samples lie above 40 ppm/C on their own. 2 of the 300 samples trim to an end code (0.67 %), against the plan's target of at most 1 %. The first schematic gave 45.4 ppm/C and 141 samples on an end code. The goal of 25 ppm/C in the plan is not reached. Two draws that CI never runs, `signoff sim signoff/bandgap.toml tc --schematic --corner tt --samples 100 --seed 7` and `--seed 11`, give the figures below.
+`make mc N=300 MC_CORES=6` on 2026-12-26 runs the same benches over 300 samples (`doc/bandgap_mc.md`). It gives a mean of 21.68 ppm/C and a σ of 4.72 ppm/C, so mean + 3σ is 35.83 ppm/C, 10.4 % below the limit, and 2 samples lie above 40 ppm/C on their own. None of the 300 samples trims to an end code, against the plan's target of at most 1 %. The matching-resize schematic gave 38.95 ppm/C with 2 samples on an end code, and the first schematic 45.4 ppm/C with 141. The goal of 25 ppm/C in the plan is not reached. Two draws that CI never runs, `signoff sim signoff/bandgap.toml tc --schematic --corner tt --samples 100 --seed 7` and `--seed 11`, were run on the matching-resize schematic and were not rerun with the amplifier cells. The table gives them with the figures of the present schematic.
 
-| draw | mean (ppm/C) | σ (ppm/C) | mean + 3σ (ppm/C) | samples above 40 ppm/C | samples on an end code |
-| --- | --- | --- | --- | --- | --- |
-| seeds of the row, 100 samples | 22.00 | 4.93 | 36.79 | 0 | 2 |
-| `--seed 7`, 100 samples | 22.27 | 5.21 | 37.91 | 1 | 1 |
-| `--seed 11`, 100 samples | 21.66 | 4.33 | 34.65 | 0 | 0 |
-| `make mc N=300` | 22.38 | 5.52 | 38.95 | 6 | 2 |
+| draw | schematic | mean (ppm/C) | σ (ppm/C) | mean + 3σ (ppm/C) | samples above 40 ppm/C | samples on an end code |
+| --- | --- | --- | --- | --- | --- | --- |
+| seeds of the row, 100 samples | amplifier cells | 22.23 | 4.99 | 37.21 | | |
+| `make mc N=300` | amplifier cells | 21.68 | 4.72 | 35.83 | 2 | 0 |
+| seeds of the row, 100 samples | matching resize | 22.00 | 4.93 | 36.79 | 0 | 2 |
+| `--seed 7`, 100 samples | matching resize, not rerun | 22.27 | 5.21 | 37.91 | 1 | 1 |
+| `--seed 11`, 100 samples | matching resize, not rerun | 21.66 | 4.33 | 34.65 | 0 | 0 |
+| `make mc N=300` | matching resize | 22.38 | 5.52 | 38.95 | 6 | 2 |
 
 ![Monte Carlo at tt](figures/bandgap_mc.png)
 
-The TC under mismatch depends mostly on where the trim leaves each sample. Over the 100 samples of a scratch run at tt with the target at the zero-TC VREF of 597.7 mV, a least-squares fit gave 3.8 ppm/C more for each millivolt by which the trimmed VREF lay below the target, and mean + 3σ was 44.6 ppm/C. With the target at 598.6 mV, where a half step above and below cost about the same (`doc/bandgap_trim.md`), the same draws gave 36.8 ppm/C. Both scratch runs used an earlier form of the tc bench, which reset the circuit between codes, through a scratch configuration, and are not kept. The second gave the same 36.79 ppm/C as the row's run of the committed bench.
+The picture was written by `make mc N=300 MC_CORES=6` on 2026-12-26.
+
+The TC under mismatch depends mostly on where the trim leaves each sample. The target of 599.1 mV lies 0.9 mV above the zero-TC VREF of 598.19 mV at tt (`tc_codes` bench), the same offset as on the matching-resize schematic, where the zero-TC VREF was 597.73 mV and the target 598.6 mV. The study that set this offset was run on the matching-resize schematic and was not rerun. Over the 100 samples of a scratch run at tt with the target at the zero-TC VREF, a least-squares fit gave 3.8 ppm/C more for each millivolt by which the trimmed VREF lay below the target, and mean + 3σ was 44.6 ppm/C. With the target 0.9 mV higher, where a half step above and below cost about the same (`doc/bandgap_trim.md`), the same draws gave 36.8 ppm/C. Both scratch runs used an earlier form of the tc bench, which reset the circuit between codes, through a scratch configuration, and are not kept. The second gave the same 36.79 ppm/C as the row's run of the bench of that schematic.
 
 ## Corner crossings
 
-The three sign-off corners pair slow MOS with a low supply and a cold die, and fast MOS with a high supply and a hot die. The specification's ranges also allow the other crossings of process, supply, temperature and passives. Seven of them were run once, outside CI, on the block's shortest benches (op, line, startup, startup_dead, loop and tc) with `make study-crossings`. The corners are defined in `designs/bandgap/crossings.toml`, which includes the specification's rows from `signoff/bandgap.limits.toml` unchanged.
+The three sign-off corners pair slow MOS with a low supply and a cold die, and fast MOS with a high supply and a hot die. The specification's ranges also allow the other crossings of process, supply, temperature and passives. Seven of them were run once, outside CI, on the block's shortest benches (op, line, startup, startup_dead, loop and tc) with `make study-crossings`. That run was made on the matching-resize schematic, before the amplifier cells, and was not rerun, so every figure of this section belongs to that schematic. The corners are defined in `designs/bandgap/crossings.toml`, which includes the specification's rows from `signoff/bandgap.limits.toml` unchanged.
 
 | corner | MOS | VDD | temperature | resistors, capacitors | HBT |
 | --- | --- | --- | --- | --- | --- |
@@ -214,7 +220,7 @@ The three sign-off corners pair slow MOS with a low supply and a cold die, and f
 | sf | sf | 1.2 V | 27 C | typical | typical |
 | fs | fs | 1.2 V | 27 C | typical | typical |
 
-The figures below come from one run of `make study-crossings` on the schematic netlists of the commit that holds this document, which took 140 s on two cores. The line bench sweeps VDD from 1.08 to 1.32 V at every corner and the supply-current row is taken at 1.2 V, so the corner's own supply bears only on the tc, start-up and loop benches. The start-up columns give the settling time with 20 pF and with 10 fF on VREF.
+The figures below come from one run of `make study-crossings` on the schematic netlists of the matching resize, which took 140 s on two cores. The line bench sweeps VDD from 1.08 to 1.32 V at every corner and the supply-current row is taken at 1.2 V, so the corner's own supply bears only on the tc, start-up and loop benches. The start-up columns give the settling time with 20 pF and with 10 fF on VREF.
 
 | corner | supply current at 1.2 V (uA) | line (mV) | start-up from 0 V, 20 pF / 10 fF (us) | start-up from the dead state, 20 pF / 10 fF (us) | A1 phase margin (deg) | A2 phase margin (deg) | TC after trim (ppm/C) | trim code |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -240,11 +246,11 @@ The first-point figures check that each start-up bench begins from the state it 
 | sf | 0.116 | 0.00075 |
 | fs | 0.116 | 0.00017 |
 
-No figure misses its limit at any crossing. The smallest margin is A2's phase margin at fast_mos_slow_hbt, 59.3 deg against 55 deg. Before A2's Miller capacitor grew from 70 × 70 to 75 × 75 um it was 55.5 deg there, so the larger capacitor was kept. The configuration holds only the rows of `signoff/bandgap.limits.toml`, so signoff judged the supply current, line, start-up from 0 V, A1 margin and TC, and the project rows (A2 margin, first points, start-up from the dead state) were compared with their limits from the logs. The mismatch rows and the psrr and noise benches were not run at the crossings.
+No figure missed its limit at any crossing on the matching-resize schematic. The smallest margin was A2's phase margin at fast_mos_slow_hbt, 59.3 deg against 55 deg. Before A2's Miller capacitor grew from 70 × 70 to 75 × 75 um it was 55.5 deg there, so the larger capacitor was kept. The configuration holds only the rows of `signoff/bandgap.limits.toml`, so signoff judged the supply current, line, start-up from 0 V, A1 margin and TC, and the project rows (A2 margin, first points, start-up from the dead state) were compared with their limits from the logs. The mismatch rows and the psrr and noise benches were not run at the crossings. With the amplifier cells, A2's margin at fast_hot_high is 59.71 deg against 62.2 deg on the matching-resize schematic, and the crossings have not been rerun to show how their margins moved.
 
 ## Hand model
 
-`lucprim.model.hand` gives the design equations in sympy, and `make hand-model` prints them with their comparison against ngspice at tt. The comparison runs `designs/npn/dvbe_slope.sp` for the ΔVBE slope over −40 to 125 C at 2 uA a side, on an array of 16 and 128 units (the hand slope at 25 and 200 units differs by 0.002 uV/K), and `designs/bandgap/offset_gain.sp`, which injects a DC source in series with A1's input, for A1's offset gain at code 4.
+`lucprim.model.hand` gives the design equations in sympy, and `make hand-model` prints them with their comparison against ngspice at tt. It reads the input pairs' sizes from the amplifier cells, summing the units on each input. The figures of this section are of the matching-resize schematic, and `make hand-model` was not rerun with the amplifier cells. The comparison runs `designs/npn/dvbe_slope.sp` for the ΔVBE slope over −40 to 125 C at 2 uA a side, on an array of 16 and 128 units (the hand slope at 25 and 200 units differs by 0.002 uV/K), and `designs/bandgap/offset_gain.sp`, which injects a DC source in series with A1's input, for A1's offset gain at code 4.
 
 | figure | hand form | hand | ngspice | difference |
 | --- | --- | --- | --- | --- |
@@ -256,12 +262,12 @@ No figure misses its limit at any crossing. The smallest margin is A2's phase ma
 
 Every form lies within 10 % of ngspice, the margin that `tests/test_hand.py` holds. The form with nf(T) alone misses the "within about 1 %" of finding R9 by 0.6 %, and its test is kept as an expected failure. The model gives the reference document's error budget of eq. 3.12 as ±61.3 mV and the ΔVBE slope for an area ratio of 20 as 258.152 uV/K, against the document's 2.58154·10⁻⁴ V/K.
 
-The model's spread budget for this design at 27 C is σ(VREF) = 4.10 mV, a σ/mean of 0.69 %. It counts each amplifier's input pair alone, 0.218 mV for A1 and 0.436 mV for A2, and gives Q1 and Q2 2.88 and 0.91 mV. `make mc N=300` gives 0.65 % at tt, 6 % below the model.
+The model's spread budget for this design at 27 C is σ(VREF) = 4.10 mV, a σ/mean of 0.69 %. It counts each amplifier's input pair alone, 0.218 mV for A1 and 0.436 mV for A2, and gives Q1 and Q2 2.88 and 0.91 mV. The amplifier cells keep the gate area of both pairs. `make mc N=300 MC_CORES=6` on 2026-12-26 gives σ = 3.657 mV at tt, 11 % below the model.
 
 ## Variant
 
-The base-current variant of "lucprim architecture", section "Base-current variant", is reported in `doc/bandgap_ib.md`. Its figures there belong to the first schematic. On the resized schematic, `signoff sim signoff/bandgap.toml -D variant=ib tc op --schematic` at the three corners gave, in the logs of its nominal runs (the command was stopped during its Monte Carlo samples, before its summary), 14.5, 68.7 and 39.8 ppm/C at tt, slow_cold_low and fast_hot_high, with code 0 chosen at slow_cold_low, so it still misses the TC row there and the plain block is the design that is signed off.
+The base-current variant of "lucprim architecture", section "Base-current variant", is reported in `doc/bandgap_ib.md`. Its sizing was made for the first schematic and was not redone. With the amplifier cells, the nominal runs of `signoff sim signoff/bandgap.toml -D variant=ib tc op --schematic` at the three corners gave 14.60, 70.82 and 37.92 ppm/C at tt, slow_cold_low and fast_hot_high, at codes 3, 0 and 5. Code 0 is the end of the trim range, so the variant still misses the TC row at slow_cold_low, and the plain block is the design that is signed off.
 
 ## Open items
 
-Every row above that is not met on an extracted layout is listed in `signoff/pending` with its figure. The layout of the block, of R1 and of the OTA is not drawn yet, so DRC, LVS, extraction and the area row have not been run. Two margins of the schematic are thin and must be watched after extraction. The trimmed TC under mismatch is 2.6 % below its limit over 300 samples, and the 40-sample spread row at fast_hot_high would exceed its limit with about one draw of seeds in sixteen (see Mismatch).
+Every row above that is not met on an extracted layout is listed in `signoff/pending` with its figure. The layout of the block and of R1 is not drawn yet, so DRC, LVS, extraction and the area row have not been run on the block. The amplifier cells have layouts, which pass DRC and LVS, and rows of their own (`doc/ota.md`). Two margins of the schematic are thin and must be watched after extraction. The 40-sample spread row at fast_hot_high gives 0.00903 against 0.01, and A2's phase margin at fast_hot_high is 59.71 deg against 55 deg. The trimmed TC under mismatch lies 9.8 % below its limit over 300 samples (see Mismatch).

@@ -15,7 +15,7 @@ The netlist `designs/bandgap/bandgap_ib.spice` is written by `designs/bandgap/va
 | R1 | from VE2 to VSS | 3 rppd units (w = 1 um, l = 19 um) in parallel, 1.65 kOhm, in series above the trimmed R1 |
 | R2 | 21 rppd units in series above one unit in parallel with four in series, 21.8 units in all | the same, with 3 parallel rppd units of the same size between it and VSS |
 
-The resistances are taken from an operating point of one unit at 27 C with the kit's typical resistor models (55.4 kOhm for one rhigh unit, 4.95 kOhm for one rppd unit). RB1 − RB2 is about 0.55 MOhm, in the megohm range that the plan foresees for npn13G2's high current gain. The series part of R1 returns the zero-TC point to the trim range, and the foot of R2 returns the trimmed VREF to the plain block's 599.4 mV.
+The resistances are taken from an operating point of one unit at 27 C with the kit's typical resistor models (55.4 kOhm for one rhigh unit, 4.95 kOhm for one rppd unit). RB1 − RB2 is about 0.55 MOhm, in the megohm range that the plan foresees for npn13G2's high current gain. The series part of R1 returns the zero-TC point to the trim range, and the foot of R2 returns the trimmed VREF to the plain block's target of the first schematic, 599.4 mV. The sizing was made for the first schematic and was not redone for the matching resize or for the amplifier cells. `variant_ib.py` carries the plain block's amplifier instances, `ota_a1` and `ota_a2`, and its four-unit bias diode into the variant unchanged.
 
 The subcircuit keeps the name `bandgap`, not the plan's `bandgap_ib`, so that every bench of `signoff/bandgap.toml` runs on it unchanged. The variant is selected by the configuration's `variant` variable, which includes `signoff/bandgap/ib.toml` in place of `signoff/bandgap/plain.toml`.
 
@@ -23,13 +23,23 @@ The subcircuit keeps the name `bandgap`, not the plan's `bandgap_ib`, so that ev
 
     make bandgap-ib
 
-The target runs `signoff run signoff/bandgap.toml -D variant=ib --only spec`, which puts its runs in `build/signoff/bandgap-ib/`. The run ends in SIGNOFF FAIL, since the variant misses the rows named below, and the target fails with it. CI runs the plain block only.
+The target runs `signoff run signoff/bandgap.toml -D variant=ib --only spec`, which puts its runs in `build/signoff/bandgap-ib/`. On the first schematic the run ended in SIGNOFF FAIL, since the variant missed the rows named below, and the target failed with it. `make bandgap-ib` was not rerun with the amplifier cells. CI runs the plain block only.
 
-Note that `signoff/bandgap/ib.toml` sets reltol to 1e-6 for all of the variant's simulations. At the default reltol the DC temperature sweeps converge poorly with the megohm base resistors, and VREF jitters by 0.5 to 1 mV between temperature points, which gives a spurious box TC. One scratch sweep of the plain block at tt and code 4 gave the same VREF at both settings to within 0.1 uV.
+Note that `signoff/bandgap/ib.toml` sets reltol to 1e-6 for all of the variant's simulations. At the default reltol the DC temperature sweeps converge poorly with the megohm base resistors, and VREF jitters by 0.5 to 1 mV between temperature points, which gives a spurious box TC. One scratch sweep of the plain block at tt and code 4, on a schematic before the amplifier cells, gave the same VREF at both settings to within 0.1 uV.
 
 ## Results
 
-The measured figures in this document belong to the former sizing of the plain block, with Q1 and Q2 of 16 and 128 units, and were not rerun on the resized netlists.
+With the amplifier cells, the nominal runs of `signoff sim signoff/bandgap.toml -D variant=ib tc op --schematic` at the three corners give the figures below. The plain block's figures are those of `signoff run signoff/bandgap.toml` on 2026-12-26.
+
+| corner | plain trim code | plain TC (ppm/C) | plain supply current (uA) | variant trim code | variant TC (ppm/C) | variant supply current (uA) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 4 | 19.63 | 27.20 | 3 | 14.60 | 26.62 |
+| slow_cold_low | 3 | 20.16 | 21.76 | 0 | 70.82 | 21.54 |
+| fast_hot_high | 4 | 17.32 | 35.50 | 5 | 37.92 | 34.13 |
+
+The variant gains 5.0 ppm/C over the plain block at tt and meets the TC row at fast_hot_high. At slow_cold_low it trims to code 0, the end of the range, and misses the TC row. The other rows of the variant were not run with the amplifier cells.
+
+The remaining figures in this document belong to the first schematic, with Q1 and Q2 of 16 and 128 units, and were not rerun on the matching-resize schematic or with the amplifier cells.
 
 Both blocks were run on the schematic at the three corners of `signoff/bandgap.limits.toml`. The variant's figures come from `signoff run signoff/bandgap.toml -D variant=ib --only spec`, and the plain block's from `signoff run signoff/bandgap.toml`. The TC is the box TC from −40 to 125 C after the trim code is chosen at 27 C.
 
@@ -51,7 +61,7 @@ An operating point at tt (the `op` bench's deck from that run, rerun with the dr
 | startup, from the dead state (project row) | 9.8 us, fast_hot_high | 9.7 us, fast_hot_high |
 | phase margin, A1 | 62.0 deg, fast_hot_high | 63.5 deg, fast_hot_high |
 | phase margin, A2 | 70.0 deg, fast_hot_high | 70.0 deg, fast_hot_high |
-| spread, sigma/mean | 0.0102, fast_hot_high (missed) | 0.0092, fast_hot_high |
+| spread, sigma/mean | 0.0102, fast_hot_high (missed) | 0.0090, fast_hot_high |
 | supply rejection at 1 MHz (stretch) | 26.5 dB, tt | 27.0 dB, tt |
 | noise (stretch), larger of 20 pF and 10 fF | 231.6 uV, slow_cold_low | 173.2 uV, fast_hot_high |
 

@@ -2,9 +2,9 @@
 
 ## Design
 
-The stretch row on noise asks for at most 60 uVrms at VREF from 10 Hz to 100 kHz. The `noise` bench (`designs/bandgap/noise.sp`) measures it with an ngspice `.noise` analysis from VDD to VREF at the middle trim code, once with the 20 pF load of the port table and once with 10 fF, a gate, and prints the integrated output noise of each as `noise.vn_uvrms`. The row takes the larger, which is the gate load's at every corner (finding B2 of `doc/design_review.rst`). The study below was run on the first schematic, before the matching resize, which missed the row at all three corners of `signoff/bandgap.limits.toml` with 146.2 uVrms at tt, 130.1 uVrms at slow_cold_low and 173.2 uVrms at fast_hot_high. Its variants were defined against that schematic, and the study has not been run on the resized one. The resized schematic gives 117.5, 104.7 and 136.8 uVrms (`doc/bandgap.md`, Performance), and still misses the row.
+The stretch row on noise asks for at most 60 uVrms at VREF from 10 Hz to 100 kHz. The `noise` bench (`designs/bandgap/noise.sp`) measures it with an ngspice `.noise` analysis from VDD to VREF at the middle trim code, once with the 20 pF load of the port table and once with 10 fF, a gate, and prints the integrated output noise of each as `noise.vn_uvrms`. The row takes the larger, which is the gate load's at every corner (finding B2 of `doc/design_review.rst`). The study below was run on the first schematic, before the matching resize, which missed the row at all three corners of `signoff/bandgap.limits.toml` with 146.2 uVrms at tt, 130.1 uVrms at slow_cold_low and 173.2 uVrms at fast_hot_high. Its variants were defined against that schematic, and the study has not been run on the matching-resize schematic or on the schematic with the amplifier cells `ota_a1` and `ota_a2` (`doc/ota.md`). Every figure of the study below is therefore of the first schematic and was not rerun. The matching-resize schematic gave 117.5, 104.7 and 136.8 uVrms. The schematic with the amplifier cells gives 109.5, 98.5 and 125.3 uVrms at 10 fF and 95.9, 85.2 and 111.4 uVrms at 20 pF (`signoff run signoff/bandgap.toml` on 2026-12-26, `doc/bandgap.md`, Performance), and still misses the row.
 
-The study weighs larger gate area against the other rows that it costs. Larger devices lower flicker noise, but the PMOS sources on VBP load A1's output and move A1's second pole, the sources on VBP4 do the same to A2, and all of them add to the area row. Each variant resizes some devices of `designs/bandgap/bandgap.spice` at a constant W/L, so that the currents and the transconductances stay as committed and only the gate area changes. The committed netlist is not changed by the study.
+The study weighs larger gate area against the other rows that it costs. Larger devices lower flicker noise, but the PMOS sources on VBP load A1's output and move A1's second pole, the sources on VBP4 do the same to A2, and all of them add to the area row. Each variant resizes some devices of `designs/bandgap/bandgap.spice` at a constant W/L, so that the currents and the transconductances stay as committed and only the gate area changes. The committed netlist is not changed by the study. Since the amplifiers became fixed cells, a variant resizes only the PMOS sources on VBP and VBP4, which the study sets by their w and l. The variants that resized the parametrised OTA were removed from `designs/bandgap/noise_study.py` (see Variants).
 
 ## Running the study
 
@@ -21,7 +21,7 @@ The target first runs the resistor hand check described below. It then runs `des
 
 At most three ngspice runs are in progress at once (`NOISE_CORES`, default 3), one for each corner, each on one thread. The study prints every figure of every variant, then a summary table, then the committed netlist's noise by device group at tt. A bench that cannot run at some corner is reported by name, the other benches and variants still run, and the command exits with an error at the end. The limits of the judged rows are read from `signoff/bandgap.limits.toml` and `signoff/bandgap.toml`.
 
-The run reported here was made with `NOISE_CORES=4` and took 984 s on the shared 8-core machine with ngspice-45, while another sign-off run shared the machine. It ended with an error, since the `loop` bench of `all_fourfold` found no operating point at fast_hot_high (see Variants).
+The run reported here was made on the first schematic with `NOISE_CORES=4` and took 984 s on the shared 8-core machine with ngspice-45, while another sign-off run shared the machine. It ended with an error, since the `loop` bench of `all_fourfold` found no operating point at fast_hot_high (see Variants).
 
 ## Method
 
@@ -31,7 +31,7 @@ Flicker noise is the sum of the sources that PSP names `flicker`, r3_cmc names `
 
 ## Noise sources of the committed design
 
-The table gives the committed netlist's VREF noise at tt by device group, from 10 Hz to 100 kHz. The share is that of the output noise power.
+The table gives the VREF noise of the first schematic at tt by device group, from 10 Hz to 100 kHz, and the device sizes are those of that schematic. The share is that of the output noise power. The table was not rerun on the matching-resize schematic or with the amplifier cells. The group patterns of `noise_study.py` now match the units of the cells, `xm1_1` and so on, in place of the former halves.
 
 | group | devices | total (uVrms) | white (uVrms) | flicker (uVrms) | share |
 | --- | --- | --- | --- | --- | --- |
@@ -65,6 +65,8 @@ Flicker noise is 56 % of the noise power at tt and white noise 44 %. The split h
 
 ## Variants
 
+The study of the first schematic ran the eight variants from `committed` to `all_fourfold` in the table below. Four of them, `a1_input_32_16`, `a1_load_40_4`, `a1_load_80_8` and `all_fourfold`, resized the parametrised OTA, and they were removed from `noise_study.py` when the amplifiers became fixed cells. Their results below stay as records of the first schematic. The variant `sources_fourfold`, which resizes the sources of `vbp_13um` and `vbp4_13um` together, replaces `all_fourfold`. It has not been run.
+
 | variant | devices resized | gate area added (um²) |
 | --- | --- | --- |
 | `committed` | none | 0 |
@@ -75,8 +77,9 @@ Flicker noise is 56 % of the noise power at tt and white noise 44 %. The split h
 | `a1_load_40_4` | A1's load from 20/2 um to 40/4 um | 240 |
 | `a1_load_80_8` | A1's load from 20/2 um to 80/8 um | 1200 |
 | `all_fourfold` | `vbp_13um`, `vbp4_13um`, `a1_input_32_16` and `a1_load_40_4` together, and A2's load from 5/2 um to 10/4 um | 2898 |
+| `sources_fourfold` | `vbp_13um` and `vbp4_13um` together | the sum of the two |
 
-The gate area added is the sum of the changes of W·L over the resized devices, as computed by `noise_study.py` from the netlists. The results are given below. The noise is `noise.vn_uvrms`, the larger of its two loads, and the white part comes from the `noise_study` bench at 20 pF. The margins are the worst over the three corners, which is fast_hot_high for every variant, and the TC is the worst, which is slow_cold_low for every variant.
+The gate area added is the sum of the changes of W·L over the resized devices, as computed by `noise_study.py` from the netlists of the first schematic. The results are given below, all from the run of the first schematic, and `sources_fourfold` has no line, since it was not run. The noise is `noise.vn_uvrms`, the larger of its two loads, and the white part comes from the `noise_study` bench at 20 pF. The margins are the worst over the three corners, which is fast_hot_high for every variant, and the TC is the worst, which is slow_cold_low for every variant.
 
 | variant | noise, tt (uVrms) | noise, slow_cold_low (uVrms) | noise, fast_hot_high (uVrms) | white part, tt (uVrms) | A1 margin (deg) | A2 margin (deg) | TC (ppm/C) | rows missed |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -111,14 +114,15 @@ The three agree to better than one part in 10⁶ (ngspice prints 12.87416 agains
 
 ## Conclusion
 
-No variant meets the 60 uVrms row, and gate area alone cannot meet it. Even with no flicker noise at all, the white part alone is 87.5 uVrms at tt and 103.9 uVrms at fast_hot_high with 20 pF, above the row at every corner, and a gate load only adds to it. The largest variant that was run, `all_fourfold`, adds 2,898 um² of gate area, reaches 117.8 uVrms at tt and 137.9 uVrms at fast_hot_high, and misses both phase-margin rows.
+The conclusion rests on the study of the first schematic. No variant meets the 60 uVrms row, and gate area alone cannot meet it. Even with no flicker noise at all, the white part alone is 87.5 uVrms at tt and 103.9 uVrms at fast_hot_high with 20 pF, above the row at every corner, and a gate load only adds to it. The largest variant that was run, `all_fourfold`, adds 2,898 um² of gate area, reaches 117.8 uVrms at tt and 137.9 uVrms at fast_hot_high, and misses both phase-margin rows.
 
 Meeting the row needs the white part lowered as well. At fast_hot_high, white noise power must fall by at least a factor of (103.9/60)² = 3.0 before any flicker noise is counted. A1's first stage gives most of the white part, and its load gives more than its input pair, so the next step is a lower input-referred thermal noise of A1 (more first-stage current, or a load of lower W/L within the 0.45 V VSG that the load may take at slow_cold_low), or a band limit at VREF. These would be weighed against the supply-current and start-up rows. Neither was simulated.
 
-Three variants lower the noise at every corner and keep both margin rows and the TC row, namely `vbp_9um`, `a1_load_40_4` and `a1_load_80_8`. Of these, `a1_load_40_4` gains the most for its gate area, 16.7 uVrms at tt for 240 um², and gives 129.5, 115.7 and 152.2 uVrms, still more than twice the row. `a1_load_80_8` gains more but uses up the trim range. The review of the plan ("Design review of the architecture", section "Checked and found sound") estimates the block at about 25,000 um², about 5,000 um² below the 30,000 um² area row, so 240 um² of gate area is small. The drawn area of the larger devices was not estimated.
+Three variants lower the noise at every corner and keep both margin rows and the TC row, namely `vbp_9um`, `a1_load_40_4` and `a1_load_80_8`. Of these, `a1_load_40_4` gains the most for its gate area, 16.7 uVrms at tt for 240 um², and gives 129.5, 115.7 and 152.2 uVrms, still more than twice the row. `a1_load_80_8` gains more but uses up the trim range. The review of the plan ("Design review of the architecture", section "Checked and found sound") estimates the block at about 25,000 um², about 5,000 um² below the 30,000 um² area row, so 240 um² of gate area is small. The drawn area of the larger devices was not estimated. `a1_load_40_4` and `a1_load_80_8` resized the parametrised OTA and cannot be run on the amplifier cells, whose sizes are fixed by their layouts.
 
 ## Not run
 
+- The study was not rerun on the matching-resize schematic or with the amplifier cells, and the variant `sources_fourfold` has not been run.
 - Only the schematic was simulated. The bandgap has no layout, so the area row was weighed by the gate area added and not by a drawn area.
 - Only the `noise`, `loop` and `tc` benches were run on the variants. The `op`, `line`, `startup`, `mc` and `psrr` benches and the headroom of the resized devices were not checked, and no variant was run with mismatch.
 - The cross corners were not run.

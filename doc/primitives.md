@@ -124,6 +124,19 @@ In one row, the gate straps GA and GB lie above the row, GB the farther, and the
 | S | Metal2 | inout | common source |
 | VSS or VDD | Metal1 | supply | as for the mirror |
 
+## mos
+
+The mos primitive draws one device as `--fingers` equal one-finger units in one row, with `--dummies` dummy units at each end. It is drawn by the same code as the mirror and pair (`draw_units` in `src/lucprim/prims/mos.py`) and has the same units, gate strap, ring and dummy ties. The source track S lies nearest the row and the drain track D below it. `Mos(dev="sg13_lv_pmos", w=10, l=2, fingers=4)` and `luc prim mos --dev sg13_lv_pmos --w 10 --l 2 --fingers 4` give the same cell, mos_pmos_4_w10_l2, with one dummy at each end. The default name is `mos_<kind>_<fingers>_w<w>_l<l>`, where kind is nmos or pmos and p stands for the decimal point. The amplifiers use the primitive for the second-stage PMOS (4 fingers of 10/2 um), the start-up device and the nulling device.
+
+| port | layer | direction | description |
+| --- | --- | --- | --- |
+| D | Metal2 | inout | drain |
+| G | Metal1 | input | gate |
+| S | Metal2 | inout | source |
+| VSS or VDD | Metal1 | supply | as for the mirror |
+
+The subcircuit's ports are D, G, S and the bulk, in that order, as in `.subckt mos_pmos_4_w10_l2 D G S VDD`. The netlist has one kit device line for each unit, dummies included, with ng = 1 and no `m=`, such as `XM_1 D G S VDD sg13_lv_pmos w=10u l=2u ng=1` and `XDUMMY_1 VDD VDD VDD VDD sg13_lv_pmos w=10u l=2u ng=1`. Note that the pin list (`NAME.pins.json`) gives the pins in the order S, D, G and bulk, tracks first, as for the mirror and pair. This differs from the subcircuit's port order, so pins must be found by name.
+
 ## res
 
 ### Structure
@@ -217,9 +230,11 @@ The unit side s follows from `--unit` and the kit's densities cmim_caspec (1.5 f
 
 s is solved from this and rounded to the kit's 5 nm grid. The command prints the drawn unit's capacitance. `--unit 100f` gives s = 8.11 um and 99.956 fF. The pitch is s + 2 um, which leaves 0.8 um between Metal5 plates of different nets (0.6 um for wide metal, M5.f) and at least 1.88 um between TopMetal1 plates (1.64 um, TM1.b).
 
-Without `--ratio` all active units form one capacitor. `--ratio a:b` splits them into capacitor 1 of N·a/(a+b) units and capacitor 2 of N·b/(a+b) units. The inner capacitor is grown from the centre of the array in order of distance, one pair of tiles symmetric about the centre at a time, so that its units are unchanged by a half turn and both centroids coincide exactly. The inner capacitor takes the smaller count where the parity allows it. Its count must be even on an even grid, and odd on an odd grid, where it holds the centre tile. Where a distance group is split, the first choice of pairs that leaves each capacitor joined side by side is taken. `--units 16 --ratio 1:3` places the 4 units of capacitor 1 as the centre 2x2 block and the 12 units of capacitor 2 around it. A ratio whose capacitors cannot both be joined side by side is refused, for example 1:1 on 16 units, 2:1 on 9 and 3:2 on 25. The OTAs' Miller capacitors of the first schematic, 5.4 and 3.6 pF, fit as 3:2 on 100 units of 90 fF. After the matching resize each is about 8.4 pF, a single capacitor of about 94 such units.
+Without `--ratio` all active units form one capacitor. `--ratio a:b` splits them into capacitor 1 of N·a/(a+b) units and capacitor 2 of N·b/(a+b) units. The inner capacitor is grown from the centre of the array in order of distance, one pair of tiles symmetric about the centre at a time, so that its units are unchanged by a half turn and both centroids coincide exactly. The inner capacitor takes the smaller count where the parity allows it. Its count must be even on an even grid, and odd on an odd grid, where it holds the centre tile. Where a distance group is split, the first choice of pairs that leaves each capacitor joined side by side is taken. `--units 16 --ratio 1:3` places the 4 units of capacitor 1 as the centre 2x2 block and the 12 units of capacitor 2 around it. A ratio whose capacitors cannot both be joined side by side is refused, for example 1:1 on 16 units, 2:1 on 9 and 3:2 on 25. The OTAs' Miller capacitors of the first schematic, 5.4 and 3.6 pF, fit as 3:2 on 100 units of 90 fF.
 
 Each dummy has both plates on VSS. The Metal5 plates of the dummies are joined into one ring and their TopMetal1 plates into another, and the two rings are tied by rows of TopVia1 in the gaps between dummies, outside the MIM.
+
+`--no-dummies` (`Cap(..., dummies=False)`) leaves out the dummy ring, so the cell holds the n x n active units only, with no TopVia1 ties. It is meant for a capacitor whose value alone matters, and the default name then ends in `_bare`. The amplifiers' Miller capacitors are drawn this way. After the matching resize each is 8.45 pF, the value of one cap_cmim of 75 x 75 um, which is above the kit's cmim_maxC of 8 pF for one unit. The amplifiers therefore draw it as nine bare units of 938.87 fF, `--units 9 --unit 938.87f --no-dummies`, each with a side of 24.965 um.
 
 Note that below a side of about 2.4 um the kit's PCell draws a TopMetal1 plate 1.26 um wide, narrower than TM1.a. The primitive then adds a TopMetal1 square inside the MIM, so the smallest side is 1.64 um (4.30 fF).
 
@@ -244,7 +259,7 @@ The units of a capacitor are joined only to side-by-side neighbours of the same 
 | TOP2, BOTTOM2 | TopMetal1, Metal5 | inout | plates of capacitor 2 |
 | VSS | Metal5 | supply | both plates of every dummy |
 
-A top-plate pin covers the top plate of one unit of its capacitor. A bottom-plate pin lies on the 0.6 um Metal5 strip beside the same unit's MIM. The netlist has one kit device line for each unit, top plate first, such as `XC1_1 TOP1 BOTTOM1 cap_cmim w=8.11u l=8.11u`. Dummies have both plates on VSS, and no line carries `m=`.
+A top-plate pin covers the top plate of one unit of its capacitor. A bottom-plate pin lies on the 0.6 um Metal5 strip beside the same unit's MIM. The netlist has one kit device line for each unit, top plate first, such as `XC1_1 TOP1 BOTTOM1 cap_cmim w=8.11u l=8.11u`. Dummies have both plates on VSS, and no line carries `m=`. Note that an array drawn with `--no-dummies` has no VSS port, as in `.subckt cap_cmim_9_938p87f_bare TOP BOTTOM`.
 
 ### Capacitance after extraction
 
@@ -259,6 +274,26 @@ The bench `designs/cap/cap_value.sp` drives a top plate with 1 V AC at 1 MHz and
 ### Check against a hand calculation
 
 One 8.11 um unit gives 1.5 fF/um² · 65.77 um² + 0.04 fF/um · 32.44 um = 98.66 fF + 1.30 fF = 99.96 fF. The kit's model of a lone unit gives 99.956 fF at tt in ngspice. Sixteen units give 1599.3 fF, against 1621.4 fF from the bench, 1.4 % more. The difference is the 22.1 fF of wiring capacitance that the extraction finds between TOP and BOTTOM. The corner figures follow the kit's area capacitance, which is scaled by 1.1 at wcs and 0.9 at bcs.
+
+## Blocks
+
+A block is a top cell built from placed primitive cells and the block's own wires, vias and pins. The module `lucprim.layout` holds `Block` for it. It also holds `assemble`, with which the primitives start their own layouts, and `copy_cell`, which copies a cell and the cells under it into another layout. `Drawing`, `METALS` and `VIAS` of `lucprim.route` are passed on by it as well. A block generator must import only `lucprim.layout` and the public names of `lucprim`, that is the primitive classes, `Kit` and the error classes. The first block generator is `designs/ota/layout.py`, which draws the amplifiers ota_a1 and ota_a2 described in `doc/ota.md`.
+
+| name | use |
+| --- | --- |
+| `Block(name, kit=None)` | a new layout at a database unit of 1 nm with an empty top cell of the given name, for the default kit unless one is given |
+| `Block.place(cell, x, y)` | places a `Cell` with its origin at (x, y), on the kit's grid, and returns a `Placed` |
+| `Block.wire(layer, width, points)` | a wire of one width through two or more points, each segment horizontal or vertical and drawn as a rectangle that reaches half the width past both its ends, so that every joint is covered |
+| `Block.port(layer, name, box, direction="inout")` | a pin shape and label of the block on metal, returned as a `Pin` |
+| `Block.cell(spice, pins)` | the finished block as a `Cell` of the block's name, with the given subcircuit and pin list |
+| `Block.draw` | the `Drawing` on the top cell, for the block's own rectangles, vias (`via`, `stack`) and labels |
+| `Block.placed` | the `Placed` of every placement, in order |
+| `Placed.box` | the placed cell's bounding box in the block's coordinates |
+| `Placed.pins(name)`, `Placed.pin(name)` | the placed cell's pins of that name in the block's coordinates, all of them or the only one, which raises an error unless there is exactly one |
+
+The layout of each cell is copied into the block once, under its own name, however often it is placed. Every placement is an instance of that copy. Two different cells of one name are refused, as is a cell whose name, or the name of a cell under it, is already in the block, because the second copy would otherwise take the first one's shapes silently. A cell must have the database unit of 1 nm.
+
+The copy keeps no labels or pin shapes on its own top cell, so that only the block's ports name nets. Extraction of the flattened layout would otherwise join two pins of one name in different cells, such as the sources S of two primitives. The kit's device cells under the copy keep theirs. The pins of a placed cell are still available from `Placed.pin`, in the block's coordinates, for the block's wiring.
 
 ## Drawing grid
 
@@ -326,6 +361,17 @@ The ring lies outside the box, so the largest ring measures 980 um on a side, an
 
 At these bounds a row holds at most 64 units and 16 dummies. A 10 um gate gives a pitch of 10.98 um, so the longest mirror and the longest one-row pair measure 883 um by at most 21 um, and the largest cross-quad 532 x 31.5 um.
 
+### mos
+
+| parameter | bound | grid rule |
+| --- | --- | --- |
+| `--dev` | sg13_lv_nmos or sg13_lv_pmos | none |
+| `--w`, `--l` | as for the mirror and pair | as for the mirror and pair |
+| `--fingers` | 1 to 64 | none |
+| `--dummies` | 0 to 8 at each end of the row | none |
+
+At these bounds the row holds 64 units and 16 dummies, as the longest mirror. The largest cell, `--dev sg13_lv_pmos --w 10 --l 10 --fingers 64 --dummies 8`, measures 883.2 x 16.9 um.
+
 ### res
 
 | parameter | bound | grid rule |
@@ -348,10 +394,11 @@ The widest trim switch must stay at or below 10 um. At the bounds the bank is at
 | `--units` | a square count n² with n from 1 to 16, and a cell of at most 1 mm on a side | none |
 | `--unit` | a capacitance above zero, with an optional suffix f, p, n, u or m, whose side lies between 1.64 um (TM1.a, 4.30 fF) and 75 um (MIM.g), and at most cmim_maxC (8 pF) | the unit's side is rounded to the nearest multiple of 5 nm |
 | `--ratio` | a:b with whole counts of at least 1, N·a/(a+b) whole, and both capacitors joined side by side as described under Structure | none |
+| `--no-dummies` | a flag without a value | none |
 
 ## Cells signed off
 
-The cells below are built by `make prims` and judged by `signoff run signoff/primitives.toml`. The figures are from that run on 2026-12-25, and those of npn_25x200 from the run on 2026-12-26. The device counts include the dummies.
+The cells below are built by `make prims` and judged by `signoff run signoff/primitives.toml`. The figures are from that run on 2026-12-25, and those of npn_25x200, cap_cmim_9_938p87f_bare and mos_pmos_4_w10_l2 from the run on 2026-12-26. The device counts include the dummies.
 
 | cell | command | size (um) | area (um²) | wiring (fF) | DRC | LVS |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -376,6 +423,8 @@ The cells below are built by `make prims` and judged by `signoff run signoff/pri
 | cap_cmim_16_100f | `luc prim cap --dev cap_cmim --units 16` | 59.9 x 59.9 | 3583 | 84.6 | pass | pass, 36 devices |
 | cap_cmim_16_1_3_100f | `luc prim cap --dev cap_cmim --units 16 --ratio 1:3` | 59.9 x 59.9 | 3583 | 90.2 | pass | pass, 36 devices |
 | cap_cmim_100_3_2_90f | `luc prim cap --dev cap_cmim --units 100 --ratio 3:2 --unit 90f` | 115.5 x 115.5 | 13349 | 358.5 | pass | pass, 144 devices |
+| cap_cmim_9_938p87f_bare | `luc prim cap --dev cap_cmim --units 9 --unit 938.87f --no-dummies` | 80.1 x 80.1 | 6415 | 97.1 | pass | pass, 9 devices |
+| mos_pmos_4_w10_l2 | `luc prim mos --dev sg13_lv_pmos --w 10 --l 2 --fingers 4` | 22.7 x 16.9 | 383 | 23.6 | pass | pass, 6 devices |
 | mirror_nmos_1_1_w2_l1p005 | `luc prim mirror --dev sg13_lv_nmos --w 2 --l 1.005 --ratio 1:1` | 15.7 x 9.0 | 141 | 8.6 | pass | pass, 6 devices |
 | mirror_nmos_1_1_w2_l0p13 | `luc prim mirror --dev sg13_lv_nmos --w 2 --l 0.13 --ratio 1:1` | 10.4 x 9.0 | 94 | 6.0 | pass | pass, 6 devices |
 | pair_nmos_abab_3_w3p005_l0p515 | `luc prim pair --dev sg13_lv_nmos --w 3.005 --l 0.515 --fingers 3 --style abab` | 15.8 x 10.6 | 167 | 12.6 | pass | pass, 8 devices |
@@ -402,7 +451,7 @@ Note that signoff's LVS refuses a cell whose schematic holds no device, and a lo
 
 ## Geometric checks
 
-`luc check npn|ring|mirror|pair|res|cap GDS` are the project's own checks. signoff does not make them. They read the GDS and the kit's layer table. npn units are assigned to Q1 and Q2 by tracing each emitter through the metal stack to a labelled pin. A MOS channel (GatPoly over Activ) is assigned to the drain label found on the source or drain beside it, traced through Cont and the metal stack. GatPoly is left out of that connectivity, so a gate does not join its source to its drain. The units of a res bank are assigned to resistors by tracing each body, PolyRes and GatPoly as one conductor, through Cont and the metal stack to Metal3. Activ is left out, so a trim switch does not join its source to its drain, and the TAP and SW labels count for resistor 1. The units of a cap array are assigned by tracing the top plate through Vmim, TopMetal1, TopVia1 and Metal5, and the bottom plate from the Metal5 under the MIM, to the labels.
+`luc check npn|ring|mirror|pair|res|cap GDS` and `luc check cap GDS --bare` are the project's own checks. signoff does not make them. They read the GDS and the kit's layer table. npn units are assigned to Q1 and Q2 by tracing each emitter through the metal stack to a labelled pin. A MOS channel (GatPoly over Activ) is assigned to the drain label found on the source or drain beside it, traced through Cont and the metal stack. GatPoly is left out of that connectivity, so a gate does not join its source to its drain. The units of a res bank are assigned to resistors by tracing each body, PolyRes and GatPoly as one conductor, through Cont and the metal stack to Metal3. Activ is left out, so a trim switch does not join its source to its drain, and the TAP and SW labels count for resistor 1. The units of a cap array are assigned by tracing the top plate through Vmim, TopMetal1, TopVia1 and Metal5, and the bottom plate from the Metal5 under the MIM, to the labels.
 
 | check | passes when |
 | --- | --- |
@@ -415,10 +464,11 @@ Note that signoff's LVS refuses a cell whose schematic holds no device, and a lo
 | res.centroid | where two or more resistors are labelled, the mean unit centres in x of any two resistors lie within one unit pitch of each other, and no unit is on the nets of two resistors |
 | cap.pitch | all MIM units have one size and one Vmim arrangement and lie on one grid, with equal steps in x and in y and the same step in both within 1 dbu, and every inner position holds one unit |
 | cap.dummies | every position of the grid's outer ring holds a unit whose top and bottom plates are both on VSS and carry no TOP or BOTTOM label |
+| cap.bare | with `--bare`, in place of cap.dummies, every position of the grid holds a unit whose top and bottom plates both carry a capacitor's plate label, so that no unit is a dummy |
 | cap.centroid | with two capacitors, the MIM centroids of the units on TOP1 and BOTTOM1 and on TOP2 and BOTTOM2 lie within 1 dbu; no two of TOP1, BOTTOM1, TOP2, BOTTOM2 and VSS are shorted, and every unit with a plate on a capacitor has both plates on that capacitor |
 | npn.guard_ring, ring.guard_ring, res.guard_ring | one closed tap loop with exactly one hole encloses the protected box, carries contacts, has a closed Metal1 loop over it and a Metal1 label of its net; for a res bank the box holds every PolyRes and GatPoly shape, the trim switches included |
 
-The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid, no channel beside an asked net; for a res bank no PolyRes, fewer than three units, units not in one row, a PolyRes that is not a rectangle, or no TOP or BOTTOM label; for a cap array no MIM, a MIM that is not a rectangle, a grid smaller than 3x3, or plate labels missing or mixed). `make test` runs the npn check on every centroid cell above, the ring check on the three rings, the mirror check on every mirror, the pair check on every abba and quad pair, the res check on both banks and the cap check on the three arrays. The plain cell npn_1x7_plain and the abab pairs have no common centroid by design and are left out. The grid check runs on every cell. On pair_pmos_abab_3_w4_l0p5 the pair check reports the halves 1.48 um apart, one unit pitch.
+The check exits 0 when every result passes, 1 when one fails and 2 when it cannot run (a missing, empty or unreadable GDS, no emitters, units off a regular grid, no channel beside an asked net; for a res bank no PolyRes, fewer than three units, units not in one row, a PolyRes that is not a rectangle, or no TOP or BOTTOM label; for a cap array no MIM, a MIM that is not a rectangle, a grid smaller than 3x3, or plate labels missing or mixed). `make test` runs the npn check on every centroid cell above, the ring check on the three rings, the mirror check on every mirror, the pair check on every abba and quad pair, the res check on both banks, the cap check on the three arrays with a dummy ring, and the cap check with `--bare` on cap_cmim_9_938p87f_bare. The plain cell npn_1x7_plain and the abab pairs have no common centroid by design and are left out, and so is mos_pmos_4_w10_l2, which is one device. The grid check runs on every cell. On pair_pmos_abab_3_w4_l0p5 the pair check reports the halves 1.48 um apart, one unit pitch.
 
 Two planted faults of `signoff/primitives.toml` test these checks. `guard_ring_deleted` removes the guard ring from the npn primitive, and `mirror_row_not_mirrored` repeats the left half of a mirror's row instead of mirroring it. `make check-geometry` must fail on each.
 
