@@ -145,6 +145,17 @@ def _plate_labels(labels):
     return sorted(label for label in labels if PLATE.fullmatch(label))
 
 
+def _positions_result(design, grid, name, count, wrong, passed, failed):
+    """One result over the grid's positions: passed when nothing is wrong, else the count and the first place."""
+    columns, rows, _ = grid
+    if not wrong:
+        where = design.um(Fraction(columns.lines[0], 2), Fraction(rows.lines[0], 2))
+        return Result(name, True, 0, 0, where, passed)
+    i, j, reason = wrong[0]
+    where = design.um(Fraction(columns.lines[i], 2), Fraction(rows.lines[j], 2))
+    return Result(name, False, len(wrong), 0, where, f"{len(wrong)} of {count} {failed}; first at {where} um: {reason}")
+
+
 def _dummies_result(design, grid):
     columns, rows, places = grid
     count_x, count_y = len(columns.lines), len(rows.lines)
@@ -163,13 +174,9 @@ def _dummies_result(design, grid):
             missing = " and ".join(side for side, labels in (("top", unit.top_labels), ("bottom", unit.bottom_labels)) if GROUND not in labels)
             wrong.append((i, j, f"a unit whose {missing} plate is not on {GROUND}"))
     size = f"{count_x}x{count_y} grid"
-    if not wrong:
-        where = design.um(Fraction(columns.lines[0], 2), Fraction(rows.lines[0], 2))
-        return Result("cap.dummies", True, 0, 0, where, f"all {len(outer)} outer positions of the {size} hold dummy units on {GROUND}")
-    i, j, reason = wrong[0]
-    where = design.um(Fraction(columns.lines[i], 2), Fraction(rows.lines[j], 2))
-    text = f"{len(wrong)} of {len(outer)} outer positions of the {size} lack a dummy unit on {GROUND}; first at {where} um: {reason}"
-    return Result("cap.dummies", False, len(wrong), 0, where, text)
+    return _positions_result(design, grid, "cap.dummies", len(outer), wrong,
+                             f"all {len(outer)} outer positions of the {size} hold dummy units on {GROUND}",
+                             f"outer positions of the {size} lack a dummy unit on {GROUND}")
 
 
 def _bare_result(design, grid):
@@ -182,18 +189,12 @@ def _bare_result(design, grid):
             members = places.get((i, j))
             if not members:
                 wrong.append((i, j, "no unit"))
-                continue
-            unit = members[0]
-            if not _plate_labels(unit.top_labels) or not _plate_labels(unit.bottom_labels):
+            elif not _plate_labels(members[0].top_labels) or not _plate_labels(members[0].bottom_labels):
                 wrong.append((i, j, "a unit with a plate on no capacitor's net"))
     size = f"{count_x}x{count_y} grid"
-    if not wrong:
-        where = design.um(Fraction(columns.lines[0], 2), Fraction(rows.lines[0], 2))
-        return Result("cap.bare", True, 0, 0, where, f"all {count_x * count_y} positions of the {size} hold units of a capacitor")
-    i, j, reason = wrong[0]
-    where = design.um(Fraction(columns.lines[i], 2), Fraction(rows.lines[j], 2))
-    text = f"{len(wrong)} of {count_x * count_y} positions of the {size} hold no unit of a capacitor; first at {where} um: {reason}"
-    return Result("cap.bare", False, len(wrong), 0, where, text)
+    return _positions_result(design, grid, "cap.bare", count_x * count_y, wrong,
+                             f"all {count_x * count_y} positions of the {size} hold units of a capacitor",
+                             f"positions of the {size} hold no unit of a capacitor")
 
 
 def _capacitors(design, plates):
