@@ -7,10 +7,12 @@ Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 {vdd}
 * The nodeset holds the working point at 27 C, and a temperature sweep carries it to the corner's
-* temperature. A plain op at the corner from the nodeset failed in 7 of 40 samples at fast_hot_high,
-* where VX1 and VX2 lie near 0.45 V, and one sample at slow_cold_low once settled through the
-* transient fallback 10 mV below its operating point. DET and the sources of MP4 and MP5 start near
-* VDD, as at the working point; left at 0 V they put the start-up in its dead-state branch.
+* temperature. With an earlier form of the amplifier cells' schematic, which wrote M6 and CC as
+* separate units, a plain op at the corner from this nodeset failed in 7 of 40 samples at
+* fast_hot_high, where VX1 and VX2 lie near 0.45 V. Before the cells, with a nodeset on VBP and VBP4
+* alone, one sample at slow_cold_low settled through the transient fallback 10 mV below its
+* operating point. DET and the sources of MP4 and MP5 start near VDD, as at the working point; left
+* at 0 V they put the start-up in its dead-state branch.
 .nodeset v(xdut.vbp)={vdd-0.6} v(xdut.vbp4)={vdd-0.62} v(xdut.vx1)=0.6 v(xdut.vx2)=0.6 v(xdut.vr4)=0.6
 + v(vref)=0.6 v(xdut.ve2)=0.055 v(xdut.det)={vdd-0.02} v(xdut.vs4)={vdd-0.13} v(xdut.vs5)={vdd-0.13}
 .control

@@ -9,7 +9,8 @@ Vt2 trim2 0 0
 * The nodeset is the mc bench's, the working point at 27 C, where the search runs. The sweep is
 * split in two that start next to 27 C, at 20 C down to -40 C and at 35 C up to 125 C. From the
 * plain VBP and VBP4 nodeset, the ops of the search went through ngspice's transient fallback in
-* 3 of 100 samples at tt with the amplifier cells, and one did not end in 5 minutes.
+* 3 of 100 samples at tt, and one did not end in 5 minutes, with a form of the amplifier cells'
+* schematic that wrote CC as nine units.
 .nodeset v(xdut.vbp)={vdd-0.6} v(xdut.vbp4)={vdd-0.62} v(xdut.vx1)=0.6 v(xdut.vx2)=0.6 v(xdut.vr4)=0.6
 + v(vref)=0.6 v(xdut.ve2)=0.055 v(xdut.det)={vdd-0.02} v(xdut.vs4)={vdd-0.13} v(xdut.vs5)={vdd-0.13}
 .control

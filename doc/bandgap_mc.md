@@ -13,9 +13,9 @@ Two benches of `signoff/bandgap.toml` are run on the schematic netlists at the c
 
 The A1 offset is read as v(VX2) − v(VX1) and the A2 offset as v(VR4) − v(VX1). Both include the systematic part.
 
-Both benches, and the `offsets` bench, set the same nodeset, the working point at 27 C. It holds VBP at VDD − 0.6 V, VBP4 at VDD − 0.62 V, VX1, VX2, VR4 and VREF at 0.6 V, VE2 at 0.055 V, DET at VDD − 0.02 V and the sources VS4 and VS5 of MP4 and MP5 at VDD − 0.13 V. The mc bench carries this solution to the corner's temperature with a DC temperature sweep in steps of at most 15 C, which starts at 27 C, or at 26 C at tt, and reads VREF and both offsets at its last point. With the amplifier cells, a plain operating point at the corner's temperature from the former nodeset failed in 7 of 40 samples at fast_hot_high, where VX1 and VX2 lie near 0.45 V, and DET, VS4 and VS5 left at 0 V put the start-up in its dead-state branch. Over the 600 samples of the sign-off run of 2026-12-26, 200 at each corner, no run needed gmin stepping or the transient fallback. In a scratch comparison of 40 samples at each corner, the continuation and the former operating point agreed within 3.5 uV at tt and 0.04 uV at slow_cold_low, and within 20 uV at fast_hot_high over the 33 samples where the former operating point converged, often through the transient fallback.
+Both benches, and the `offsets` bench, set the same nodeset, the working point at 27 C. It holds VBP at VDD − 0.6 V, VBP4 at VDD − 0.62 V, VX1, VX2, VR4 and VREF at 0.6 V, VE2 at 0.055 V, DET at VDD − 0.02 V and the sources VS4 and VS5 of MP4 and MP5 at VDD − 0.13 V. The mc bench carries this solution to the corner's temperature with a DC temperature sweep in steps of at most 15 C, which starts at 27 C, or at 26 C at tt, and reads VREF and both offsets at its last point. With an earlier form of the amplifier cells' schematic, which wrote M6 and CC as separate units (`doc/ota.md`, Devices), a plain operating point at the corner's temperature from this nodeset failed in 7 of 40 samples at fast_hot_high, where VX1 and VX2 lie near 0.45 V, and DET, VS4 and VS5 left at 0 V put the start-up in its dead-state branch. Over the 600 samples of the sign-off run of 2026-12-26, 200 at each corner, no run needed gmin stepping or the transient fallback. In a scratch comparison of 40 samples at each corner, the continuation and the former operating point agreed within 3.5 uV at tt and 0.04 uV at slow_cold_low, and within 20 uV at fast_hot_high over the 33 samples where the former operating point converged, often through the transient fallback.
 
-The tc bench runs its trim search at 27 C first and sweeps afterwards. Each sweep starts next to 27 C, so that it begins from the working point. The corner's temperature is restored before the sweeps only so that signoff sees it. From the former nodeset on VBP and VBP4 alone, the search's operating points went through the transient fallback in 3 of 100 samples at tt, and one sample did not end in 5 minutes. The former operating point at the corner's temperature, `vref_corner_code0_mv`, is no longer run. On nominal devices the split sweep gives the same box TC as a single sweep, 19.634, 20.16 and 17.322 ppm/C at tt, slow_cold_low and fast_hot_high.
+The tc bench runs its trim search at 27 C first and sweeps afterwards. Each sweep starts next to 27 C, so that it begins from the working point. The corner's temperature is restored before the sweeps only so that signoff sees it. From the former nodeset on VBP and VBP4 alone, the search's operating points went through the transient fallback in 3 of 100 samples at tt, and one sample did not end in 5 minutes, with a form of the cells' schematic that wrote CC as nine units. The former operating point at the corner's temperature, `vref_corner_code0_mv`, is no longer run. On nominal devices the split sweep gives the same box TC as a single sweep, 19.634, 20.16 and 17.322 ppm/C at tt, slow_cold_low and fast_hot_high.
 
 Sample K is run with `.option seed=K`, for K from 1 to N, and with the mismatch sections of the kit's corner libraries (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch`, `hbt_typ_mismatch`). signoff applies the seeds in the same way to both benches, so sample K of mc and sample K of tc hold the same draw. The report checks this through the difference between VREF of the mc bench and VREF at code 4 on the tc bench's per-code line. A tc sample keeps its draw across the operating points of its trim search and the sweeps at the chosen code. The first 40 samples are the draws of the spread row in `signoff run`. The tc bench also runs once without mismatch, and that run is not part of the statistics.
 
