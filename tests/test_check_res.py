@@ -1,14 +1,18 @@
 from fractions import Fraction
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from lucprim import Kit, Res
+from lucprim.prims.res import read_network
 from lucprim.checks.geometry import GeometryError
 from lucprim.checks.res import check_res, layers, main
 
 from helpers import broken_gds
 
+BANDGAP_NETWORK = Path(__file__).resolve().parents[1] / "designs" / "bandgap" / "bandgap_res.toml"
+BANDGAP_RESISTORS = ["R1=VE2,VSS_R1", "R2=VREF,VSS_R2", "R4=VR4,VSS", "RS4=VDD,VS4", "RS5=VDD,VS5"]
 PITCH = 2000  # dbu between unit left edges
 WIDTH = 1000
 LENGTH = 5000
@@ -43,8 +47,10 @@ def unit_cell(layout, length, cells):
     return cells[length]
 
 
-def ends(kind):
-    """The nets of a unit's top and bottom pad: R is the one resistor, a digit one of several."""
+def ends(kind, nets=None):
+    """The nets of a unit's top and bottom pad: R is the one resistor, a digit one of several, and nets gives others."""
+    if nets and kind in nets:
+        return nets[kind]
     if kind == "R":
         return "TOP", "BOTTOM"
     if kind.isdigit():
@@ -52,13 +58,14 @@ def ends(kind):
     return None, None
 
 
-def draw(path, pattern, moves=None, lengths=None, mirrored=(), tied=None, reverse=False, ring=True, extra=()):
+def draw(path, pattern, moves=None, lengths=None, mirrored=(), tied=None, reverse=False, ring=True, extra=(), nets=None):
     """A bank of units, one per character of pattern from left to right; '.' leaves a place empty.
 
     D is a dummy tied to the ring, F a unit wired to nothing. moves shifts single units by (dx, dy) dbu,
     lengths gives them another length, mirrored mirrors them in x, and tied joins the top pad of a unit to
     another net's track as well, all keyed by place. reverse writes the units into the GDS from right to left.
-    Each item of extra is a layer name, a shape and optionally a purpose.
+    Each item of extra is a layer name, a shape and optionally a purpose. nets maps further kinds of unit to
+    the nets of their top and bottom pads.
     """
     moves, lengths, tied = moves or {}, lengths or {}, tied or {}
     layout = db.Layout()
@@ -77,7 +84,7 @@ def draw(path, pattern, moves=None, lengths=None, mirrored=(), tied=None, revers
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.M90, db.Vector(x + WIDTH, dy))))
         else:
             top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, dy)))
-        upper, lower = ends(kind)
+        upper, lower = ends(kind, nets)
         for side, net in (("top", upper), ("bottom", lower), ("top", tied.get(place))):
             if net:
                 terminals[side].setdefault(net, []).append((x + WIDTH // 2, dy + (length + HEAD if side == "top" else -HEAD)))
@@ -362,7 +369,8 @@ def test_main_bad_arguments(tmp_path, capsys, argv):
 @pytest.fixture(scope="session")
 def res_cells(tmp_path_factory):
     kit = Kit()
-    cells = {"trimmed": Res(unit="5k", series=12, trim=3, kit=kit), "two": Res(unit="2k", resistors="2:5", kit=kit)}
+    cells = {"trimmed": Res(unit="5k", series=12, trim=3, kit=kit), "two": Res(unit="2k", resistors="2:5", kit=kit),
+             "bandgap": Res(**read_network(BANDGAP_NETWORK), name="bandgap_res", kit=kit)}
     folder = tmp_path_factory.mktemp("res_check")
     return {name: cell.write(folder)[0] for name, cell in cells.items()}
 
@@ -396,3 +404,131 @@ def test_primitive_cell_with_first_body_moved_fails(res_cells, tmp_path, name):
     assert not pitch.passed
     assert "1 unit off the 2.000 um pitch, first at (0.505," in pitch.text
     assert "1 unit with heads or contacts placed otherwise than the others, first at (0.505," in pitch.text
+
+
+def test_network_cell_passes(res_cells):
+    found = check_res(res_cells["bandgap"], resistors=BANDGAP_RESISTORS)
+    assert [result.name for result in found] == ["res.pitch", "res.dummies", "res.centroid", "res.guard_ring"]
+    assert all(result.passed for result in found), [result.line() for result in found]
+    centroid = found[2]
+    assert "resistor R1 (89 units)" in centroid.text and "resistor R2 (26 units)" in centroid.text
+
+
+def test_network_cell_with_a_unit_moved_fails(res_cells, tmp_path):
+    """The unit nearest the bank's centre moved by one grid step in x, heads and all."""
+    layout = db.Layout()
+    layout.read(str(res_cells["bandgap"]))
+    top = layout.top_cell()
+    units = sorted((instance for instance in top.each_inst() if instance.cell.name.endswith("_unit")), key=lambda instance: instance.trans.disp.x)
+    middle = units[len(units) // 2]
+    step = round(Kit().rule("grid") / layout.dbu)
+    middle.trans = db.Trans(middle.trans.disp + db.Vector(step, 0))
+    path = tmp_path / "moved.gds"
+    layout.write(str(path))
+    found = {result.name: result for result in check_res(path, resistors=BANDGAP_RESISTORS)}
+    assert not found["res.pitch"].passed
+    assert "1 unit off the 2.000 um pitch, first at (218.505," in found["res.pitch"].text
+
+
+NETS = {"A": ("A1", "A2"), "B": ("B1", "B2"), "C": ("C1", "C2")}
+RESISTORS = ["A=A1,A2", "B=B1,B2"]
+
+
+def network_named(path, resistors=RESISTORS, **options):
+    return {result.name: result for result in check_res(path, resistors=resistors, **options)}
+
+
+def test_network_bank_passes(tmp_path):
+    found = check_res(draw(tmp_path / "a.gds", "DABBAD", nets=NETS), resistors=RESISTORS)
+    assert [result.name for result in found] == ["res.pitch", "res.dummies", "res.centroid", "res.guard_ring"]
+    assert all(result.passed for result in found), [result.line() for result in found]
+    assert found[2].value == 0
+    assert "resistor A (2 units) at x = 5.5000 um, resistor B (2 units) at x = 5.5000 um" in found[2].text
+
+
+def test_network_resistors_as_a_mapping(tmp_path):
+    found = network_named(draw(tmp_path / "a.gds", "DABBAD", nets=NETS), resistors={"A": ("A1", "A2"), "B": ["B1", "B2"]})
+    assert found["res.centroid"].passed
+
+
+def test_network_centroids_one_pitch_apart_pass(tmp_path):
+    centroid = network_named(draw(tmp_path / "a.gds", "DABABD", nets=NETS))["res.centroid"]
+    assert centroid.passed
+    assert centroid.value == pytest.approx(2.0)
+
+
+def test_network_centroids_just_past_one_pitch_fail(tmp_path):
+    path = draw(tmp_path / "a.gds", "DAAAAABAAAD", nets=NETS)
+    centroid = network_named(path)["res.centroid"]
+    assert not centroid.passed
+    assert "1.125 pitches (limit 1 pitch, 2.0000 um)" in centroid.text
+    assert network_named(path, tolerance_pitch=1.125)["res.centroid"].passed
+
+
+@pytest.mark.parametrize("pattern, worst", [("DABCACABD", ("A", "B")), ("DCBACACBD", ("B", "C"))])
+def test_network_farthest_pair_is_reported(tmp_path, pattern, worst):
+    path = draw(tmp_path / "a.gds", pattern, nets=NETS)
+    centroid = network_named(path, resistors=RESISTORS + ["C=C1,C2"], tolerance_pitch=0.8)["res.centroid"]
+    assert not centroid.passed
+    assert centroid.text.startswith(f"resistors {worst[0]} and {worst[1]} centroids 1.6667 um apart, 0.833 pitches")
+
+
+def test_network_short_between_resistors_fails(tmp_path):
+    centroid = network_named(draw(tmp_path / "a.gds", "DABBAD", nets=NETS, tied={1: "B1"}))["res.centroid"]
+    assert not centroid.passed
+    assert "4 units are on the nets of several resistors, first at (2.500, 2.500) um on A1, A2, B1" in centroid.text
+
+
+def test_network_resistor_short_of_a_named_net_fails(tmp_path):
+    centroid = network_named(draw(tmp_path / "a.gds", "DABBAD", nets=NETS), resistors=["A=A1,B2", "B=B1,B2"])["res.centroid"]
+    assert not centroid.passed
+    assert centroid.text.startswith("resistor A reaches no unit on B2; ")
+
+
+def test_network_resistor_without_units_fails(tmp_path):
+    tracks = [("Metal2", db.Box(0, -4000, 1000, -3700)), ("Metal2", db.Text("C1", db.Trans(500, -3850)), "text"),
+              ("Metal2", db.Box(2000, -4000, 3000, -3700)), ("Metal2", db.Text("C2", db.Trans(2500, -3850)), "text")]
+    centroid = network_named(draw(tmp_path / "a.gds", "DABBAD", nets=NETS, extra=tracks), resistors=RESISTORS + ["C=C1,C2"])["res.centroid"]
+    assert not centroid.passed
+    assert centroid.value is None
+    assert centroid.text == "no unit on resistor C (C1, C2)"
+
+
+@pytest.mark.parametrize("pattern, tied, side, reason", [
+    ("FABBAD", {0: "A1"}, "left", "its nets carry A1"),
+    ("DABBAF", {5: "B1"}, "right", "its nets carry B1"),
+    ("FABBAD", {}, "left", "its top head carries no VSS label"),
+    ("DABBAF", {}, "right", "its top head carries no VSS label"),
+    (".ABBAD", {}, "left", "its nets carry A1, A2"),
+])
+def test_network_end_unit_not_a_dummy_fails(tmp_path, pattern, tied, side, reason):
+    dummies = network_named(draw(tmp_path / "a.gds", pattern, nets=NETS, tied=tied))["res.dummies"]
+    assert not dummies.passed
+    assert dummies.value == 1
+    assert f"the {side} end unit at " in dummies.text and dummies.text.endswith(f"is not a dummy: {reason}")
+
+
+@pytest.mark.parametrize("resistors, problem", [
+    (["A=A1,Q1", "B=B1,B2"], "resistor A: no label Q1"),
+    (["A=B1,B2", "B=B1,B2"], "its units cannot be told apart"),
+    (["A=A1,VSS", "B=B1,A1"], "resistor A: every one of its nets"),
+    (["A=A1,A2"], "1 resistor given"),
+    (["A=A1,A2", "A=B1,B2"], "resistor A is given twice"),
+    (["A=A1", "B=B1,B2"], "not two or more different nets"),
+    (["A=A1,A1", "B=B1,B2"], "not two or more different nets"),
+    (["A", "B=B1,B2"], "is not NAME=NET,NET"),
+    (["A=A1,A 2", "B=B1,B2"], "are not plain names"),
+    ({"A": "A1,A2", "B": ("B1", "B2")}, "are not plain names"),
+])
+def test_network_resistors_that_cannot_be_judged_raise(tmp_path, resistors, problem):
+    with pytest.raises(GeometryError, match=problem):
+        check_res(draw(tmp_path / "a.gds", "DABBAD", nets=NETS), resistors=resistors)
+
+
+def test_network_main(tmp_path, capsys):
+    path = str(draw(tmp_path / "a.gds", "DABBAD", nets=NETS))
+    assert main([path, "--resistor", "A=A1,A2", "--resistor", "B=B1,B2"]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "GEOMETRY PASS"
+    assert main([path, "--resistor", "A=A1,A2"]) == 2
+    error = capsys.readouterr().err
+    assert error.startswith("geometry: error: ") and error.count("\n") == 1

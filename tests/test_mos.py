@@ -1,12 +1,14 @@
 import json
 import os
 import re
+from collections import Counter
 from fractions import Fraction
 
 import klayout.db as db
 import pytest
 
 from lucprim import CellError, Mirror, Mos, Pair
+from lucprim.checks.geometry import _channels, _Design, _Nets
 from lucprim.prims import mirror, mos, pair
 from lucprim.prims.mos import DUMMY, MAX_DUMMIES, count, size
 
@@ -195,6 +197,150 @@ def test_mirror_rows_of_units(example_mirror, kit):
     assert [role for role in cell.roles if role == DUMMY] == [cell.roles[0], cell.roles[-1]]
 
 
+# source options
+
+@pytest.fixture(scope="module")
+def separate_sources(kit, tmp_path_factory):
+    cell = Mirror(dev="sg13_lv_pmos", w=6.6, l=6.6, ratio="4:4", sources="separate", kit=kit)
+    return cell, cell.write(tmp_path_factory.mktemp("mirror_separate"))
+
+
+@pytest.fixture(scope="module")
+def bulk_sources(kit, tmp_path_factory):
+    cell = Mirror(dev="sg13_lv_pmos", w=3.3, l=6.6, ratio="1:1:1:1:1:1", sources="bulk", kit=kit)
+    return cell, cell.write(tmp_path_factory.mktemp("mirror_bulk"))
+
+
+def pin_table(pins):
+    return {pin["name"]: pin for pin in json.loads(pins.read_text())["pins"]}
+
+
+def active_units(text):
+    return sorted(line[1:5] for line in instances(text) if not line[0].startswith("XDUMMY"))
+
+
+def beside_channels(design, nets, names):
+    """For each channel, the asked names on its two sides, as a sorted tuple, counted over the row."""
+    channels = _channels(design, nets, frozenset(names))
+    return Counter(tuple(sorted(name for side in channel.sides for name in side)) for channel in channels)
+
+
+def test_separate_sources_netlist(separate_sources):
+    cell, (gds, spice, pins) = separate_sources
+    assert cell.name == "mirror_pmos_4_4_w6p6_l6p6_ss"
+    text = spice.read_text()
+    assert text.splitlines()[0] == f".subckt {cell.name} D0 D1 G S0 S1 VDD"
+    assert active_units(text) == [["D0", "G", "S0", "VDD"]] * 4 + [["D1", "G", "S1", "VDD"]] * 4
+    assert [line[1:5] for line in instances(text) if line[0].startswith("XDUMMY")] == [["VDD"] * 4] * 2
+
+
+def test_separate_sources_pins(separate_sources):
+    cell, (gds, spice, pins) = separate_sources
+    table = pin_table(pins)
+    assert sorted(table) == ["D0", "D1", "G", "S0", "S1", "VDD"]
+    assert {table[name]["layer"] for name in ("S0", "S1", "D0", "D1")} == {"Metal2"}
+
+
+def test_separate_source_tracks_are_distinct(separate_sources):
+    cell, (gds, spice, pins) = separate_sources
+    table = pin_table(pins)
+    design = _Design(gds)
+    nets = _Nets(design, devices=True)
+    found = {}
+    for name in ("S0", "S1", "VDD"):
+        box = db.DBox(*table[name]["box"]).to_itype(design.dbu)
+        found[name] = nets.net(table[name]["layer"], box.center())
+    assert {name: labels for name, (_, labels) in found.items()} == {name: {name} for name in found}
+    assert len({net for net, _ in found.values()}) == 3
+    beside = beside_channels(design, nets, ["D0", "D1", "S0", "S1", "VDD"])
+    assert beside == Counter({("D0", "S0"): 4, ("D1", "S1"): 4, ("VDD", "VDD"): 2})
+
+
+def test_bulk_sources_netlist(bulk_sources):
+    cell, (gds, spice, pins) = bulk_sources
+    assert cell.name == "mirror_pmos_1_1_1_1_1_1_w3p3_l6p6_sb"
+    text = spice.read_text()
+    drains = [f"D{index}" for index in range(6)]
+    assert text.splitlines()[0] == f".subckt {cell.name} {' '.join(drains)} G VDD"
+    assert active_units(text) == sorted([[drain, "G", "VDD", "VDD"] for drain in drains] * 2)
+
+
+def test_bulk_sources_pins(bulk_sources, kit):
+    cell, (gds, spice, pins) = bulk_sources
+    names = [pin["name"] for pin in json.loads(pins.read_text())["pins"]]
+    assert sorted(names) == ["D0", "D1", "D2", "D3", "D4", "D5", "G", "VDD"]
+    # the ring's label is the only one of the bulk net, and the source track has none
+    layout = db.Layout()
+    layout.read(str(gds))
+    labels = Counter()
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        index = layout.find_layer(*kit.layer(metal, "text"))
+        if index is not None:
+            labels.update(text.string for text in db.Texts(layout.top_cell().begin_shapes_rec(index)).each())
+    assert labels == Counter(names)
+
+
+def test_bulk_source_track_and_ring_are_one_net(bulk_sources):
+    cell, (gds, spice, pins) = bulk_sources
+    table = pin_table(pins)
+    design = _Design(gds)
+    nets = _Nets(design, devices=True)
+    ring = nets.net("Metal1", db.DBox(*table["VDD"]["box"]).to_itype(design.dbu).center())
+    # the source track is the one nearest the row
+    track_y = -(mos.TRACK_CLEARANCE + mos.TRACK_WIDTH / 2)
+    track_x = db.DBox(*table["D0"]["box"]).center().x
+    track = nets.net("Metal2", db.DPoint(track_x, track_y).to_itype(design.dbu))
+    assert track[0] is not None and track == ring
+    assert ring[1] == {"VDD"}
+    drains = [f"D{index}" for index in range(6)]
+    beside = beside_channels(design, nets, drains + ["VDD"])
+    assert beside == Counter({**{(drain, "VDD"): 2 for drain in drains}, ("VDD", "VDD"): 2})
+
+
+@pytest.mark.parametrize("sources", ["shared", "Separate", "", None, ["S0", "S1"]])
+def test_mirror_unknown_sources_refused(kit, no_klayout, sources):
+    with pytest.raises(CellError, match=re.escape(f"unknown sources {sources!r}: use common, separate, bulk")):
+        Mirror(kit=kit, sources=sources)
+
+
+@pytest.mark.parametrize("sources", ["common", "separate", "bulk"])
+def test_mirror_sources_reach_klayout(kit, no_klayout, sources):
+    with pytest.raises(KLayoutStarted):
+        Mirror(kit=kit, sources=sources)
+
+
+@pytest.mark.parametrize("rows, sources, problem", [
+    ([["A", "B"], ["B", "A"]], ["S0", "S1"], "separate source tracks (S0, S1) need one row of units, not 2"),
+    ([["A", "B"], ["B", "A"]], ["S0"], None),
+    ([["A", "B", "B", "A"]], ["S0", "S1"], None),
+])
+def test_separate_source_tracks_in_one_row_only(kit, no_klayout, rows, sources, problem):
+    nets = {"A": ("DA", "G", sources[0]), "B": ("DB", "G", sources[-1])}
+    arguments = (kit, "rows", "sg13_lv_nmos", 1, 1, rows, nets, ["G"], sources, ["DA", "DB"])
+    if problem is None:
+        with pytest.raises(KLayoutStarted):
+            mos.draw_units(*arguments)
+    else:
+        with pytest.raises(CellError, match=re.escape(problem)):
+            mos.draw_units(*arguments)
+
+
+@pytest.mark.parametrize("arguments, name, header, units", [
+    (["--w", "2", "--l", "1", "--ratio", "1:2", "--sources", "bulk"], "mirror_nmos_1_2_w2_l1_sb", "D0 D1 G VSS",
+     [["D0", "G", "VSS", "VSS"]] + [["D1", "G", "VSS", "VSS"]] * 2),
+    (["--w", "0.5", "--l", "0.13", "--ratio", "2:1:1", "--dummies", "0", "--sources", "separate"],
+     "mirror_nmos_2_1_1_w0p5_l0p13_ss", "D0 D1 D2 G S0 S1 S2 VSS",
+     [["D0", "G", "S0", "VSS"]] * 4 + [["D1", "G", "S1", "VSS"]] * 2 + [["D2", "G", "S2", "VSS"]] * 2),
+])
+def test_mirror_sources_command(tmp_path, arguments, name, header, units):
+    run = luc(tmp_path, "prim", "mirror", "--dev", "sg13_lv_nmos", *arguments, "--out", str(tmp_path / "out"))
+    assert run.returncode == 0, run.stderr
+    assert sorted(os.listdir(tmp_path / "out")) == [f"{name}.gds", f"{name}.pins.json", f"{name}.spice"]
+    text = (tmp_path / "out" / f"{name}.spice").read_text()
+    assert text.splitlines()[0] == f".subckt {name} {header}"
+    assert active_units(text) == units
+
+
 def test_quad_pair_netlist(quad_pair):
     cell, (gds, spice, pins) = quad_pair
     text = spice.read_text()
@@ -218,6 +364,7 @@ def test_quad_pair_netlist(quad_pair):
     (["prim", "mirror", "--dummies", "9"], "dummies 9"),
     (["prim", "mirror", "--ratio", "16:16:16:18"], "more than 64"),
     (["prim", "mirror", "--kit", "nokit"], "nokit"),
+    (["prim", "mirror", "--sources", "shared"], "unknown sources 'shared': use common, separate, bulk"),
     (["prim", "pair", "--style", "abba", "--fingers", "3"], "even"),
     (["prim", "pair", "--style", "quad", "--fingers", "3"], "even"),
     (["prim", "pair", "--style", "aabb"], "aabb"),

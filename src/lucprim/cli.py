@@ -1,6 +1,7 @@
 import argparse
 import importlib
 import sys
+from pathlib import Path
 
 from .cell import CellError, check_folder
 from .kit import KitError
@@ -57,6 +58,9 @@ def parser():
     mirror.add_argument("--l", default="1", help="unit gate length in um (default 1)")
     mirror.add_argument("--ratio", default="1:1", help="units of the reference, then of each output (default 1:1)")
     mirror.add_argument("--dummies", type=_count, default=1, help="dummy units at each end of the row (default 1)")
+    mirror.add_argument("--sources", default="common",
+                        help="common (one source S), separate (S0, S1, ... for each branch) or bulk (the source joined "
+                             "to the tap ring) (default common)")
 
     pair = prims.add_parser("pair", help="matched MOS pair with a common source")
     pair.add_argument("--dev", default="sg13_lv_nmos", help="sg13_lv_nmos or sg13_lv_pmos (default sg13_lv_nmos)")
@@ -74,13 +78,14 @@ def parser():
     mos.add_argument("--dummies", type=_count, default=1, help="dummy units at each end of the row (default 1)")
 
     res = prims.add_parser("res", help="rppd resistor bank of equal units, interdigitated, with an NMOS-switched trim")
-    res.add_argument("--dev", default="rppd", help="kit resistor (rppd)")
-    res.add_argument("--unit", default="5k", help="resistance of one unit, such as 5k or 2500 (default 5k)")
-    res.add_argument("--w", default="1", help="unit width in um (default 1)")
+    res.add_argument("--dev", help="kit resistor (default rppd)")
+    res.add_argument("--unit", help="resistance of one unit, such as 5k or 2500 (default 5k)")
+    res.add_argument("--w", help="unit width in um (default 1)")
     res.add_argument("--series", type=_count, help="units in series, for one resistor")
     res.add_argument("--resistors", help="units of each resistor, such as 2:5, interdigitated in one bank")
-    res.add_argument("--trim", type=_count, default=0, help="trim bits on the first resistor (default 0)")
-    res.add_argument("--step", default="1%", help="mean change of the trimmed resistor for one code step (default 1%%)")
+    res.add_argument("--trim", type=_count, help="trim bits on the first resistor (default 0)")
+    res.add_argument("--step", help="mean change of the trimmed resistor for one code step (default 1%%)")
+    res.add_argument("--network", help="TOML file with the unit, ports, chains and switches; the cell is named after the file by default")
 
     cap = prims.add_parser("cap", help="square cap_cmim array with a dummy ring, one capacitor or two in common centroid")
     cap.add_argument("--dev", default="cap_cmim", help="kit capacitor (cap_cmim)")
@@ -96,8 +101,21 @@ def parser():
 
     check = commands.add_parser("check", help="the project's own geometric checks on a GDS")
     check.add_argument("arguments", nargs=argparse.REMAINDER,
-                       help="npn GDS | ring GDS [--box ...] [--net ...] | mirror GDS | pair GDS | res GDS | cap GDS | rules GDS ... | grid GDS ...")
+                       help="npn GDS | ring GDS [--box ...] [--net ...] | mirror GDS | pair GDS | res GDS [--resistor NAME=NET,NET ...] | cap GDS | rules GDS ... | grid GDS ...")
     return top
+
+
+def _res(arguments, kit):
+    from .prims import Res
+    from .prims.res import read_network
+    options = {key: getattr(arguments, key) for key in ("dev", "unit", "w", "series", "resistors", "trim", "step")}
+    options = {key: value for key, value in options.items() if value is not None}
+    if arguments.network is None:
+        return Res(**options, name=arguments.name, kit=kit)
+    if options:
+        raise CellError(f"--network takes the unit and the chains from its file; leave out {', '.join('--' + key for key in options)}")
+    name = arguments.name or Path(arguments.network).stem
+    return Res(**read_network(arguments.network), name=name, kit=kit)
 
 
 def main(argv=None):
@@ -118,7 +136,7 @@ def main(argv=None):
                        tie=arguments.tie, dev=arguments.dev, name=arguments.name, kit=kit)
         elif arguments.primitive == "mirror":
             cell = Mirror(dev=arguments.dev, w=arguments.w, l=arguments.l, ratio=arguments.ratio,
-                          dummies=arguments.dummies, name=arguments.name, kit=kit)
+                          dummies=arguments.dummies, sources=arguments.sources, name=arguments.name, kit=kit)
         elif arguments.primitive == "pair":
             cell = Pair(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
                         style=arguments.style, dummies=arguments.dummies, name=arguments.name, kit=kit)
@@ -126,9 +144,7 @@ def main(argv=None):
             cell = Mos(dev=arguments.dev, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
                        dummies=arguments.dummies, name=arguments.name, kit=kit)
         elif arguments.primitive == "res":
-            cell = Res(dev=arguments.dev, unit=arguments.unit, w=arguments.w, series=arguments.series,
-                       resistors=arguments.resistors, trim=arguments.trim, step=arguments.step,
-                       name=arguments.name, kit=kit)
+            cell = _res(arguments, kit)
         elif arguments.primitive == "cap":
             cell = Cap(dev=arguments.dev, units=arguments.units, unit=arguments.unit, ratio=arguments.ratio,
                        dummies=not arguments.no_dummies, name=arguments.name, kit=kit)

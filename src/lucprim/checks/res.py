@@ -132,6 +132,15 @@ def _ports(labels):
     return sorted(label for label in labels if END.fullmatch(label) or TRIM.fullmatch(label))
 
 
+def _dummies_verdict(design, units, wrong):
+    """The res.dummies result from the end units found wrong, each as its side, the unit and the reason."""
+    if not wrong:
+        text = f"the end units at {_centre(design, units[0])} and {_centre(design, units[-1])} um are dummies on {GROUND}"
+        return Result("res.dummies", True, 0, 0, _centre(design, units[0]), text)
+    text = "; ".join(f"the {side} end unit at {_centre(design, unit)} um is not a dummy: {reason}" for side, unit, reason in wrong)
+    return Result("res.dummies", False, len(wrong), 0, _centre(design, wrong[0][1]), text)
+
+
 def _dummies_result(design, units):
     wrong = []
     for side, unit in (("left", units[0]), ("right", units[-1])):
@@ -140,11 +149,7 @@ def _dummies_result(design, units):
             wrong.append((side, unit, f"its net carries {', '.join(ports)}"))
         elif GROUND not in unit.labels:
             wrong.append((side, unit, f"its net carries no {GROUND} label"))
-    if not wrong:
-        text = f"the end units at {_centre(design, units[0])} and {_centre(design, units[-1])} um are dummies on {GROUND}"
-        return Result("res.dummies", True, 0, 0, _centre(design, units[0]), text)
-    text = "; ".join(f"the {side} end unit at {_centre(design, unit)} um is not a dummy: {reason}" for side, unit, reason in wrong)
-    return Result("res.dummies", False, len(wrong), 0, _centre(design, wrong[0][1]), text)
+    return _dummies_verdict(design, units, wrong)
 
 
 def _suffix_key(suffix):
@@ -174,27 +179,36 @@ def _owners(labels, resistors):
 
 
 def _centroid_result(design, units, resistors, pitch, tolerance):
-    """Unit centroids in x of every resistor; the pair farthest apart is reported.
+    """Unit centroids in x of every resistor named by TOP and BOTTOM labels."""
+    owners = [_owners(unit.labels, resistors) for unit in units]
+    return _centroids(design, units, owners, resistors, pitch, tolerance,
+                      lambda unit: ", ".join(_ports(unit.labels)),
+                      lambda resistor: f"resistor {resistor} (TOP{resistor}, BOTTOM{resistor})")
 
-    A unit on the nets of several resistors is a short, and counts in each of them so that figures are still given.
+
+def _centroids(design, units, owners, resistors, pitch, tolerance, carried, named, faults=()):
+    """Unit centroids in x of every resistor, from the resistors that own each unit; the pair farthest apart is reported.
+
+    A unit owned by several resistors is a short, and counts in each of them so that figures are still given.
+    carried(unit) names the nets of a shorted unit, named(resistor) a resistor without units, and faults are
+    found beforehand.
     """
     members = {resistor: [] for resistor in resistors}
     shorted = []
-    for unit in units:
-        owners = _owners(unit.labels, resistors)
-        if len(owners) > 1:
+    for unit, found in zip(units, owners):
+        if len(found) > 1:
             shorted.append(unit)
-        for owner in owners:
+        for owner in found:
             members[owner].append(unit)
-    faults = []
+    faults = list(faults)
     where = None
     if shorted:
         where = _centre(design, shorted[0])
         count = "1 unit is" if len(shorted) == 1 else f"{len(shorted)} units are"
-        faults.append(f"{count} on the nets of several resistors, first at {where} um on {', '.join(_ports(shorted[0].labels))}")
+        faults.insert(0, f"{count} on the nets of several resistors, first at {where} um on {carried(shorted[0])}")
     empty = [resistor for resistor, group in members.items() if not group]
     if empty:
-        faults.append("no unit on " + " or ".join(f"resistor {resistor} (TOP{resistor}, BOTTOM{resistor})" for resistor in empty))
+        faults.append("no unit on " + " or ".join(named(resistor) for resistor in empty))
         return Result("res.centroid", False, None, None, where or _centre(design, units[0]), "; ".join(faults))
     centres = {resistor: Fraction(sum(unit.box.left + unit.box.right for unit in group), 2 * len(group)) for resistor, group in members.items()}
     first, second = max(itertools.combinations(resistors, 2), key=lambda pair: abs(centres[pair[1]] - centres[pair[0]]))
@@ -227,18 +241,142 @@ def _tolerance(value):
     return tolerance
 
 
-def check_res(path, tolerance_pitch=1.0):
-    """Pitch and orientation, end dummies, common centroid of several resistors and guard ring of an rppd bank."""
+def _parse_resistors(resistors):
+    """NAME=NET,NET,... texts, or a mapping of names to nets, as a dict of name to a tuple of two or more nets."""
+    if isinstance(resistors, dict):
+        items = list(resistors.items())
+    else:
+        items = []
+        for text in [resistors] if isinstance(resistors, str) else resistors:
+            match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(.*)", str(text))
+            if not match:
+                raise GeometryError(f"resistor {text!r} is not NAME=NET,NET")
+            items.append((match.group(1), [net.strip() for net in match.group(2).split(",")]))
+    found = {}
+    for name, nets in items:
+        if name in found:
+            raise GeometryError(f"resistor {name} is given twice")
+        if isinstance(nets, str) or not all(isinstance(net, str) and re.fullmatch(r"[A-Za-z_]\w*", net) for net in nets):
+            raise GeometryError(f"resistor {name}: nets {nets!r} are not plain names")
+        nets = tuple(nets)
+        if len(set(nets)) < 2:
+            raise GeometryError(f"resistor {name}: {', '.join(nets)} are not two or more different nets")
+        found[name] = nets
+    if len(found) < 2:
+        raise GeometryError(f"{len(found)} resistor given; the centroids of two or more are compared")
+    return found
+
+
+def _terminal_nets(design):
+    """Nets of the metal stack down to the resistor heads, so that a unit's two terminals are two nets.
+
+    GatPoly outside PolyRes is a unit's head, or a switch's gate. Activ stays out, so a switch joins nothing.
+    """
+    heads = design.region("GatPoly") - design.region("PolyRes")
+    chain = [("Heads", heads)] + [(name, design.region(name).dup()) for name in STACK]
+    return _Nets(design, chain=chain, metals=METALS)
+
+
+def _terminals(nets, unit):
+    """The net id and labels of a unit's top and bottom head."""
+    middle = (unit.box.left + unit.box.right) // 2
+    return (nets.net("Heads", db.Point(middle, unit.box.top + 1)), nets.net("Heads", db.Point(middle, unit.box.bottom - 1)))
+
+
+def _network_owners(design, units, ends, resistors):
+    """The resistors that each unit belongs to, and the named nets that each resistor's units do not reach.
+
+    A resistor is traced from the nets that carry a label of its own, through units and unlabelled nets,
+    and stops at a net that carries any resistor's label or the ground label. The ground net is never a
+    start, so that the dummies and the guard ring stay out of every resistor.
+    """
+    named = {net for nets in resistors.values() for net in nets}
+    stops = named | {GROUND}
+    present = {text.string for metal in METALS for text in design.labels(metal).each()}
+    for name, nets in resistors.items():
+        missing = [net for net in nets if net not in present]
+        if missing:
+            raise GeometryError(f"{design.path}: resistor {name}: no label {missing[0]} on Metal1 to Metal3")
+    incident = {}
+    for index, ((top, _), (bottom, _)) in enumerate(ends):
+        for net, other in ((top, bottom), (bottom, top)):
+            if net is not None:
+                incident.setdefault(net, []).append((index, other))
+    labels = {net: found for pair in ends for net, found in pair if net is not None}
+    owners = [set() for _ in units]
+    unreached = {}
+    for name, nets in resistors.items():
+        shared = {net for other, others in resistors.items() if other != name for net in others} | {GROUND}
+        own = set(nets) - shared
+        if not own:
+            raise GeometryError(f"resistor {name}: every one of its nets ({', '.join(nets)}) is ground or another resistor's, "
+                                "so its units cannot be told apart")
+        queue = [net for net, found in labels.items() if found & own]
+        seen = set(queue)
+        reached = set()
+        while queue:
+            net = queue.pop()
+            reached |= labels[net]
+            for index, other in incident.get(net, []):
+                owners[index].add(name)
+                if other is None or other in seen:
+                    continue
+                reached |= labels[other]
+                if not labels[other] & stops:
+                    seen.add(other)
+                    queue.append(other)
+        unreached[name] = [net for net in nets if net not in reached]
+    return owners, unreached
+
+
+def _network_dummies_result(design, units, ends, owners, resistors):
+    named = {net for nets in resistors.values() for net in nets} - {GROUND}
+    wrong = []
+    for side, index in (("left", 0), ("right", len(units) - 1)):
+        unit, (top, bottom) = units[index], ends[index]
+        carried = sorted((top[1] | bottom[1]) & named)
+        if carried:
+            wrong.append((side, unit, f"its nets carry {', '.join(carried)}"))
+        elif owners[index]:
+            wrong.append((side, unit, f"it is a unit of resistor {', '.join(sorted(owners[index]))}"))
+        elif GROUND not in top[1] or GROUND not in bottom[1]:
+            head = "top" if GROUND not in top[1] else "bottom"
+            wrong.append((side, unit, f"its {head} head carries no {GROUND} label"))
+    return _dummies_verdict(design, units, wrong)
+
+
+def check_res(path, tolerance_pitch=1.0, resistors=None):
+    """Pitch and orientation, end dummies, common centroid of several resistors and guard ring of an rppd bank.
+
+    Without resistors, the resistors are named by TOP and BOTTOM labels (TOP1, BOTTOM1, ... for several) and
+    the trim's TAP and SW labels. resistors maps each resistor's name to the port nets that bound it, for a
+    bank drawn from a network.
+    """
     tolerance = _tolerance(tolerance_pitch)
+    if resistors is not None:
+        resistors = _parse_resistors(resistors)
     # the guard-ring check below reads labels through this table too, the label purpose included
     design = _Design(path, layers(), LABEL_PURPOSES)
     nets, conductor = _nets(design)
     units = _units(design, nets, conductor)
-    resistors = _resistors(design)
     pitch = _pitch(units)
-    results = [_pitch_result(design, units, pitch), _dummies_result(design, units)]
-    if len(resistors) > 1:
-        results.append(_centroid_result(design, units, resistors, pitch, tolerance))
+    results = [_pitch_result(design, units, pitch)]
+    if resistors is None:
+        resistors = _resistors(design)
+        results.append(_dummies_result(design, units))
+        if len(resistors) > 1:
+            results.append(_centroid_result(design, units, resistors, pitch, tolerance))
+    else:
+        terminals = _terminal_nets(design)
+        ends = [_terminals(terminals, unit) for unit in units]
+        owners, unreached = _network_owners(design, units, ends, resistors)
+        results.append(_network_dummies_result(design, units, ends, owners, resistors))
+        owned = {name for found in owners for name in found}
+        faults = [f"resistor {name} reaches no unit on {', '.join(nets)}" for name, nets in unreached.items() if nets and name in owned]
+        place = {id(unit): index for index, unit in enumerate(units)}
+        results.append(_centroids(design, units, owners, list(resistors), pitch, tolerance,
+                                  lambda unit: ", ".join(sorted(label for _, labels in ends[place[id(unit)]] for label in labels)),
+                                  lambda name: f"resistor {name} ({', '.join(resistors[name])})", faults))
     # the switches of a trimmed bank lie inside this box too
     box = (design.region("PolyRes") + design.region("GatPoly")).bbox()
     results.append(_ring_result(design, box, GROUND, "res.guard_ring"))
@@ -249,7 +387,9 @@ def main(argv=None):
     parser = ArgumentParser(prog="res", description="Pitch, end dummies, common centroid and guard ring of an rppd resistor bank.")
     parser.add_argument("gds")
     parser.add_argument("--tolerance", default="1", help="largest distance between two resistors' centroids, in unit pitches (default 1)")
-    return run(parser, argv, lambda options: check_res(options.gds, options.tolerance))
+    parser.add_argument("--resistor", action="append", metavar="NAME=NET,NET",
+                        help="a resistor of a network bank and the port nets that bound it; give one for each resistor")
+    return run(parser, argv, lambda options: check_res(options.gds, options.tolerance, options.resistor))
 
 
 if __name__ == "__main__":

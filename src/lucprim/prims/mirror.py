@@ -5,6 +5,7 @@ from ..kit import Kit
 from .mos import DUMMY, MAX_DUMMIES, MAX_UNITS, count, device, draw_units, name_part, netlist, size
 
 MAX_BRANCHES = 8
+SOURCES = {"common": "", "separate": "_ss", "bulk": "_sb"}  # each option and its suffix to the default name
 
 
 def parse_ratio(ratio):
@@ -44,26 +45,45 @@ def arrangement(counts):
     return left + middle + left[::-1], factor
 
 
-class Mirror(Cell):
-    """Unit MOS devices in one row, a reference D0 and outputs D1..Dn sharing gate G and source S."""
+def source_nets(sources, branches, bulk):
+    """The source net of each branch and the nets that get a source track, for one of the SOURCES options."""
+    if not isinstance(sources, str) or sources not in SOURCES:
+        raise CellError(f"unknown sources {sources!r}: use {', '.join(SOURCES)}")
+    if sources == "separate":
+        nets = [f"S{index}" for index in range(branches)]
+        return nets, nets
+    net = bulk if sources == "bulk" else "S"
+    return [net] * branches, [net]
 
-    def __init__(self, dev="sg13_lv_pmos", w=4, l=1, ratio="1:1", dummies=1, name=None, kit=None):
+
+class Mirror(Cell):
+    """Unit MOS devices in one row, a reference D0 and outputs D1..Dn sharing gate G.
+
+    With sources "common" every branch has source S, with "separate" branch k has its own source Sk, and
+    with "bulk" the sources lie on the bulk net and their track is joined to the tap ring.
+    """
+
+    def __init__(self, dev="sg13_lv_pmos", w=4, l=1, ratio="1:1", dummies=1, sources="common", name=None, kit=None):
         info = device(dev)
         kit = kit or Kit()
         w = size(kit, dev, "w", w)
         l = size(kit, dev, "l", l)
         counts = parse_ratio(ratio)
         dummies = count("dummies", dummies, 0, MAX_DUMMIES)
+        bulk = info["bulk"]
+        branch_sources, tracks = source_nets(sources, len(counts), bulk)
         order, factor = arrangement(counts)
         drains = [f"D{index}" for index in range(len(counts))]
         roles = [DUMMY] * dummies + [drains[branch] for branch in order] + [DUMMY] * dummies
-        name = check_name(name or f"mirror_{info['kind']}_{'_'.join(map(str, counts))}_w{name_part(w)}_l{name_part(l)}")
-        bulk = info["bulk"]
-        nets = {drain: (drain, "G", "S") for drain in drains}
-        layout, pins, pitch = draw_units(kit, name, dev, w, l, [roles], nets, ["G"], "S", drains)
-        spice = netlist(name, drains + ["G", "S", bulk], [roles], nets, bulk, dev, w, l)
+        default = f"mirror_{info['kind']}_{'_'.join(map(str, counts))}_w{name_part(w)}_l{name_part(l)}{SOURCES[sources]}"
+        name = check_name(name or default)
+        nets = {drain: (drain, "G", source) for drain, source in zip(drains, branch_sources)}
+        layout, pins, pitch = draw_units(kit, name, dev, w, l, [roles], nets, ["G"], tracks, drains)
+        ports = drains + ["G"] + [track for track in tracks if track != bulk] + [bulk]
+        spice = netlist(name, ports, [roles], nets, bulk, dev, w, l)
         super().__init__(name, layout, spice, pins)
         self.roles = roles
         self.units = {drain: counts[index] * factor for index, drain in enumerate(drains)}
         self.factor = factor
+        self.sources = sources
         self.pitch = pitch

@@ -117,27 +117,31 @@ class Row:
         self.facing = facing  # +1: straps above and tracks below, -1: the reverse
 
 
-def track_plan(rows, source, drains):
+def track_plan(rows, sources, drains):
     """Metal2 tracks from the top down, each a net and the rows it serves.
 
-    One row has its source track nearest and its drain tracks below. Two rows share the source track
+    One row has its source tracks nearest and its drain tracks below. Two rows share one source track
     between them, and each row has drain tracks of its own, since a drain bar of the upper row and one
     of the lower row can lie at the same x.
     """
     if rows == 1:
-        return [(source, {0})] + [(drain, {0}) for drain in drains]
-    return [(drain, {0}) for drain in drains] + [(source, {0, 1})] + [(drain, {1}) for drain in drains[::-1]]
+        return [(source, {0}) for source in sources] + [(drain, {0}) for drain in drains]
+    return [(drain, {0}) for drain in drains] + [(sources[0], {0, 1})] + [(drain, {1}) for drain in drains[::-1]]
 
 
-def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
+def draw_units(kit, name, dev, w, l, rows, nets, gate_order, sources, drains):
     """Rows of one-finger units with gate straps, Metal2 source and drain tracks, dummies tied to a tap ring.
 
-    rows holds one or two lists of roles; nets maps a role to its (drain, gate, source) nets. The second
-    row, if any, is mirrored in y below the first.
+    rows holds one or two lists of roles; nets maps a role to its (drain, gate, source) nets. sources is
+    one net or a list of nets, each of which gets a source track. A source track on the bulk net carries
+    no label and is joined to both sides of the ring. The second row, if any, is mirrored in y below the first.
     Returns the layout, the pins and the unit pitch.
     """
     info = device(dev)
     bulk = info["bulk"]
+    sources = [sources] if isinstance(sources, str) else list(sources)
+    if len(sources) != 1 and len(rows) != 1:
+        raise CellError(f"separate source tracks ({', '.join(sources)}) need one row of units, not {len(rows)}")
     pieces = run_pcells(kit, {f"{name}_unit": (info["pcell"], {"w": size_text(w), "l": size_text(l), "ng": 1}),
                               **tile_variant(kit, name, info["tap"], RING_WIDTH)})
     layout, top, draw, (unit, tile) = assemble(kit, pieces, name, [f"{name}_unit", f"{name}_tap"])
@@ -149,7 +153,7 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
         raise CellError("the kit's MOS cell is not drawn as expected (Activ from y = 0, bars of equal length)")
     # an even number of grid steps keeps the row's centre on the grid for any count of units
     pitch = grid.even_up(activ.width() + UNIT_GAP)
-    plan = track_plan(len(rows), source, drains)
+    plan = track_plan(len(rows), sources, drains)
     track_span = 2 * TRACK_CLEARANCE + TRACK_WIDTH + (len(plan) - 1) * TRACK_PITCH
     track_ys = [round(-(TRACK_CLEARANCE + TRACK_WIDTH / 2 + index * TRACK_PITCH), 3) for index in range(len(plan))]
     placed = [Row(rows[0], 0.0, 1)]
@@ -201,7 +205,7 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
         low = min(track_low, join_xs.get(net, track_low) - DRAIN_JOIN_PAD)
         high = max(track_high, join_xs.get(net, track_high) + DRAIN_JOIN_PAD)
         draw.rect("Metal2", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
-        if net in labelled:
+        if net in labelled or net == bulk:
             continue
         labelled.add(net)
         box = draw.pin("Metal2", net, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
@@ -290,6 +294,15 @@ def draw_units(kit, name, dev, w, l, rows, nets, gate_order, source, drains):
             draw.rect("Metal1", inner[0] - TIE_OVERLAP, low, max(left), high)
         if right:
             draw.rect("Metal1", min(right), low, inner[2] + TIE_OVERLAP, high)
+
+    # source track on the bulk net, through a via onto each side of the ring
+    for (net, _), y in zip(plan, track_ys):
+        if net != bulk:
+            continue
+        left, right = round(inner[0] - RING_WIDTH / 2, 3), round(inner[2] + RING_WIDTH / 2, 3)
+        draw.rect("Metal2", left - pad, y - TRACK_WIDTH / 2, right + pad, y + TRACK_WIDTH / 2)
+        for x in (left, right):
+            draw.via("Metal1", "Metal2", x, y)
     pins.append(ring_pin)
     return layout, pins, pitch
 

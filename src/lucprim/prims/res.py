@@ -1,6 +1,8 @@
 import itertools
 import math
 import re
+import tomllib
+from collections import Counter
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -24,6 +26,8 @@ MAX_SWITCH_WIDTH = 10.0
 MAX_RESISTORS = 8
 MAX_UNITS = 480  # units in the bank, dummies and trim resistors included
 MAX_TRIM = 5
+MAX_CHAINS = 16  # the side each chain starts on is chosen over all 2^n combinations
+MAX_SWITCHES = 8
 MAX_WIDTH = 10.0
 MAX_LENGTH = 400.0
 MAX_SIDE = 1000.0
@@ -46,6 +50,12 @@ GATE_STRAP_LENGTH = 0.6
 RING_CLEARANCE = 1.0
 RING_WIDTH = 1.0
 TOP, BOTTOM = "top", "bottom"
+GROUND = "VSS"  # unit bulks, dummies and guard ring
+DUMMY = "DUMMY"
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+NETWORK_KEYS = ("dev", "w", "l", "ports", "chains", "switches")
+CHAIN_KEYS = ("name", "units", "first", "last", "resistor")
+SWITCH_KEYS = ("name", "drain", "gate", "source", "w")
 
 
 @dataclass
@@ -72,6 +82,17 @@ class Chain:
     def nodes(self):
         inner = [f"{self.name}_{index}" for index in range(1, self.count)]
         return [self.first, *inner, self.last]
+
+
+@dataclass
+class Switch:
+    """A sg13_lv_nmos switch below the bank; its drain and source join the bottom tracks, its gate is a port."""
+
+    name: str
+    drain: str
+    gate: str
+    source: str
+    width: float
 
 
 def parse_value(text, name="unit"):
@@ -178,13 +199,17 @@ def trim_design(count, bits, step):
 def interleave(counts):
     """Chain indices along the bank, mirror-symmetric about its centre.
 
-    Each chain's even part is spread over both halves; the odd units of several chains take the middle,
+    Each chain's even part is spread over both halves, within a window about the centre whose share of the
+    bank grows with the chain's units, so that the wire between two units of a chain is about as long for
+    every chain, in proportion to the units it joins. The odd units of several chains take the middle,
     the chain with the fewest units nearest the centre, so that its centroid moves least.
     """
+    largest = max(counts)
     keys = []
     for chain, count in enumerate(counts):
         half = count // 2
-        keys += [((step + 0.5) / half, chain) for step in range(half)]
+        window = count / largest
+        keys += [(1 - window * (1 - (step + 0.5) / half), chain) for step in range(half)]
     left = [chain for _, chain in sorted(keys)]
     odd = sorted((chain for chain, count in enumerate(counts) if count % 2), key=lambda chain: (counts[chain], chain))
     middle = []
@@ -221,21 +246,195 @@ def tracks(segments):
     return assigned, len(ends)
 
 
-class Res(Cell):
-    """Equal rppd units in one row with a dummy at each end, interdigitated resistors, an optional NMOS-switched trim."""
 
-    def __init__(self, dev="rppd", unit="5k", series=None, resistors=None, trim=0, step="1%", w=1, name=None, kit=None):
+def read_network(path):
+    """Res's keyword arguments for the network described in a TOML file.
+
+    The file holds the unit (dev, w, l), the ports in order, and arrays of tables chains (name, units, first,
+    last, resistor) and switches (name, drain, gate, source, w).
+    """
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise CellError(f"network {path} cannot be read ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CellError(f"network {path} is not TOML: {error}") from None
+    unknown = [key for key in data if key not in NETWORK_KEYS]
+    if unknown:
+        raise CellError(f"network {path}: unknown key {unknown[0]!r}; the keys are {', '.join(NETWORK_KEYS)}")
+    missing = [key for key in ("w", "l", "ports", "chains") if key not in data]
+    if missing:
+        raise CellError(f"network {path}: no {missing[0]!r} given")
+    arguments = {key: data[key] for key in ("w", "l", "ports")}
+    if "dev" in data:
+        arguments["dev"] = data["dev"]
+    arguments["chains"] = _entries(path, data["chains"], "chains", CHAIN_KEYS)
+    arguments["switches"] = _entries(path, data.get("switches", []), "switches", SWITCH_KEYS)
+    return arguments
+
+
+def _entries(path, items, key, fields):
+    if not isinstance(items, list):
+        raise CellError(f"network {path}: {key} is not an array of tables")
+    entries = []
+    for number, item in enumerate(items, start=1):
+        where = f"network {path}: {key} entry {number}"
+        if not isinstance(item, dict):
+            raise CellError(f"{where} is not a table")
+        unknown = [field for field in item if field not in fields]
+        if unknown:
+            raise CellError(f"{where}: unknown key {unknown[0]!r}; the keys are {', '.join(fields)}")
+        missing = [field for field in fields if field not in item]
+        if missing:
+            raise CellError(f"{where}: no {missing[0]!r} given")
+        entries.append(tuple(item[field] for field in fields))
+    return entries
+
+
+def _identifier(value, what):
+    if not isinstance(value, str) or not IDENTIFIER.fullmatch(value):
+        raise CellError(f"{what} {value!r} is not a plain identifier")
+    return value
+
+
+def _entry(item, kind, fields):
+    if isinstance(item, (str, bytes)) or not isinstance(item, (list, tuple)) or len(item) != len(fields):
+        raise CellError(f"{kind} {item!r} is not ({', '.join(fields)})")
+    return item
+
+
+def network(kit, chains, switches, ports):
+    """The chains, switches and ports of a network given directly, and its resistor names in order of appearance.
+
+    Refused here, before KLayout starts: names given twice, a chain of fewer than one unit, a port that no
+    chain or switch touches, a net other than a port with fewer than two terminals, and a gate that is not
+    a port of its own.
+    """
+    if isinstance(ports, str) or not isinstance(ports, (list, tuple)):
+        raise CellError(f"ports {ports!r} is not a list of net names")
+    ports = [_identifier(port, "port") for port in ports]
+    repeated = [port for port, number in Counter(ports).items() if number > 1]
+    if repeated:
+        raise CellError(f"port {repeated[0]} is given twice")
+    if GROUND not in ports:
+        raise CellError(f"ports: {GROUND}, the net of the unit bulks, the dummies and the guard ring, must be one of them")
+    if isinstance(chains, str) or not isinstance(chains, (list, tuple)) or not chains:
+        raise CellError("a network needs a list of one or more chains")
+    if len(chains) > MAX_CHAINS:
+        raise CellError(f"{len(chains)} chains, more than {MAX_CHAINS}")
+    if isinstance(switches, str) or not isinstance(switches, (list, tuple)):
+        raise CellError(f"switches {switches!r} is not a list")
+    if len(switches) > MAX_SWITCHES:
+        raise CellError(f"{len(switches)} switches, more than {MAX_SWITCHES}")
+
+    # instance names, the dummies' included
+    instances = {f"{DUMMY}_1": "the dummies", f"{DUMMY}_2": "the dummies"}
+
+    def claim(instance, owner):
+        if instance in instances:
+            raise CellError(f"{owner} is given twice" if instances[instance] == owner
+                            else f"{owner} and {instances[instance]} both give instance X{instance}")
+        instances[instance] = owner
+
+    built, resistors, inner = [], [], {}
+    for item in chains:
+        name, count, first, last, resistor = _entry(item, "chain", CHAIN_KEYS)
+        name = _identifier(name, "chain name")
+        if any(chain.name == name for chain in built):
+            raise CellError(f"chain {name} is given twice")
+        if isinstance(count, bool) or not isinstance(count, int):
+            raise CellError(f"chain {name}: units {count!r} is not a whole number")
+        if count < 1:
+            raise CellError(f"chain {name}: {count} units, fewer than 1")
+        first = _identifier(first, f"chain {name}: net")
+        last = _identifier(last, f"chain {name}: net")
+        if first == last:
+            raise CellError(f"chain {name} starts and ends on net {first}")
+        resistor = _identifier(resistor, f"chain {name}: resistor")
+        if resistor not in resistors:
+            resistors.append(resistor)
+        built.append(Chain(name, count, first, last, resistors.index(resistor)))
+    # the count is bounded before the units are named one by one
+    units = sum(chain.count for chain in built) + 2
+    if units > MAX_UNITS:
+        raise CellError(f"{units} units in the bank, dummies included, more than {MAX_UNITS}")
+    for chain in built:
+        for index in range(1, chain.count + 1):
+            claim(f"{chain.name}_{index}", f"chain {chain.name}")
+        inner.update({f"{chain.name}_{index}": chain.name for index in range(1, chain.count)})
+
+    drawn = []
+    for item in switches:
+        name, drain, gate, source, width = _entry(item, "switch", SWITCH_KEYS)
+        name = _identifier(name, "switch name")
+        claim(name, f"switch {name}")
+        drain, gate, source = (_identifier(net, f"switch {name}: net") for net in (drain, gate, source))
+        if drain == source:
+            raise CellError(f"switch {name} has its drain and source on one net, {drain}")
+        try:
+            width = mos_size(kit, SWITCH, "w", width)
+        except CellError as error:
+            raise CellError(f"switch {name}: {error}") from None
+        drawn.append(Switch(name, drain, gate, source, width))
+
+    # terminals of every net
+    terminals = Counter()
+    for chain in built:
+        terminals[chain.first] += 1
+        terminals[chain.last] += 1
+    for switch in drawn:
+        terminals[switch.drain] += 1
+        terminals[switch.source] += 1
+    gates = Counter(switch.gate for switch in drawn)
+    for switch in drawn:
+        if switch.gate not in ports or switch.gate == GROUND:
+            raise CellError(f"switch {switch.name}: gate {switch.gate} is not a port other than {GROUND}")
+        if terminals[switch.gate] or gates[switch.gate] > 1:
+            raise CellError(f"switch {switch.name}: gate {switch.gate} is a terminal of another chain or switch; each gate needs a port of its own")
+    for net in [*terminals, *gates]:
+        if net in inner:
+            raise CellError(f"net {net} is also an inner node of chain {inner[net]}")
+    for port in ports:
+        if port != GROUND and not terminals[port] and not gates[port]:
+            raise CellError(f"port {port} is touched by no chain or switch")
+    for net, count in terminals.items():
+        if net not in ports and count < 2:
+            raise CellError(f"net {net} is neither a port nor shared by two terminals")
+    return built, drawn, ports, resistors
+
+
+class Res(Cell):
+    """Equal rppd units in one row with a dummy at each end, interdigitated resistors and NMOS switches.
+
+    The bank is given by counts (series or resistors, with an optional trim that the primitive designs), or
+    as a network of chains, switches and ports with the unit's w and l.
+    """
+
+    def __init__(self, dev="rppd", unit=None, series=None, resistors=None, trim=0, step=None, w=1, name=None, kit=None,
+                 l=None, chains=None, switches=None, ports=None):
         if dev not in DEVICES:
             raise CellError(f"unknown device {dev}: the res primitive draws {', '.join(DEVICES)}")
         kit = kit or Kit()
+        if chains is not None:
+            given = [key for key, value in (("unit", unit), ("series", series), ("resistors", resistors), ("step", step)) if value is not None]
+            if trim:
+                given.append("trim")
+            if given:
+                raise CellError(f"a network takes the unit length l and its chains and switches; leave out {', '.join(given)}")
+            self._network(kit, dev, w, l, chains, switches or [], ports, name)
+            return
+        given = [key for key, value in (("l", l), ("switches", switches), ("ports", ports)) if value is not None]
+        if given:
+            raise CellError(f"{', '.join(given)} belong to a network, which is given with chains")
         if series is None and resistors is None:
             series = 12
         counts = parse_counts(series, resistors)
-        value = parse_value(unit)
+        value = parse_value("5k" if unit is None else unit)
         width = self._width(kit, dev, w)
         if isinstance(trim, bool) or not isinstance(trim, int) or not 0 <= trim <= MAX_TRIM:
             raise CellError(f"trim {trim!r} is outside 0 to {MAX_TRIM} bits")
-        step = parse_step(step)
+        step = parse_step("1%" if step is None else step)
         length, drawn = unit_length(kit, dev, value, width)
 
         several = len(counts) > 1
@@ -255,12 +454,8 @@ class Res(Cell):
                     chains.append(Chain(f"RT{bit}", least // 2 ** bit, "TAP", f"SW{bit}", index))
             else:
                 chains.append(Chain(label, count, first, last, index))
-        units = sum(chain.count for chain in chains) + 2
-        if units > MAX_UNITS:
-            raise CellError(f"{units} units in the bank, dummies included, more than {MAX_UNITS}")
         pitch = self._pitch(kit, width)
-        if units * pitch + 2 * (RING_CLEARANCE + RING_WIDTH) + 10 > MAX_SIDE:
-            raise CellError(f"{units} units at a {pitch:g} um pitch make the bank wider than {MAX_SIDE:g} um")
+        self._refuse_size(chains, pitch)
 
         order = interleave([chain.count for chain in chains])
         groups = [{position for position, chain in enumerate(chains) if chain.resistor == index} for index in range(len(counts))]
@@ -278,49 +473,108 @@ class Res(Cell):
                 switch_width = round(first_width * 2 ** bit, 3)
                 if switch_width > MAX_SWITCH_WIDTH + 1e-9:
                     raise CellError(f"trim: switch {bit} would be {switch_width:g} um wide, more than {MAX_SWITCH_WIDTH:g} um; use a larger unit or fewer bits")
-                switches.append(mos_size(kit, SWITCH, "w", switch_width))
+                switches.append(Switch(f"MT{bit}", f"SW{bit}", f"TRIM{bit}", ends[0][1], mos_size(kit, SWITCH, "w", switch_width)))
 
         name = check_name(name or "_".join(["res", dev, name_part(value / 1e3) + "k", *map(str, counts)]) + (f"_t{trim}" if trim else ""))
-        self._place_chains(chains, order)
-        self._choose_starts(chains, bool(trim))
-
-        variants = {f"{name}_unit": (DEVICES[dev]["pcell"], {"w": size_text(width), "l": size_text(length), "b": 0})}
-        for bit, switch_width in enumerate(switches):
-            variants[f"{name}_switch{bit}"] = ("nmos", {"w": size_text(switch_width), "l": size_text(SWITCH_LENGTH), "ng": 1})
-        variants.update(tile_variant(kit, name, "ptap1", RING_WIDTH))
-        pieces = run_pcells(kit, variants)
-        parts = [f"{name}_unit", *(f"{name}_switch{bit}" for bit in range(trim)), f"{name}_tap"]
-        layout, top, draw, copies = assemble(kit, pieces, name, parts)
-        unit_cell, switch_cells, tile = copies[0], copies[1:-1], copies[-1]
-
-        pins = self._draw(kit, draw, layout, unit_cell, switch_cells, tile, chains, order, pitch, width, ends, trim)
-        ports = [net for pair in ends for net in pair] + [f"TRIM{bit}" for bit in range(trim)] + ["VSS"]
-        spice = self._netlist(name, ports, chains, dev, width, length, switches, ends)
-        super().__init__(name, layout, spice, pins)
-        self.dev = dev
+        ports = [net for pair in ends for net in pair] + [switch.gate for switch in switches] + [GROUND]
+        self._build(kit, dev, name, width, length, pitch, chains, order, switches, ports)
         self.counts = counts
-        self.chains = chains
-        self.order = ["dummy"] + [chains[index].name for index in order] + ["dummy"]
-        self.width = width
-        self.length = length
         self.value = drawn
-        self.pitch = pitch
         self.trim = design
-        self.switch_widths = switches
         self.report = [f"{name}: unit {dev} w = {width:g} um, l = {length:g} um, {drawn:.1f} Ohm (asked {value:g} Ohm)"]
         if design:
             self.report.append(f"{name}: R1a {design['fixed']} units, R1b {design['inner']} units, trim resistors "
                                + ", ".join(str(design['least'] // 2 ** bit) for bit in range(trim))
                                + f" units, mean step {sum(design['steps']) / len(design['steps']) * 100:.3f} %")
 
+    def _network(self, kit, dev, w, l, chains, switches, ports, name):
+        if name is None:
+            raise CellError("a network needs a cell name")
+        name = check_name(name)
+        width = self._width(kit, dev, w)
+        length = self._length(kit, dev, l)
+        chains, switches, ports, resistors = network(kit, chains, switches, ports)
+        pitch = self._pitch(kit, width)
+        units = self._refuse_size(chains, pitch)
+        if units < 2 * len(switches):
+            raise CellError(f"{len(switches)} switches need at least {2 * len(switches)} units in the bank, dummies included, to lie between unit stubs")
+
+        order = interleave([chain.count for chain in chains])
+        groups = [{position for position, chain in enumerate(chains) if chain.resistor == index} for index in range(len(resistors))]
+        offsets = centroid_offsets(order, groups)
+        worst = max(range(len(resistors)), key=lambda index: abs(offsets[index]))
+        if abs(offsets[worst]) > 1 + 1e-9:
+            raise CellError(f"resistor {resistors[worst]}'s centroid lies {abs(offsets[worst]):.2f} pitches from the bank's centre, more than one")
+
+        self._build(kit, dev, name, width, length, pitch, chains, order, switches, ports)
+        drawn = drawn_value(kit, dev, width, length)
+        self.resistors = resistors
+        self.counts = [sum(chain.count for chain in chains if chain.resistor == index) for index in range(len(resistors))]
+        self.offsets = offsets
+        self.value = drawn
+        self.trim = None
+        self.report = [f"{name}: unit {dev} w = {width:g} um, l = {length:g} um, {drawn:.1f} Ohm"]
+        for resistor, count, offset in zip(resistors, self.counts, offsets):
+            self.report.append(f"{name}: resistor {resistor}, {count} units, centroid {offset:+.3f} pitches from the bank's centre")
+        self.report.append(f"{name}: {units} units at a {pitch:g} um pitch, {self.tracks[TOP]} Metal2 tracks above the bank "
+                           f"and {self.tracks[BOTTOM]} below, cell {self.size[0]:g} x {self.size[1]:g} um")
+
+    def _build(self, kit, dev, name, width, length, pitch, chains, order, switches, ports):
+        """Layout and netlist of placed chains and switches; ports are the subcircuit's, in order."""
+        self._place_chains(chains, order)
+        self._choose_starts(chains, {net for switch in switches for net in (switch.source, switch.drain)})
+
+        variants = {f"{name}_unit": (DEVICES[dev]["pcell"], {"w": size_text(width), "l": size_text(length), "b": 0})}
+        for bit, switch in enumerate(switches):
+            variants[f"{name}_switch{bit}"] = ("nmos", {"w": size_text(switch.width), "l": size_text(SWITCH_LENGTH), "ng": 1})
+        variants.update(tile_variant(kit, name, "ptap1", RING_WIDTH))
+        pieces = run_pcells(kit, variants)
+        parts = [f"{name}_unit", *(f"{name}_switch{bit}" for bit in range(len(switches))), f"{name}_tap"]
+        layout, top, draw, copies = assemble(kit, pieces, name, parts)
+        unit_cell, switch_cells, tile = copies[0], copies[1:-1], copies[-1]
+
+        pins, self.tracks = self._draw(kit, draw, layout, unit_cell, switch_cells, tile, chains, order, pitch, width, switches, ports)
+        spice = self._netlist(name, ports, chains, dev, width, length, switches)
+        super().__init__(name, layout, spice, pins)
+        box = top.dbbox()
+        self.size = (round(box.width(), 3), round(box.height(), 3))
+        self.dev = dev
+        self.chains = chains
+        self.order = ["dummy"] + [chains[index].name for index in order] + ["dummy"]
+        self.width = width
+        self.length = length
+        self.pitch = pitch
+        self.switches = switches
+        self.switch_widths = [switch.width for switch in switches]
+
+    @staticmethod
+    def _refuse_size(chains, pitch):
+        units = sum(chain.count for chain in chains) + 2
+        if units > MAX_UNITS:
+            raise CellError(f"{units} units in the bank, dummies included, more than {MAX_UNITS}")
+        if units * pitch + 2 * (RING_CLEARANCE + RING_WIDTH) + 10 > MAX_SIDE:
+            raise CellError(f"{units} units at a {pitch:g} um pitch make the bank wider than {MAX_SIDE:g} um")
+        return units
+
+    @staticmethod
+    def _length(kit, dev, l):
+        if l is None:
+            raise CellError("a network needs the unit length l in um")
+        return Res._dimension(kit, dev, "l", l, MAX_LENGTH)
+
     @staticmethod
     def _width(kit, dev, w):
-        width = parse_length("w", w)
-        low = float(kit.rules[f"{DEVICES[dev]['pcell']}_minW"].rstrip("u"))
-        if not low - 1e-9 <= width <= MAX_WIDTH + 1e-9:
-            raise CellError(f"w {width:g} um is outside {low:g} to {MAX_WIDTH:g} um")
-        refuse_off_grid(kit, "w", width)
-        return round(width, 3)
+        return Res._dimension(kit, dev, "w", w, MAX_WIDTH)
+
+    @staticmethod
+    def _dimension(kit, dev, key, value, largest):
+        """The unit's l or w in um, between the kit's minimum for the device and largest, and on the grid."""
+        size = parse_length(key, value)
+        low = float(kit.rules[f"{DEVICES[dev]['pcell']}_min{key.upper()}"].rstrip("u"))
+        if not low - 1e-9 <= size <= largest + 1e-9:
+            raise CellError(f"{key} {size:g} um is outside {low:g} to {largest:g} um")
+        refuse_off_grid(kit, key, size)
+        return round(size, 3)
 
     @staticmethod
     def _pitch(kit, width):
@@ -336,27 +590,29 @@ class Res(Cell):
             chains[index].places.append(place)
 
     @staticmethod
-    def _choose_starts(chains, trimmed):
+    def _choose_starts(chains, switched):
         """The side where each chain starts, so that the fewest nets need terminals on both sides.
 
-        The switches lie below the bank, so a switch's drain and source count as bottom terminals.
+        The switches lie below the bank, so the nets of a switch's drain and source (switched) count as bottom
+        terminals. The ground net is left out of the count, since both its sides end on a dummy.
         """
+        other = {TOP: BOTTOM, BOTTOM: TOP}
+
         def both_sided(starts):
             sides = {}
             for chain, start in zip(chains, starts):
                 chain.start = start
-                unit_sides = chain.sides()
-                sides.setdefault(chain.first, set()).add(unit_sides[0][0])
-                sides.setdefault(chain.last, set()).add(unit_sides[-1][1])
-            if trimmed:
-                for net in [chain.last for chain in chains if chain.name.startswith("RT")] + [chains[1].last]:
-                    sides.setdefault(net, set()).add(BOTTOM)
-            return sum(len(value) > 1 for value in sides.values())
+                sides.setdefault(chain.first, set()).add(start)
+                sides.setdefault(chain.last, set()).add(start if chain.count % 2 == 0 else other[start])
+            for net in switched:
+                sides.setdefault(net, set()).add(BOTTOM)
+            return sum(len(value) > 1 for net, value in sides.items() if net != GROUND)
 
         best = min(itertools.product((TOP, BOTTOM), repeat=len(chains)), key=both_sided)
         both_sided(best)
 
-    def _draw(self, kit, draw, layout, unit_cell, switch_cells, tile, chains, order, pitch, width, ends, trim):
+    def _draw(self, kit, draw, layout, unit_cell, switch_cells, tile, chains, order, pitch, width, switches, ports):
+        """Units, tracks, risers, switches and guard ring; returns the pins and the number of tracks on each side."""
         dbu = layout.dbu
 
         def boxes(cell, name, purpose="drawing"):
@@ -386,11 +642,11 @@ class Res(Cell):
         # switches between unit stubs, below the bank
         unit_terminals = {net: list(items) for net, items in terminals.items()}
         switch_places = []
-        if trim:
+        if switches:
             gaps = count - 1
             middle = (gaps - 1) // 2
-            for bit, cell in enumerate(switch_cells):
-                gap = middle - (trim - 1) + 2 * bit
+            for bit, (switch, cell) in enumerate(zip(switches, switch_cells)):
+                gap = middle - (len(switches) - 1) + 2 * bit
                 activ = db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layer("Activ")))).merged().bbox().to_dtype(dbu)
                 bars = sorted(boxes(cell, "Metal1"), key=lambda box: box.left)
                 gate = db.Region(cell.begin_shapes_rec(layout.find_layer(*kit.layer("GatPoly")))).merged().bbox().to_dtype(dbu)
@@ -400,18 +656,28 @@ class Res(Cell):
                 switch_places.append((cell, x, activ, bars, gate))
                 source_x = grid.down(x + bars[0].center().x)
                 drain_x = grid.down(x + bars[1].center().x)
-                terminals.setdefault(ends[0][1], []).append((BOTTOM, source_x))
-                terminals.setdefault(f"SW{bit}", []).append((BOTTOM, drain_x))
+                terminals.setdefault(switch.source, []).append((BOTTOM, source_x))
+                terminals.setdefault(switch.drain, []).append((BOTTOM, drain_x))
+
+        # ground tracks onto the nearer dummy's stub, which runs on to the guard ring
+        ties = {}
+        dummies = (round(xs[0] + centre, 3), round(xs[-1] + centre, 3))
+        for side in (TOP, BOTTOM):
+            side_xs = [x for item_side, x in terminals.get(GROUND, []) if item_side == side]
+            if side_xs:
+                ties[side] = dummies[0] if min(side_xs) - dummies[0] <= dummies[1] - max(side_xs) else dummies[1]
+        for side, x in ties.items():
+            terminals[GROUND].append((side, x))
 
         # risers for nets with terminals on both sides, right of the bank
         right = xs[-1] + width
-        both = sorted((net for net, items in terminals.items() if len({side for side, _ in items}) > 1),
+        both = sorted((net for net, items in terminals.items() if net != GROUND and len({side for side, _ in items}) > 1),
                       key=lambda net: min(x for _, x in terminals[net]))
         risers = {net: round(right + RISER_CLEARANCE + index * RISER_PITCH, 3) for index, net in enumerate(both)}
 
         # tracks
         pad = draw.pad("Metal1", "Metal2")
-        layout_tracks = {}
+        layout_tracks, track_count = {}, {}
         for side in (TOP, BOTTOM):
             segments = []
             for net, items in terminals.items():
@@ -424,7 +690,7 @@ class Res(Cell):
                 if high - low < TRACK_MIN_LENGTH:
                     low, high = grid.span((low + high) / 2, TRACK_MIN_LENGTH)
                 segments.append((net, low, high))
-            assigned, _ = tracks(segments)
+            assigned, track_count[side] = tracks(segments)
             layout_tracks[side] = {net: (index, low, high) for (net, low, high), index in
                                    zip(segments, [assigned[segment[0]] for segment in segments])}
 
@@ -433,9 +699,13 @@ class Res(Cell):
                 return round(pad_top.top + TRACK_CLEARANCE + TRACK_WIDTH / 2 + index * TRACK_PITCH, 3)
             return round(pad_bottom.bottom - TRACK_CLEARANCE - TRACK_WIDTH / 2 - index * TRACK_PITCH, 3)
 
+        # the ground net's pin is the guard ring's; inner nodes of a chain are not named
+        named = {net for chain in chains for net in (chain.first, chain.last)}
+        named |= {net for switch in switches for net in (switch.source, switch.drain)}
+        pinned = {net for net in ports if net in named and net != GROUND}
+        internal = named - set(ports)
         pins = []
         labelled = set()
-        port_names = {net for pair in ends for net in pair}
         for side in (TOP, BOTTOM):
             for net, (index, low, high) in sorted(layout_tracks[side].items()):
                 y = track_y(side, index)
@@ -443,10 +713,10 @@ class Res(Cell):
                 if net in labelled:
                     continue
                 labelled.add(net)
-                if net in port_names:
+                if net in pinned:
                     box = draw.pin("Metal2", net, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
                     pins.append(Pin(net, "Metal2", box, "inout"))
-                elif net == "TAP" or net.startswith("SW"):
+                elif net in internal:
                     # a label without a pin, so that benches can probe the net in the extracted cell
                     draw.label("Metal2", net, grid.down((low + high) / 2), y)
 
@@ -458,6 +728,8 @@ class Res(Cell):
                 edge = pad_top.top if side == TOP else pad_bottom.bottom
                 draw.rect("Metal1", x - STUB_WIDTH / 2, min(edge, y), x + STUB_WIDTH / 2, max(edge, y))
                 draw.via("Metal1", "Metal2", x, y)
+        for side, x in ties.items():
+            draw.via("Metal1", "Metal2", x, track_y(side, layout_tracks[side][GROUND][0]))
 
         # risers
         for net, x in risers.items():
@@ -468,10 +740,10 @@ class Res(Cell):
 
         lowest = min([track_y(BOTTOM, index) for _, (index, _, _) in layout_tracks[BOTTOM].items()] + [pad_bottom.bottom])
         # switches with their bars up to the tracks and their gates down to a strap
-        for bit, (cell, x, activ, bars, gate) in enumerate(switch_places):
+        for switch, (cell, x, activ, bars, gate) in zip(switches, switch_places):
             y0 = round(lowest - TRACK_WIDTH / 2 - SWITCH_CLEARANCE - activ.top, 3)
             draw.place(cell, x, y0)
-            for bar, net in zip(bars, (ends[0][1], f"SW{bit}")):
+            for bar, net in zip(bars, (switch.source, switch.drain)):
                 bar_x = grid.down(x + bar.center().x)
                 y = track_y(BOTTOM, layout_tracks[BOTTOM][net][0])
                 draw.rect("Metal1", x + bar.left, y0 + bar.top, x + bar.right, y)
@@ -483,10 +755,10 @@ class Res(Cell):
             draw.rect("GatPoly", min(gate_left, gate_x - HEAD / 2), head_y - HEAD / 2, max(gate_right, gate_x + HEAD / 2), head_y + HEAD / 2)
             contact = kit.rule("Cnt_a") / 2
             draw.rect("Cont", gate_x - contact, head_y - contact, gate_x + contact, head_y + contact)
-            box = draw.pin("Metal1", f"TRIM{bit}", gate_x - GATE_STRAP_LENGTH / 2, head_y - STUB_WIDTH / 2,
+            box = draw.pin("Metal1", switch.gate, gate_x - GATE_STRAP_LENGTH / 2, head_y - STUB_WIDTH / 2,
                            gate_x + GATE_STRAP_LENGTH / 2, head_y + STUB_WIDTH / 2)
             draw.rect("Metal1", *box)
-            pins.append(Pin(f"TRIM{bit}", "Metal1", box, "input"))
+            pins.append(Pin(switch.gate, "Metal1", box, "input"))
 
         # guard ring, and the dummies tied to it
         inside = draw.cell.dbbox()
@@ -497,19 +769,20 @@ class Res(Cell):
             middle = x + centre
             draw.rect("Metal1", middle - STUB_WIDTH / 2, pad_top.top, middle + STUB_WIDTH / 2, inner[3] + RING_WIDTH / 2)
             draw.rect("Metal1", middle - STUB_WIDTH / 2, inner[1] - RING_WIDTH / 2, middle + STUB_WIDTH / 2, pad_bottom.bottom)
-        return pins
+        return pins, track_count
 
     @staticmethod
-    def _netlist(name, ports, chains, dev, width, length, switches, ends):
+    def _netlist(name, ports, chains, dev, width, length, switches):
         lines = [f".subckt {name} {' '.join(ports)}"]
         size = f"w={size_text(width)} l={size_text(length)}"
         for chain in chains:
             nodes = chain.nodes()
             for index in range(chain.count):
-                lines.append(f"X{chain.name}_{index + 1} {nodes[index]} {nodes[index + 1]} VSS {dev} {size}")
-        for bit, switch_width in enumerate(switches):
-            lines.append(f"XMT{bit} SW{bit} TRIM{bit} {ends[0][1]} VSS {SWITCH} w={size_text(switch_width)} l={size_text(SWITCH_LENGTH)} ng=1")
+                lines.append(f"X{chain.name}_{index + 1} {nodes[index]} {nodes[index + 1]} {GROUND} {dev} {size}")
+        for switch in switches:
+            lines.append(f"X{switch.name} {switch.drain} {switch.gate} {switch.source} {GROUND} {SWITCH} "
+                         f"w={size_text(switch.width)} l={size_text(SWITCH_LENGTH)} ng=1")
         for index in (1, 2):
-            lines.append(f"XDUMMY_{index} VSS VSS VSS {dev} {size}")
+            lines.append(f"X{DUMMY}_{index} {GROUND} {GROUND} {GROUND} {dev} {size}")
         lines.append(f".ends {name}")
         return "\n".join(lines) + "\n"
