@@ -25,12 +25,15 @@ CAP_CELLS := $(CAP_RING_CELLS) $(CAP_BARE_CELLS)
 MOS_CELLS := mos_pmos_4_w10_l2
 PRIMS := $(NPN_CELLS) $(RING_CELLS) $(MIRROR_CELLS) $(PAIR_CELLS) $(RES_CELLS) $(CAP_CELLS) $(MOS_CELLS)
 OTA_CELLS := ota_a1 ota_a2
+GROUP_CELLS := bandgap_npn bandgap_res bandgap_src bandgap_copy
 
-.PHONY: prims ota ota-pictures bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-offsets study-switch-ron startup-check study-crossings clean
+.PHONY: prims ota ota-pictures groups group-pictures check-groups bandgap test unit check-geometry check-rules signoff trim-table study-ota-null bench study-cp-mirror study-finger-width hand-model bandgap-ib vref-plot study-npn-mc study-noise mc study-mirror-mc study-offsets study-switch-ron startup-check study-crossings clean
 
 prims: $(PRIMS:%=$(BUILD)/%.gds)
 
 ota: $(OTA_CELLS:%=$(BUILD)/%.gds)
+
+groups: $(GROUP_CELLS:%=$(BUILD)/%.gds)
 
 $(VENV)/installed: $(SOURCES)
 	test -x $(PY) || $(PYTHON) -m venv $(VENV)
@@ -98,6 +101,9 @@ $(BUILD)/mos_pmos_4_w10_l2.gds: $(VENV)/installed
 $(BUILD)/ota_%.gds: designs/ota/layout.py $(VENV)/installed
 	$(PY) designs/ota/layout.py ota_$* --out $(BUILD)
 
+$(BUILD)/bandgap_%.gds: designs/bandgap/groups.py designs/bandgap/bandgap_res.toml $(VENV)/installed
+	$(PY) designs/bandgap/groups.py bandgap_$* --out $(BUILD)
+
 check-geometry: prims
 	for cell in $(CENTROID_CELLS); do $(LUC) check npn $(BUILD)/$$cell.gds; done
 	$(LUC) check ring $(BUILD)/ring_vss.gds --box 0,0,20,20 --net VSS
@@ -110,9 +116,19 @@ check-geometry: prims
 	for cell in $(CAP_BARE_CELLS); do $(LUC) check cap $(BUILD)/$$cell.gds --bare; done
 	$(LUC) check grid $(PRIMS:%=$(BUILD)/%.gds)
 
-# margins to LU.b and the wide-metal spacing rules on every primitive cell and both amplifiers
-check-rules: prims ota
-	$(LUC) check rules $(PRIMS:%=$(BUILD)/%.gds) $(OTA_CELLS:%=$(BUILD)/%.gds)
+# margins to LU.b and the wide-metal spacing rules on every primitive cell, both amplifiers and the groups
+check-rules: prims ota groups
+	$(LUC) check rules $(PRIMS:%=$(BUILD)/%.gds) $(OTA_CELLS:%=$(BUILD)/%.gds) $(GROUP_CELLS:%=$(BUILD)/%.gds)
+
+# the bandgap's groups: the npn centroid, dummies and guard ring, the resistor centroids and the mirror rows
+check-groups: groups
+	$(LUC) check npn $(BUILD)/bandgap_npn.gds --q1 VSS_Q1 --q2 VE2
+	$(LUC) check res $(BUILD)/bandgap_res.gds --resistor R1=VE2,VSS_R1 --resistor R2=VREF,VSS_R2 --resistor R4=VR4,VSS \
+	  --resistor RS4=VDD,VS4 --resistor RS5=VDD,VS5
+	$(LUC) check mirror $(BUILD)/bandgap_src.gds --reference VX2 --outputs VX1,VREF,IPTAT,NB,DET
+	$(LUC) check mirror $(BUILD)/bandgap_copy.gds --reference VR4 --outputs VREF
+	$(LUC) check ring $(BUILD)/bandgap_src.gds --net VDD
+	$(LUC) check ring $(BUILD)/bandgap_copy.gds --net VDD
 
 unit: $(VENV)/installed
 	$(PY) -m pytest -q
@@ -120,8 +136,9 @@ unit: $(VENV)/installed
 signoff: prims
 	signoff run signoff/primitives.toml
 
-# the bandgap has no layout yet, so its sign-off holds the schematic to the rows; the amplifiers have theirs
-bandgap: prims ota
+# the bandgap has no top cell yet, so its sign-off holds the schematic to the rows; the amplifiers and the
+# groups have their layouts
+bandgap: prims ota groups
 	signoff run signoff/bandgap.toml
 
 trim-table:
@@ -133,9 +150,16 @@ study-ota-null:
 
 # the pictures of doc/ota.md, rendered from the amplifiers' GDS with the kit's layer colours
 ota-pictures: ota
-	for cell in $(OTA_CELLS); do $(PY) designs/ota/picture.py $(BUILD)/$$cell.gds doc/figures/$$cell.png; done
+	for cell in $(OTA_CELLS); do $(PY) designs/picture.py $(BUILD)/$$cell.gds doc/figures/$$cell.png; done
 
-test: prims unit check-geometry check-rules signoff bandgap
+# the pictures of doc/bandgap_layout.md, rendered in the same way from the groups' GDS
+group-pictures: groups
+	$(PY) designs/picture.py $(BUILD)/bandgap_npn.gds doc/figures/bandgap_npn.png --width 900 --height 900
+	$(PY) designs/picture.py $(BUILD)/bandgap_res.gds doc/figures/bandgap_res.png --width 1600 --height 220
+	$(PY) designs/picture.py $(BUILD)/bandgap_src.gds doc/figures/bandgap_src.png --width 1600 --height 260
+	$(PY) designs/picture.py $(BUILD)/bandgap_copy.gds doc/figures/bandgap_copy.png --width 1400 --height 320
+
+test: prims unit check-geometry check-groups check-rules signoff bandgap
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -160,10 +160,32 @@ def test_resistors_from_the_netlists(design):
 def test_r1_against_the_trim_formula():
     # R1(k) = Ru (3 + 2 / (1 + k/24)) with ideal switches: R1B's 2 units against 48, 24 and 12 units
     # that add k/48 of a unit's conductance, so 1 / (1/2 + k/48) = 48 / (24 + k)
-    trim, header = hand.netlist_cell(ROOT / "designs" / "bandgap" / "bandgap_r1.spice", "bandgap_r1")
+    resistors, _ = hand.netlist_cell(ROOT / "designs" / "bandgap" / "bandgap_res.spice", "bandgap_res")
     for code in range(8):
-        units = hand.unit_resistance(trim, "TOP", "BOTTOM", "x", hand.trim_nets(code))
+        units = hand.unit_resistance(resistors, "VE2", "VSS_R1", hand.R1_PREFIXES, hand.trim_nets(code))
         assert units == 3 + sp.Rational(48, 24 + code), code
+
+
+GROUP = ".subckt bandgap_res TOP BOTTOM VSS\nXR1_1 TOP MID VSS rppd w=1u l=19u\nXR1_2 MID BOTTOM VSS rppd\n+ w=1u l=19u\n.ends bandgap_res\n"
+
+
+def test_flatten_gives_a_group_the_instances_nets(tmp_path):
+    (tmp_path / "bandgap_res.spice").write_text(GROUP)
+    top = [["XRES", "VE2", "VSS", "VSS", "bandgap_res"], ["XA1", "VX2", "VX1", "VBP", "ota_a1"]]
+    assert hand.flatten(top, tmp_path, "top") == [["XR1_1", "VE2", "XRES.MID", "VSS", "rppd", "w=1u", "l=19u"],
+                                                  ["XR1_2", "XRES.MID", "VSS", "VSS", "rppd", "w=1u", "l=19u"],
+                                                  ["XA1", "VX2", "VX1", "VBP", "ota_a1"]]
+
+
+def test_flatten_refuses_an_instance_of_the_wrong_width(tmp_path):
+    (tmp_path / "bandgap_res.spice").write_text(GROUP)
+    with pytest.raises(hand.HandModelError, match="top: XRES has 2 nodes, but bandgap_res has 3 ports"):
+        hand.flatten([["XRES", "VE2", "VSS", "bandgap_res"]], tmp_path, "top")
+
+
+def test_flatten_needs_the_group_file(tmp_path):
+    with pytest.raises(hand.ModelCardError, match=r"cannot read .*bandgap_npn\.spice"):
+        hand.flatten([["XNPN", "VX1", "VSS", "VX2", "VE2", "VSS", "bandgap_npn"]], tmp_path, "top")
 
 
 def test_unit_in_parallel_with_a_string():

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from helpers import load_script
+from helpers import assert_refused, figures, load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "designs" / "bandgap" / "loop.py"
@@ -39,31 +39,15 @@ def corner(tmp_path):
                 SIGNOFF_PROCESS="tt", SIGNOFF_SEED="")
 
 
-def run_loop(variables, cell, bench, *probes, netlist=None):
+def run_loop(variables, cell, bench, *probes, netlist=None, loads=()):
     if netlist:
         variables = dict(variables, SIGNOFF_NETLIST=str(CASES / netlist))
     command = [sys.executable, str(SCRIPT), "--cell", cell, "--bench", str(CASES / bench)]
     for probe in probes:
         command += ["--probe", probe]
+    for load in loads:
+        command += ["--load", load]
     return subprocess.run(command, cwd=ROOT, env=variables, capture_output=True, text=True, timeout=120)
-
-
-def figures(run):
-    assert run.returncode == 0, run.stderr
-    found = {}
-    for line in run.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match, f"stdout holds a line that is no figure: {line!r}"
-        found[match[1]] = float(match[2])
-    return found
-
-
-def assert_refused(run, problem):
-    assert run.returncode != 0
-    assert run.stdout == ""
-    lines = run.stderr.splitlines()
-    assert len(lines) == 1, run.stderr
-    assert problem in lines[0]
 
 
 def two_pole_loop(t0, first_pole_hz, second_pole_hz):
@@ -182,10 +166,46 @@ def test_loop_below_unity(corner):
 
 @pytest.mark.parametrize("probe, problem", [
     ("pm_deg=NOSUCH", "NOSUCH is no net of loop_normal"),
-    ("pm_deg=NA", "no MOS gate of loop_normal"),
+    ("pm_deg=NA", "no MOS gate and no load of loop_normal"),
 ])
 def test_net_refused(corner, probe, problem):
     assert_refused(run_loop(corner, "loop_normal", "bench_normal.sp", probe), problem)
+
+
+def grouped_follower(folder):
+    """cells.spice with loop A's follower in loop_normal moved into a subcircuit whose gate is its middle port."""
+    text = (CASES / "cells.spice").read_text()
+    grouped = text.replace("XMA DA VA SA SA sg13_lv_pmos w=2u l=1u ng=1\n", "XFA DA VA SA follower\n", 1)
+    assert grouped != text
+    grouped += "\n.subckt follower D G S\nXM D G S S sg13_lv_pmos w=2u l=1u ng=1\n.ends follower\n"
+    (folder / "grouped.spice").write_text(grouped)
+    return folder / "grouped.spice"
+
+
+def test_load_against_hand_calculation(corner, tmp_path):
+    netlist = grouped_follower(tmp_path)
+    found = figures(run_loop(corner, "loop_normal", "bench_normal.sp", "pm_deg=VA", netlist=netlist,
+                             loads=["follower:G"]))
+    crossover, margin = two_pole_loop(*LOOP_A)
+    assert found["pm_deg"] == pytest.approx(margin, abs=0.5)
+    assert found["pm_deg_fc_khz"] == pytest.approx(crossover / 1e3, rel=0.01)
+    assert "XFA DA VA_loopg SA follower\n" in (Path(corner["SIGNOFF_DIR"]) / "loop_cells.spice").read_text()
+
+
+@pytest.mark.parametrize("loads, problem", [
+    ([], "no MOS gate and no load of loop_normal"),
+    (["follower:S"], "no MOS gate and no load of loop_normal"),
+    (["follower:X"], "--load follower:X: .subckt follower in"),
+    (["buffer:G"], "holds no .subckt buffer"),
+    (["follower"], "'follower' is not CELL:PORT"),
+    (["follower:"], "'follower:' is not CELL:PORT"),
+    ([":G"], "':G' is not CELL:PORT"),
+    (["follower:G:S"], "'follower:G:S' is not CELL:PORT"),
+])
+def test_load_refused(corner, tmp_path, loads, problem):
+    netlist = grouped_follower(tmp_path)
+    assert_refused(run_loop(corner, "loop_normal", "bench_normal.sp", "pm_deg=VA", netlist=netlist, loads=loads),
+                   problem)
 
 
 @pytest.mark.parametrize("netlist, problem", [
@@ -241,6 +261,75 @@ CP VBP VSS 1f
 def test_netlist_short_m_line():
     with pytest.raises(loop.LoopError, match="MP1 has 3 nodes and a model"):
         loop.probe_netlist(NETLIST.replace("MP1 OUT vbp VDD VDD", "MP1 OUT vbp VDD"), "top", [loop.Probe("pm_deg", "VBP")], "test")
+
+
+GROUPED = """\
+.subckt top VDD VSS OUT
+XSRC N1 N2 vbp VDD sources
+XCOPY VBP4
++ N3 VDD COPIES
+XMN1 OUT VBP VSS VSS sg13_lv_nmos w=1u l=1u
+XA1 N1 VBP VDD VSS amplifier
+XA2 VBP VBP4 VDD VSS amplifier
+.ends top
+.subckt sources OUT1 OUT2 G S
+XM1 OUT1 G S S sg13_lv_pmos w=1u l=1u
+XM2 OUT2 G S S sg13_lv_pmos w=1u l=1u
+.ends sources
+.SUBCKT Copies G D S
+XM1 D G S S sg13_lv_pmos w=1u l=1u
+.ENDS Copies
+.subckt amplifier IN OUT VDD VSS
+.ends amplifier
+"""
+
+
+def grouped_probes():
+    return [loop.Probe("pm_deg", "VBP"), loop.Probe("pm_a2_deg", "vbp4")]
+
+
+@pytest.mark.parametrize("loads", [
+    [loop.Load("sources", "G"), loop.Load("copies", "g"), loop.Load("amplifier", "IN")],
+    [loop.Load("amplifier", "IN"), loop.Load("COPIES", "G"), loop.Load("sources", "g")],
+])
+def test_loads_moved(loads):
+    """XSRC's gate port is the third of four, and XA1's OUT on VBP is no load, while XA2's IN is."""
+    cells, port_count = loop.probe_netlist(GROUPED, "top", grouped_probes(), "test", loads)
+    assert port_count == 3
+    assert cells == """\
+.subckt top VDD VSS OUT vbp vbp_loopg VBP4 VBP4_loopg
+XSRC N1 N2 vbp_loopg VDD sources
+XCOPY VBP4_loopg N3 VDD COPIES
+XMN1 OUT vbp_loopg VSS VSS sg13_lv_nmos w=1u l=1u
+XA1 N1 VBP VDD VSS amplifier
+XA2 vbp_loopg VBP4 VDD VSS amplifier
+.ends top
+""" + GROUPED.split(".ends top\n")[1]
+
+
+def test_load_beside_mos_gate():
+    """Without a load on VBP the MOS gate alone moves, and without either the probe is refused."""
+    cells, _ = loop.probe_netlist(GROUPED, "top", [loop.Probe("pm_deg", "VBP")], "test", [loop.Load("copies", "G")])
+    assert "XSRC N1 N2 vbp VDD sources\n" in cells
+    assert "XMN1 OUT vbp_loopg VSS VSS sg13_lv_nmos w=1u l=1u\n" in cells
+    without = GROUPED.replace("XMN1 OUT VBP VSS VSS sg13_lv_nmos w=1u l=1u\n", "")
+    with pytest.raises(loop.LoopError, match="no MOS gate and no load of top in test is on vbp"):
+        loop.probe_netlist(without, "top", [loop.Probe("pm_deg", "VBP")], "test", [loop.Load("copies", "G")])
+
+
+@pytest.mark.parametrize("netlist, load, problem", [
+    (GROUPED, loop.Load("mirror", "G"), "--load mirror:G: test holds no .subckt mirror"),
+    (GROUPED, loop.Load("sources", "D"), "--load sources:D: .subckt sources in test has no port D"),
+    (GROUPED.replace(".subckt sources OUT1 OUT2 G S", ".subckt sources OUT1 G G S"), loop.Load("sources", "G"),
+     ".subckt sources in test has 2 ports named G"),
+    (GROUPED.replace("XSRC N1 N2 vbp VDD sources", "XSRC N1 vbp VDD sources"), loop.Load("sources", "G"),
+     "test: XSRC has 3 nodes, but sources has 4 ports"),
+    (GROUPED.replace("XSRC N1 N2 vbp VDD sources", "XSRC N1 N2 N3 vbp VDD sources"), loop.Load("sources", "G"),
+     "test: XSRC has 5 nodes, but sources has 4 ports"),
+])
+def test_load_netlist_refused(netlist, load, problem):
+    with pytest.raises(loop.LoopError, match=re.escape(problem)):
+        loop.probe_netlist(netlist, "top", grouped_probes(), "test", [load])
 
 
 GRID = [10 ** (step / 40) for step in range(9 * 40 + 1)]

@@ -35,6 +35,22 @@ def test_groups_split_sources_and_leave_out_device_totals():
     assert figures["total_uvrms"] == pytest.approx(math.sqrt(130))
 
 
+@pytest.mark.parametrize("device, group", [
+    ("n.xdut.xsrc.xmp2_2.nsg13_lv_pmos", "vbp_core"),
+    ("n.xdut.xsrc.xmp7_1.nsg13_lv_pmos", "vbp_copies"),
+    ("n.xdut.xcopy.xmp5_3.nsg13_lv_pmos", "vbp4_sources"),
+    ("n.xdut.xres.xrs4_17.nr1", "vbp4_degeneration"),
+    ("n.xdut.xres.xr1b_2.nr1", "r1"),
+    ("n.xdut.xres.xrt0_48.nr1", "r1"),
+    ("n.xdut.xres.xmt2.nsg13_lv_nmos", "r1"),
+    ("n.xdut.xres.xr4_38.nr1", "r4"),
+    ("q.xdut.xnpn.xq1_25.qnpn13g2", "npn"),
+    ("n.xdut.xmn1_1.nsg13_lv_nmos", "other"),
+])
+def test_devices_of_the_group_cells_find_their_group(device, group):
+    assert noise_study.group_of(device) == group
+
+
 @pytest.mark.parametrize("case", ["larger_first", "larger_last"])
 def test_table_puts_the_larger_contributor_first(case):
     figures = noise_study.groups(CASES / case)
@@ -140,15 +156,28 @@ def test_faults_are_told_from_figures():
 
 
 def test_resize_changes_only_the_named_settings():
-    committed = (ROOT / "designs" / "bandgap" / "bandgap.spice").read_text()
-    resized = noise_study.resize(committed, "XMP1", {"w": "9.3u", "l": "9.3u"})
+    committed = (ROOT / "designs" / "bandgap" / "bandgap_src.spice").read_text()
+    resized = noise_study.resize(committed, "XMP1_1", {"w": "4.65u", "l": "9.3u"})
     changed = [(old, new) for old, new in zip(committed.splitlines(), resized.splitlines()) if old != new]
-    assert changed == [("XMP1 VX1 VBP VDD VDD sg13_lv_pmos w=6.6u l=6.6u ng=1",
-                        "XMP1 VX1 VBP VDD VDD sg13_lv_pmos w=9.3u l=9.3u ng=1")]
+    assert changed == [("XMP1_1 VX1 VBP VDD VDD sg13_lv_pmos w=3.3u l=6.6u ng=1",
+                        "XMP1_1 VX1 VBP VDD VDD sg13_lv_pmos w=4.65u l=9.3u ng=1")]
     with pytest.raises(noise_study.StudyError, match="no instance XMP9"):
         noise_study.resize(committed, "XMP9", {"w": "9u"})
-    with pytest.raises(noise_study.StudyError, match="XMP1 holds 0 settings of nf"):
-        noise_study.resize(committed, "XMP1", {"nf": "2"})
+    with pytest.raises(noise_study.StudyError, match="XMP1_1 holds 0 settings of nf"):
+        noise_study.resize(committed, "XMP1_1", {"nf": "2"})
+
+
+def test_variants_find_each_source_in_its_cell():
+    cells = noise_study.committed_cells()
+    assert noise_study.holder(cells, "XMP1_2") == "bandgap_src"
+    assert noise_study.holder(cells, "XMP5_4") == "bandgap_copy"
+    resized = noise_study.resized_cells("vbp_9um", cells)
+    assert [name for name in cells if resized[name] != cells[name]] == ["bandgap_src"]
+    assert "XMP8_2 DET VBP VDD VDD sg13_lv_pmos w=4.65u l=9.3u ng=1" in resized["bandgap_src"].splitlines()
+    with pytest.raises(noise_study.StudyError, match="no instance XMP1$"):
+        noise_study.holder(cells, "XMP1")
+    with pytest.raises(noise_study.StudyError, match="XMP4_1 stands in bandgap_copy and spare"):
+        noise_study.holder({**cells, "spare": "XMP4_1 A B C D sg13_lv_pmos w=1u l=1u\n"}, "XMP4_1")
 
 
 @pytest.mark.parametrize("variant, area", [
@@ -161,9 +190,9 @@ def test_added_gate_area(variant, area):
 
 
 def test_gate_area_needs_both_sizes():
-    committed = (ROOT / "designs" / "bandgap" / "bandgap.spice").read_text()
-    with pytest.raises(noise_study.StudyError, match="XMP1: a variant sets w and l, not w"):
-        noise_study.gate_area(committed, "XMP1", {"w": "9u"})
+    committed = (ROOT / "designs" / "bandgap" / "bandgap_src.spice").read_text()
+    with pytest.raises(noise_study.StudyError, match="XMP1_1: a variant sets w and l, not w"):
+        noise_study.gate_area(committed, "XMP1_1", {"w": "9u"})
 
 
 def test_limits_come_from_the_signoff_rows():

@@ -98,6 +98,54 @@ def test_degeneration_of_the_round_netlist():
     assert network == offsets_report.Degeneration(4, 1.0, 16.0)
 
 
+def grouped(folder, beside=True):
+    """The round netlist with its degeneration moved into a bandgap_res cell, beside it or in the same file."""
+    lines = (CASES / "round.spice").read_text().splitlines(True)
+    end = lines.index(".ends bandgap\n")
+    units = [line for line in lines[:end] if line.startswith(("XRS", "+"))]
+    top = [line for line in lines if line not in units]
+    top.insert(top.index(".ends bandgap\n"), "XRES VDD VS4 VS5 VSS bandgap_res\n")
+    group = [".subckt bandgap_res VDD VS4 VS5 VSS\n", *units, ".ends bandgap_res\n"]
+    netlist = folder / "bandgap.spice"
+    if beside:
+        netlist.write_text("".join(top))
+        (folder / "bandgap_res.spice").write_text("".join(group))
+    else:
+        netlist.write_text("".join(top + group))
+    return netlist
+
+
+@pytest.mark.parametrize("beside", [True, False])
+def test_degeneration_in_a_group_cell(tmp_path, beside):
+    netlist = grouped(tmp_path, beside)
+    assert "XRS4_1" not in netlist.read_text().split(".subckt bandgap_res")[0]
+    assert offsets_report.read_degeneration(netlist) == offsets_report.Degeneration(4, 1.0, 16.0)
+
+
+def test_degeneration_of_the_design():
+    network = offsets_report.read_degeneration(ROOT / "designs" / "bandgap" / "bandgap.spice")
+    assert network == offsets_report.Degeneration(32, 1.0, 19.0)
+
+
+def test_a_missing_group_cell_fails(tmp_path):
+    (grouped(tmp_path).parent / "bandgap_res.spice").unlink()
+    with pytest.raises(offsets_report.FigureError, match=r"cannot read the group cell bandgap_res .*bandgap_res\.spice"):
+        offsets_report.read_degeneration(tmp_path / "bandgap.spice")
+
+
+def test_a_group_file_without_its_cell_fails(tmp_path):
+    edit(grouped(tmp_path).parent / "bandgap_res.spice", "bandgap_res VDD", "bandgap_other VDD")
+    with pytest.raises(offsets_report.FigureError, match=r"bandgap_res\.spice: no '\.subckt bandgap_res'"):
+        offsets_report.read_degeneration(tmp_path / "bandgap.spice")
+
+
+def test_a_unit_in_a_group_cell_is_checked(tmp_path):
+    edit(grouped(tmp_path).parent / "bandgap_res.spice", "XRS5_1 VDD RS5_1 VSS rppd w=1u l=16u",
+         "XRS5_1 VDD RS5_1 VSS rppd w=1u l=16um")
+    with pytest.raises(offsets_report.FigureError, match=r"bandgap_res\.spice, XRS5_1 l: '16um' is not a length"):
+        offsets_report.read_degeneration(tmp_path / "bandgap.spice")
+
+
 # three samples of the present design (build/scratch/runs/base/off_tt); the hand figures follow from the
 # means of the printed figures, worked out apart from the script
 def test_present_design(capsys):

@@ -7,8 +7,11 @@ ROOT = Path(__file__).resolve().parents[1]
 BANDGAP = ROOT / "designs" / "bandgap"
 STARTUP = BANDGAP / "startup.sp"
 # instance paths of the subcircuits inside the bandgap, as the decks name them
-INSTANCES = {"bandgap": ["xdut"], "ota_a1": ["xdut.xa1"], "ota_a2": ["xdut.xa2"], "bandgap_r1": ["xdut.xr1"]}
-NETLISTS = [ROOT / "designs" / "ota" / "ota_a1.spice", ROOT / "designs" / "ota" / "ota_a2.spice", BANDGAP / "bandgap_r1.spice", BANDGAP / "bandgap.spice"]
+INSTANCES = {"bandgap": ["xdut"], "ota_a1": ["xdut.xa1"], "ota_a2": ["xdut.xa2"], "bandgap_src": ["xdut.xsrc"],
+             "bandgap_copy": ["xdut.xcopy"], "bandgap_npn": ["xdut.xnpn"], "bandgap_res": ["xdut.xres"]}
+NETLISTS = [ROOT / "designs" / "ota" / "ota_a1.spice", ROOT / "designs" / "ota" / "ota_a2.spice",
+            *(BANDGAP / f"{cell}.spice" for cell in ("bandgap_src", "bandgap_copy", "bandgap_npn", "bandgap_res")),
+            BANDGAP / "bandgap.spice"]
 # nets that a source drives in every bench
 DRIVEN = {"vdd", "vss", "trim0", "trim1", "trim2"}
 

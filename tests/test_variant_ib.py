@@ -18,13 +18,22 @@ def instances(text, pattern):
     return [line for line in text.splitlines() if re.match(pattern, line)]
 
 
+def plain():
+    return (DESIGN / "bandgap.spice").read_text()
+
+
+def npn():
+    return (DESIGN / "bandgap_npn.spice").read_text()
+
+
 def test_committed_netlist_is_the_generators_output():
-    generated = variant_ib.variant((DESIGN / "bandgap.spice").read_text())
+    generated = variant_ib.variant(plain(), npn())
     assert (DESIGN / "bandgap_ib.spice").read_text() == generated
 
 
 def test_every_base_goes_through_its_resistor():
-    text = variant_ib.variant((DESIGN / "bandgap.spice").read_text())
+    text = variant_ib.variant(plain(), npn())
+    assert not instances(text, r"X\S+ .* bandgap_npn$")
     assert len(instances(text, r"XQ1_\d+ VX1 VB1 VSS VSS npn13G2")) == 25
     assert len(instances(text, r"XQ2_\d+ VX2 VB2 VE2 VSS npn13G2")) == 200
     assert not instances(text, r"XQ[12]_\d+ (VX1 VX1|VX2 VX2)")
@@ -33,7 +42,7 @@ def test_every_base_goes_through_its_resistor():
 
 
 def test_resistor_chains_run_from_collector_to_base():
-    text = variant_ib.variant((DESIGN / "bandgap.spice").read_text(), rb1_units=3, rb2_units=2)
+    text = variant_ib.variant(plain(), npn(), rb1_units=3, rb2_units=2)
     assert instances(text, r"XRB1_\d+ ") == [
         "XRB1_1 VX1 RB1_1 VSS rhigh w=0.5u l=17u",
         "XRB1_2 RB1_1 RB1_2 VSS rhigh w=0.5u l=17u",
@@ -46,33 +55,58 @@ def test_resistor_chains_run_from_collector_to_base():
 
 
 def test_r1_and_r2_gain_their_units():
-    text = variant_ib.variant((DESIGN / "bandgap.spice").read_text())
-    assert instances(text, r"XR1 ") == ["XR1 R1S VSS TRIM0 TRIM1 TRIM2 VSS bandgap_r1"]
+    text = variant_ib.variant(plain(), npn())
+    # R1's port of the resistor group moves to R1S and R2's bottom port to the foot
+    assert instances(text, r"XRES ") == ["XRES R1S VSS VREF R2_FOOT VR4 VDD VS4 VS5 TRIM0 TRIM1 TRIM2 VSS bandgap_res"]
     assert len(instances(text, r"XR1S_\d+ VE2 R1S VSS rppd")) == variant_ib.R1_SERIES_UNITS
-    # both ends of the plain block's R2 on VSS, the single unit and the string of four, move to the foot
-    assert instances(text, r"XR2_F[15] ") == ["XR2_F1 R2F R2_FOOT VSS rppd w=1u l=19u",
-                                              "XR2_F5 R2F_4 R2_FOOT VSS rppd w=1u l=19u"]
-    on_vss = [line for line in instances(text, r"XR2_\w+ ") if "VSS" in line.split()[1:3]]
-    assert on_vss == [f"XR2_FOOT_{unit} R2_FOOT VSS VSS rppd w=1u l=19u"
-                      for unit in range(1, variant_ib.R2_FOOT_UNITS + 1)]
+    assert instances(text, r"XR2_\w+ ") == [f"XR2_FOOT_{unit} R2_FOOT VSS VSS rppd w=1u l=19u"
+                                            for unit in range(1, variant_ib.R2_FOOT_UNITS + 1)]
 
 
-def test_r2_is_the_plain_one_and_its_foot(tmp_path):
+@pytest.fixture
+def flat(tmp_path):
     netlist = tmp_path / "bandgap_ib.spice"
-    netlist.write_text(variant_ib.variant((DESIGN / "bandgap.spice").read_text()))
+    netlist.write_text(variant_ib.variant(plain(), npn()))
     cell, _ = hand.netlist_cell(netlist, "bandgap")
+    return hand.flatten(cell, DESIGN, str(netlist))
+
+
+def test_r2_is_the_plain_one_and_its_foot(flat):
     # the plain block's 21 + 1 * 4 / (1 + 4) = 109/5 units, then 3 in parallel: 109/5 + 1/3 = 332/15
-    assert hand.unit_resistance(cell, "VREF", "VSS", "XR2_") == hand.sp.Rational(332, 15)
+    assert hand.unit_resistance(flat, "VREF", "VSS", "XR2_") == hand.sp.Rational(332, 15)
 
 
-def test_a_plain_netlist_missing_a_device_fails():
-    plain = (DESIGN / "bandgap.spice").read_text()
+def test_r1_is_the_plain_one_and_its_series_units(flat):
+    # at code 4 the plain block's 33/7 units, then 3 in parallel: 33/7 + 1/3 = 106/21
+    prefixes = (*hand.R1_PREFIXES, "XR1S_")
+    assert hand.unit_resistance(flat, "VE2", "VSS", prefixes, hand.trim_nets(4)) == hand.sp.Rational(106, 21)
+
+
+@pytest.mark.parametrize("netlist, old, new", [
+    ("npn", "XQ2_200 VX2 VX2 VE2 VSS npn13G2 Nx=1\n", ""),
+    ("npn", "XQ1_1 VX1 VX1 VSS_Q1", "XQ1_1 VX1 VB VSS_Q1"),
+    ("npn", "XQ1_2 VX1 VX1 VSS_Q1 VSS npn13G2", "XQ1_2 VX1 VX1 VSS_Q1 VSS sg13_lv_nmos"),
+    ("plain", "XRES VE2 ", "XRES VX2 "),
+    ("plain", "XNPN VX1 VSS VX2 VE2 VSS bandgap_npn\n", ""),
+    ("plain", "* amplifiers\n", "XQ3 VX1 VX1 VSS VSS npn13G2 Nx=1\n"),
+])
+def test_a_plain_netlist_missing_a_device_fails(netlist, old, new):
+    texts = {"plain": plain(), "npn": npn()}
+    assert old in texts[netlist]
+    texts[netlist] = texts[netlist].replace(old, new)
     with pytest.raises(ValueError, match="expected devices"):
-        variant_ib.variant(plain.replace("XQ2_200 VX2 VX2 VE2 VSS npn13G2 Nx=1\n", ""))
-    with pytest.raises(ValueError, match="expected devices"):
-        variant_ib.variant(plain.replace("XR1 VE2 ", "XR1 VX2 "))
-    with pytest.raises(ValueError, match="expected devices"):
-        variant_ib.variant(plain.replace("XQ1_1 VX1 VX1 VSS", "XQ1_1 VX1 VB VSS"))
+        variant_ib.variant(texts["plain"], texts["npn"])
+
+
+def test_an_npn_instance_of_the_wrong_width_fails():
+    text = plain().replace("XNPN VX1 VSS VX2 VE2 VSS bandgap_npn", "XNPN VX1 VSS VX2 VE2 bandgap_npn")
+    with pytest.raises(ValueError, match="connects 4 nodes to bandgap_npn, which has 5 ports"):
+        variant_ib.variant(text, npn())
+
+
+def test_an_npn_cell_without_its_end_fails():
+    with pytest.raises(ValueError, match="no single .subckt bandgap_npn"):
+        variant_ib.variant(plain(), npn().replace(".ends bandgap_npn", ""))
 
 
 def test_command_line_refuses_an_empty_chain(tmp_path):

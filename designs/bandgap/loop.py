@@ -3,13 +3,13 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from ngspice_run import NgspiceError, run_ngspice, write_spiceinit
+
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-OSDI_MODELS = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 GATE_SUFFIX = "_loopg"
 START_HZ = 1.0
 STOP_HZ = 1e9
@@ -17,10 +17,6 @@ POINTS_PER_DECADE = 40
 FAILING_MARGIN_DEG = -180.0
 # Between two neighbouring points a larger step could have turned either way.
 PHASE_STEP_LIMIT_DEG = 120.0
-NGSPICE_ERROR = re.compile(
-    r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|interrupted due to error|"
-    r"no such command|no such vector|is not a valid .* line|Undefined parameter|Unable to open|"
-    r"Too (few|many) parameters for subcircuit|could not find a valid modelname|unknown subckt")
 
 
 class LoopError(Exception):
@@ -55,6 +51,12 @@ class Probe:
     @property
     def current_data(self):
         return f"loop_{self.figure}_current.data"
+
+
+@dataclass
+class Load:
+    cell: str
+    port: str
 
 
 @dataclass
@@ -109,6 +111,38 @@ def gate_index(tokens, name):
     return None
 
 
+def load_ports(found, loads, name):
+    """For each cell named by a load, its number of ports and the places of its load ports."""
+    defined = {}
+    for statement in found:
+        tokens = words(statement.text)
+        if len(tokens) > 1 and tokens[0].lower() == ".subckt":
+            defined.setdefault(tokens[1].lower(), positional(tokens[2:]))
+    places = {}
+    for load in loads:
+        ports = defined.get(load.cell.lower())
+        if ports is None:
+            raise LoopError(f"--load {load.cell}:{load.port}: {name} holds no .subckt {load.cell}")
+        lower = [port.lower() for port in ports]
+        count = lower.count(load.port.lower())
+        if count != 1:
+            problem = "no port" if count == 0 else f"{count} ports named"
+            raise LoopError(f"--load {load.cell}:{load.port}: .subckt {load.cell} in {name} has {problem} {load.port}")
+        places.setdefault(load.cell.lower(), (len(ports), set()))[1].add(lower.index(load.port.lower()))
+    return places
+
+
+def load_indices(tokens, name, places):
+    """The indices in its words of an instance's nodes on load ports, or none for any other element."""
+    fixed = positional(tokens[1:])
+    if tokens[0][0].lower() != "x" or not fixed or fixed[-1].lower() not in places:
+        return []
+    count, loads = places[fixed[-1].lower()]
+    if len(fixed) - 1 != count:
+        raise LoopError(f"{name}: {tokens[0]} has {len(fixed) - 1} nodes, but {fixed[-1]} has {count} ports")
+    return [1 + place for place in sorted(loads)]
+
+
 def rewrite(text, changed):
     """The text with each changed statement on one line in place of its own lines, or left out where it has no words."""
     lines = text.splitlines()
@@ -146,12 +180,14 @@ def cell_block(found, cell, name):
     raise LoopError(f"{name}: .subckt {cell} has no .ends")
 
 
-def probe_netlist(text, cell, probes, name):
-    """Move the MOS gates on each probed net to a net of their own, and make both nets ports of the cell.
+def probe_netlist(text, cell, probes, name, loads=()):
+    """Move the MOS gates and the loads on each probed net to a net of their own, and make both nets ports of the cell.
 
-    Returns the new text and the number of the cell's own ports. A probe on a port keeps that port's place."""
+    A load is an instance of a subcircuit whose given port counts as a gate. Returns the new text and the number of
+    the cell's own ports. A probe on a port keeps that port's place."""
     found = statements(text, name)
     start, end = cell_block(found, cell, name)
+    places = load_ports(found, loads, name)
     header = words(found[start].text)
     ports = positional(header[2:])
     parameters = header[2 + len(ports):]
@@ -180,6 +216,7 @@ def probe_netlist(text, cell, probes, name):
         index = gate_index(tokens, name)
         if index is not None:
             gates.append((statement, tokens, index))
+        gates += [(statement, tokens, index) for index in load_indices(tokens, name, places)]
 
     # gates onto their own nets
     changed, added = {}, []
@@ -199,7 +236,7 @@ def probe_netlist(text, cell, probes, name):
                 changed[id(statement)] = (statement, tokens)
                 moved += 1
         if not moved:
-            raise LoopError(f"no MOS gate of {cell} in {name} is on {net}")
+            raise LoopError(f"no MOS gate and no load of {cell} in {name} is on {net}")
         if key in lower_ports:
             probe.port = lower_ports.index(key)
             added.append(gate)
@@ -267,35 +304,6 @@ def control(probes):
                       f"wrdata {data} v({probe.drive}) i(vprobe_{probe.figure})",
                       f"alter {source}_{probe.figure} acmag = 0"]
     return lines + [".endc"]
-
-
-def write_spiceinit(folder, pdk_root):
-    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for model in OSDI_MODELS:
-        path = models / f"{model}.osdi"
-        if not path.is_file():
-            raise LoopError(f"the kit has no {path}")
-        lines.append(f"osdi {path}")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def run_ngspice(folder, deck, log):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        with open(folder / log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise LoopError("ngspice is not on PATH") from None
-    lines = (folder / log).read_text(errors="replace").splitlines()
-    for index, line in enumerate(lines):
-        if NGSPICE_ERROR.search(line):
-            # ngspice names the line that failed, and only the next two say why
-            told = lines[index:index + 3] if line.startswith("Error on line") else [line]
-            raise LoopError(f"ngspice: {' '.join(part.strip() for part in told)} (see {folder / log})")
-    if done.returncode != 0:
-        raise LoopError(f"ngspice exited with {done.returncode} (see {folder / log})")
 
 
 def read_data(path, probe):
@@ -398,6 +406,13 @@ def parse_probe(text):
     return Probe(figure, net)
 
 
+def parse_load(text):
+    cell, colon, port = text.partition(":")
+    if not colon or not re.fullmatch(r"[^\s:=]+", cell) or not re.fullmatch(r"[^\s:=]+", port):
+        raise argparse.ArgumentTypeError(f"{text!r} is not CELL:PORT")
+    return Load(cell, port)
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -429,7 +444,7 @@ def measure(arguments):
             raise LoopError(f"a {kind} is probed twice")
 
     # deck
-    cells, port_count = probe_netlist(netlist, arguments.cell, probes, str(netlist_path))
+    cells, port_count = probe_netlist(netlist, arguments.cell, probes, str(netlist_path), arguments.load)
     body = probe_bench(bench, arguments.cell, port_count, probes, arguments.bench)
     (folder / "loop_cells.spice").write_text(cells)
     deck = [f"* loop gain of {arguments.cell} by Tian's probe", f'.include "{header_path.resolve()}"',
@@ -464,10 +479,13 @@ def main(argv=None):
                         help="a deck fragment without a title line: sources from {vdd} and one instance of the cell")
     parser.add_argument("--probe", required=True, action="append", type=parse_probe, metavar="FIGURE=NET",
                         help="print the phase margin of the loop through NET as FIGURE; may be repeated")
+    parser.add_argument("--load", action="append", default=[], type=parse_load, metavar="CELL:PORT",
+                        help="an instance of the subcircuit CELL is a gate load on the net at its port PORT; "
+                             "may be repeated")
     arguments = parser.parse_args(argv)
     try:
         verdicts = measure(arguments)
-    except LoopError as problem:
+    except (LoopError, NgspiceError) as problem:
         print(f"loop: error: {problem}", file=sys.stderr)
         return 1
     for probe, verdict in verdicts:

@@ -36,15 +36,15 @@ GROUPS = (
     ("a2_input", r"\.xa2\.xm[12]_\d+\."),
     ("a2_load", r"\.xa2\.xm[34]_\d+\."),
     ("a2_other", r"\.xa2\."),
-    ("vbp_core", r"\.xmp[12]\."),
-    ("vbp_output", r"\.xmp3\."),
-    ("vbp_copies", r"\.xmp[678]\."),
-    ("vbp4_sources", r"\.xmp[45]_\d+\."),
-    ("vbp4_degeneration", r"\.xrs[45]_\d+\."),
-    ("r1", r"\.xr1\."),
-    ("r2", r"\.xr2_\d+\."),
-    ("r4", r"\.xr4_\w+\."),
-    ("npn", r"\.xq[12]_\d+\."),
+    ("vbp_core", r"\.xsrc\.xmp[12]_\d+\."),
+    ("vbp_output", r"\.xsrc\.xmp3_\d+\."),
+    ("vbp_copies", r"\.xsrc\.xmp[678]_\d+\."),
+    ("vbp4_sources", r"\.xcopy\.xmp[45]_\d+\."),
+    ("vbp4_degeneration", r"\.xres\.xrs[45]_\d+\."),
+    ("r1", r"\.xres\.x(?:r1[ab]_\d+|rt\d+_\d+|mt\d+)\."),
+    ("r2", r"\.xres\.xr2_\d+\."),
+    ("r4", r"\.xres\.xr4_\w+\."),
+    ("npn", r"\.xnpn\.xq[12]_\d+\."),
     ("other", r""),
 )
 # PSP names its flicker sources "flicker", r3_cmc "body 1/f noise", the HBT and the plain resistors "1overf..."
@@ -52,12 +52,18 @@ FLICKER = re.compile(r"flicker|1overf|1/f")
 
 # Each variant names the instances it resizes and their new parameters, on top of the committed netlists.
 # W/L stays as committed, so the currents and gm stay and only the gate area changes.
-SOURCES_VBP = ("XMP1", "XMP2", "XMP3", "XMP6", "XMP7", "XMP8")
+# The sources on VBP are two units each at half the device's width, those on VBP4 square units.
+SOURCES_VBP = tuple(f"XMP{device}_{unit}" for device in (1, 2, 3, 6, 7, 8) for unit in (1, 2))
 SOURCES_VBP4 = tuple(f"XMP{side}_{unit}" for side in (4, 5) for unit in range(1, 5))
+# the bandgap's own cells, which a variant may resize, and the amplifiers, which it leaves as committed
+CELLS = {name: f"designs/bandgap/{name}.spice"
+         for name in ("bandgap", "bandgap_src", "bandgap_copy", "bandgap_npn", "bandgap_res")}
+AMPLIFIERS = {"ota_a1": "designs/ota/ota_a1.spice", "ota_a2": "designs/ota/ota_a2.spice"}
 
 
-def square(instances, side_um):
-    return {name: {"w": f"{side_um}u", "l": f"{side_um}u"} for name in instances}
+def square(instances, side_um, units=1):
+    """Devices of side_um by side_um, each instance one of units in parallel at a width of side_um/units."""
+    return {name: {"w": f"{side_um / units:g}u", "l": f"{side_um:g}u"} for name in instances}
 
 
 def merged(*parts):
@@ -68,8 +74,8 @@ def merged(*parts):
     return result
 
 
-VBP_9UM = square(SOURCES_VBP, 9.3)
-VBP_13UM = square(SOURCES_VBP, 13.2)
+VBP_9UM = square(SOURCES_VBP, 9.3, units=2)
+VBP_13UM = square(SOURCES_VBP, 13.2, units=2)
 VBP4_13UM = square(SOURCES_VBP4, 13.2)
 VARIANTS = {
     "committed": {},
@@ -218,14 +224,42 @@ def gate_area(text, instance, parameters):
     return micrometres(setting(text, instance, "w")) * micrometres(setting(text, instance, "l"))
 
 
-def added_area(variant):
-    """Gate area in um2 that a variant adds to the committed netlist."""
-    committed = (ROOT / "designs/bandgap/bandgap.spice").read_text()
-    resized = committed
+def committed_cells():
+    """The committed netlist of each of the bandgap's own cells, by cell."""
+    try:
+        return {name: (ROOT / path).read_text() for name, path in CELLS.items()}
+    except OSError as error:
+        raise StudyError(f"cannot read {error.filename}: {error.strerror}")
+
+
+def holder(cells, instance):
+    """The cell whose netlist holds the instance."""
+    found = [name for name, text in cells.items() if any(line.split()[:1] == [instance] for line in text.splitlines())]
+    if not found:
+        raise StudyError(f"no instance {instance}")
+    if len(found) > 1:
+        raise StudyError(f"{instance} stands in {' and '.join(found)}")
+    return found[0]
+
+
+def resized_cells(variant, cells):
+    """The cells with the variant's instances resized."""
+    resized = dict(cells)
     for instance, parameters in VARIANTS[variant].items():
-        resized = resize(resized, instance, parameters)
-    return sum(gate_area(resized, instance, parameters) - gate_area(committed, instance, parameters)
-               for instance, parameters in VARIANTS[variant].items())
+        name = holder(resized, instance)
+        resized[name] = resize(resized[name], instance, parameters)
+    return resized
+
+
+def added_area(variant):
+    """Gate area in um2 that a variant adds to the committed netlists."""
+    committed = committed_cells()
+    resized = resized_cells(variant, committed)
+    added = 0.0
+    for instance, parameters in VARIANTS[variant].items():
+        name = holder(committed, instance)
+        added += gate_area(resized[name], instance, parameters) - gate_area(committed[name], instance, parameters)
+    return added
 
 
 def resize(text, instance, parameters):
@@ -268,15 +302,13 @@ def prepare(variant):
     """Scratch netlists and a configuration for one variant under build/noise_study/VARIANT."""
     folder = STUDY / variant
     folder.mkdir(parents=True, exist_ok=True)
-    bandgap = (ROOT / "designs/bandgap/bandgap.spice").read_text()
-    for instance, parameters in VARIANTS[variant].items():
-        bandgap = resize(bandgap, instance, parameters)
-    origin = f"generated by designs/bandgap/noise_study.py from designs/bandgap/bandgap.spice, variant {variant}"
-    (folder / "bandgap.spice").write_text(f"* {origin}\n{bandgap}")
-    cells = {"bandgap": f"{folder.relative_to(ROOT)}/bandgap.spice",
-             "bandgap_r1": "designs/bandgap/bandgap_r1.spice",
-             "ota_a1": "designs/ota/ota_a1.spice",
-             "ota_a2": "designs/ota/ota_a2.spice"}
+    cells = {}
+    for name, text in resized_cells(variant, committed_cells()).items():
+        path = folder / f"{name}.spice"
+        path.write_text(f"* generated by designs/bandgap/noise_study.py from {CELLS[name]}, variant {variant}\n{text}")
+        cells[name] = str(path.relative_to(ROOT))
+    cells.update(AMPLIFIERS)
+    origin = f"generated by designs/bandgap/noise_study.py, variant {variant}"
     parts = [f'# {origin}\ninclude = "signoff/bandgap.limits.toml"\nname = "noise_study_{variant}"\n']
     parts += [toml_table("cell", {"name": name, "layout": "", "schematic": path}) for name, path in cells.items()]
     parts += [toml_table("bench", entry) for entry in bench_entries()]

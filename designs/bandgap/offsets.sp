@@ -13,13 +13,13 @@ Vt2 trim2 0 {vdd}
 op
 let offset_a1_uv = 1e6*(v(xdut.vx2) - v(xdut.vx1))
 let offset_a2_uv = 1e6*(v(xdut.vr4) - v(xdut.vx1))
-* MP4 and MP5 are four units each; the kit's PSP instance sits inside each device's subcircuit
-let id_mp4 = @n.xdut.xmp4_1.nsg13_lv_pmos[ids] + @n.xdut.xmp4_2.nsg13_lv_pmos[ids] + @n.xdut.xmp4_3.nsg13_lv_pmos[ids] + @n.xdut.xmp4_4.nsg13_lv_pmos[ids]
-let id_mp5 = @n.xdut.xmp5_1.nsg13_lv_pmos[ids] + @n.xdut.xmp5_2.nsg13_lv_pmos[ids] + @n.xdut.xmp5_3.nsg13_lv_pmos[ids] + @n.xdut.xmp5_4.nsg13_lv_pmos[ids]
+* MP4 and MP5 are four units each in bandgap_copy; the kit's PSP instance sits inside each device's subcircuit
+let id_mp4 = @n.xdut.xcopy.xmp4_1.nsg13_lv_pmos[ids] + @n.xdut.xcopy.xmp4_2.nsg13_lv_pmos[ids] + @n.xdut.xcopy.xmp4_3.nsg13_lv_pmos[ids] + @n.xdut.xcopy.xmp4_4.nsg13_lv_pmos[ids]
+let id_mp5 = @n.xdut.xcopy.xmp5_1.nsg13_lv_pmos[ids] + @n.xdut.xcopy.xmp5_2.nsg13_lv_pmos[ids] + @n.xdut.xcopy.xmp5_3.nsg13_lv_pmos[ids] + @n.xdut.xcopy.xmp5_4.nsg13_lv_pmos[ids]
 let ratio_mp5_mp4 = id_mp5/id_mp4
-let gm_mp4 = @n.xdut.xmp4_1.nsg13_lv_pmos[gm] + @n.xdut.xmp4_2.nsg13_lv_pmos[gm] + @n.xdut.xmp4_3.nsg13_lv_pmos[gm] + @n.xdut.xmp4_4.nsg13_lv_pmos[gm]
+let gm_mp4 = @n.xdut.xcopy.xmp4_1.nsg13_lv_pmos[gm] + @n.xdut.xcopy.xmp4_2.nsg13_lv_pmos[gm] + @n.xdut.xcopy.xmp4_3.nsg13_lv_pmos[gm] + @n.xdut.xcopy.xmp4_4.nsg13_lv_pmos[gm]
 let degeneration_mp4 = gm_mp4*(v(vdd) - v(xdut.vs4))/abs(id_mp4)
-let area_mp4_um2 = 4e12*@n.xdut.xmp4_1.nsg13_lv_pmos[w]*@n.xdut.xmp4_1.nsg13_lv_pmos[l]
+let area_mp4_um2 = 4e12*@n.xdut.xcopy.xmp4_1.nsg13_lv_pmos[w]*@n.xdut.xcopy.xmp4_1.nsg13_lv_pmos[l]
 * each side of A1's pair is eight units and its load four; each side of A2's pair and load is two
 let a1_id = @n.xdut.xa1.xm1_1.nsg13_lv_nmos[ids] + @n.xdut.xa1.xm1_2.nsg13_lv_nmos[ids] + @n.xdut.xa1.xm1_3.nsg13_lv_nmos[ids] + @n.xdut.xa1.xm1_4.nsg13_lv_nmos[ids] + @n.xdut.xa1.xm1_5.nsg13_lv_nmos[ids] + @n.xdut.xa1.xm1_6.nsg13_lv_nmos[ids] + @n.xdut.xa1.xm1_7.nsg13_lv_nmos[ids] + @n.xdut.xa1.xm1_8.nsg13_lv_nmos[ids]
 let a1_gm_input = @n.xdut.xa1.xm1_1.nsg13_lv_nmos[gm] + @n.xdut.xa1.xm1_2.nsg13_lv_nmos[gm] + @n.xdut.xa1.xm1_3.nsg13_lv_nmos[gm] + @n.xdut.xa1.xm1_4.nsg13_lv_nmos[gm] + @n.xdut.xa1.xm1_5.nsg13_lv_nmos[gm] + @n.xdut.xa1.xm1_6.nsg13_lv_nmos[gm] + @n.xdut.xa1.xm1_7.nsg13_lv_nmos[gm] + @n.xdut.xa1.xm1_8.nsg13_lv_nmos[gm]

@@ -30,6 +30,8 @@ RPPD_BLOCK = re.compile(r"^\.subckt\s+rppd\b(.*?)^\.ends\s+rppd\b", re.IGNORECAS
 BANDGAP_BLOCK = re.compile(r"^\.subckt\s+bandgap\s(.*?)^\.ends\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 LENGTH = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(u?)", re.IGNORECASE)
 SIDES = {"MP4": "XRS4_", "MP5": "XRS5_"}
+# cells that the bandgap instantiates and that may hold the degeneration, each in the netlist or beside it as CELL.spice
+GROUP_CELLS = ("bandgap_src", "bandgap_copy", "bandgap_npn", "bandgap_res")
 
 
 @dataclass(frozen=True)
@@ -141,29 +143,56 @@ def instances(text):
     return lines
 
 
-def read_degeneration(path):
-    """The count and size of the rppd units of MP4's degeneration, which MP5's must match."""
-    block = BANDGAP_BLOCK.search(read(path, "the netlist"))
+def subcircuit(text, cell):
+    return re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends\b", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+def bandgap_cells(path):
+    """The instance lines of .subckt bandgap and of each group cell that it instantiates, with the file of each.
+    A group cell is read from the netlist itself, or else from CELL.spice in the netlist's folder."""
+    text = read(path, "the netlist")
+    block = BANDGAP_BLOCK.search(text)
     if not block:
         raise FigureError(f"{path}: no '.subckt bandgap'")
+    found = [(path, instances(block[1]))]
+    for line in found[0][1]:
+        nodes = [word for word in line.split() if "=" not in word]
+        cell = nodes[-1].lower()
+        if line[0] not in "Xx" or len(nodes) < 2 or cell not in GROUP_CELLS:
+            continue
+        where, group = path, subcircuit(text, cell)
+        if not group:
+            where = Path(path).parent / f"{cell}.spice"
+            group = subcircuit(read(where, f"the group cell {cell}"), cell)
+            if not group:
+                raise FigureError(f"{where}: no '.subckt {cell}'")
+        found.append((where, instances(group[1])))
+    return found
+
+
+def read_degeneration(path):
+    """The count and size of the rppd units of MP4's degeneration, which MP5's must match. The units may
+    stand in the bandgap's own subcircuit or in one of its group cells."""
     units = {side: [] for side in SIDES}
-    for line in instances(block[1]):
-        name = line.split()[0]
-        for side, prefix in SIDES.items():
-            if not name.upper().startswith(prefix):
-                continue
-            words = line.split()
-            parameters = {match[1].lower(): match[2] for word in words if (match := ASSIGNMENT.fullmatch(word))}
-            nodes = [word for word in words[1:] if "=" not in word]
-            if len(nodes) != 4 or nodes[-1].lower() != "rppd":
-                raise FigureError(f"{path}: {name} is not an rppd unit with three terminals")
-            if set(parameters) != {"w", "l"}:
-                raise FigureError(f"{path}: {name} must set w and l and nothing else")
-            units[side].append((length_um(parameters["w"], f"{path}, {name} w"),
-                                length_um(parameters["l"], f"{path}, {name} l")))
+    for where, lines in bandgap_cells(path):
+        for line in lines:
+            name = line.split()[0]
+            for side, prefix in SIDES.items():
+                if not name.upper().startswith(prefix):
+                    continue
+                words = line.split()
+                parameters = {match[1].lower(): match[2] for word in words if (match := ASSIGNMENT.fullmatch(word))}
+                nodes = [word for word in words[1:] if "=" not in word]
+                if len(nodes) != 4 or nodes[-1].lower() != "rppd":
+                    raise FigureError(f"{where}: {name} is not an rppd unit with three terminals")
+                if set(parameters) != {"w", "l"}:
+                    raise FigureError(f"{where}: {name} must set w and l and nothing else")
+                units[side].append((length_um(parameters["w"], f"{where}, {name} w"),
+                                    length_um(parameters["l"], f"{where}, {name} l")))
     for side, sizes in units.items():
         if not sizes:
-            raise FigureError(f"{path}: .subckt bandgap has no {SIDES[side]} units for {side}'s degeneration")
+            raise FigureError(f"{path}: the bandgap has no {SIDES[side]} units for {side}'s degeneration, "
+                              f"in its own subcircuit or in a group cell")
         if len(set(sizes)) != 1:
             raise FigureError(f"{path}: {side}'s degeneration units are of {len(set(sizes))} sizes, not one")
     if len(units["MP4"]) != len(units["MP5"]):

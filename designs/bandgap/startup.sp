@@ -12,12 +12,12 @@ Et2 trim2 0 vdd 0 1
 * is printed at the first time point. The numbered nodes inside the resistor strings have no .ic
 * and start at 0 V under uic.
 .ic v(vref)=0 v(iptat)=0 v(xdut.vbp)=0 v(xdut.vbp4)=0 v(xdut.vx1)=0 v(xdut.vx2)=0 v(xdut.ve2)=0
-+ v(xdut.vr4)=0 v(xdut.r2f)=0 v(xdut.vs4)=0 v(xdut.vs5)=0 v(xdut.nb)=0 v(xdut.det)=0
-+ v(xdut.vs1)=0 v(xdut.vs2)=0 v(xdut.xr1.tap)=0 v(xdut.xr1.sw0)=0 v(xdut.xr1.sw1)=0 v(xdut.xr1.sw2)=0
++ v(xdut.vr4)=0 v(xdut.xres.r2f)=0 v(xdut.vs4)=0 v(xdut.vs5)=0 v(xdut.nb)=0 v(xdut.det)=0
++ v(xdut.vs1)=0 v(xdut.vs2)=0 v(xdut.xres.tap)=0 v(xdut.xres.sw0)=0 v(xdut.xres.sw1)=0 v(xdut.xres.sw2)=0
 + v(xdut.xa1.d1)=0 v(xdut.xa1.x)=0 v(xdut.xa1.tail)=0 v(xdut.xa1.z)=0
 + v(xdut.xa2.d1)=0 v(xdut.xa2.x)=0 v(xdut.xa2.tail)=0 v(xdut.xa2.z)=0
 .control
-set nodes = ( vref iptat xdut.vbp xdut.vbp4 xdut.vx1 xdut.vx2 xdut.ve2 xdut.vr4 xdut.r2f xdut.vs4 xdut.vs5 xdut.nb xdut.det xdut.vs1 xdut.vs2 xdut.xr1.tap xdut.xr1.sw0 xdut.xr1.sw1 xdut.xr1.sw2 xdut.xa1.d1 xdut.xa1.x xdut.xa1.tail xdut.xa1.z xdut.xa2.d1 xdut.xa2.x xdut.xa2.tail xdut.xa2.z )
+set nodes = ( vref iptat xdut.vbp xdut.vbp4 xdut.vx1 xdut.vx2 xdut.ve2 xdut.vr4 xdut.xres.r2f xdut.vs4 xdut.vs5 xdut.nb xdut.det xdut.vs1 xdut.vs2 xdut.xres.tap xdut.xres.sw0 xdut.xres.sw1 xdut.xres.sw2 xdut.xa1.d1 xdut.xa1.x xdut.xa1.tail xdut.xa1.z xdut.xa2.d1 xdut.xa2.x xdut.xa2.tail xdut.xa2.z )
 * working operating point, at the end of the ramp
 op
 let working = v(vref)

@@ -5,7 +5,10 @@ bandgap start-up check at tt: a plain transient from 0 V with no uic and no node
 .lib cornerHBT.lib hbt_typ
 .include ../ota/ota_a1.spice
 .include ../ota/ota_a2.spice
-.include bandgap_r1.spice
+.include bandgap_src.spice
+.include bandgap_copy.spice
+.include bandgap_npn.spice
+.include bandgap_res.spice
 .include bandgap.spice
 .temp 27
 .param vdd=1.2

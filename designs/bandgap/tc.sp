@@ -7,7 +7,7 @@ Vt0 trim0 0 0
 Vt1 trim1 0 0
 Vt2 trim2 0 0
 * The nodeset is the mc bench's, the working point at 27 C, where the search runs. The sweep is
-* split in two that start next to 27 C, at 20 C down to -40 C and at 35 C up to 125 C. From the
+* split in two that start at 27 C, down to -40 C and up to 125 C. From the
 * plain VBP and VBP4 nodeset, the ops of the search went through ngspice's transient fallback in
 * 3 of 100 samples at tt, and one did not end in 5 minutes, with a form of the amplifier cells'
 * schematic that wrote CC as nine units.
@@ -75,17 +75,20 @@ let level = $best_bit1*$supply
 alter vt1 dc = $&level
 let level = $best_bit2*$supply
 alter vt2 dc = $&level
-* the twelve temperatures from -40 to 125 C in steps of 15 C, in two sweeps
+* fourteen temperatures from -40 to 125 C, in two sweeps from 27 C
 * The sweeps set each point's temperature. The corner's temperature is restored first only so that
 * signoff, which reads the temperature that ngspice reports for each analysis, sees the corner's.
+* Each sweep starts at 27 C, where the search has just solved the block, because with the npn
+* ratio at 1:1 (the planted fault npn_ratio_one) the first point of a sweep that started at 20 C
+* found no operating point at fast_hot_high.
 * Vectors of one sweep are gone once the next sweep makes its plot, so the extremes are kept as variables.
 option temp=$corner
-dc temp 20 -40 -15
+dc temp 27 -40 -13.4
 let extreme = vecmax(v(vref))
 set cold_high = $&extreme
 let extreme = vecmin(v(vref))
 set cold_low = $&extreme
-dc temp 35 125 15
+dc temp 27 125 14
 let high = vecmax(v(vref))
 let low = vecmin(v(vref))
 if $cold_high gt high

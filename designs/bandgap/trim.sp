@@ -2,7 +2,8 @@ bandgap trim: R1 against code, 2 uA forced into the network
 .param b0=0 b1=0 b2=0
 Vsupply vdd 0 {vdd}
 Itest 0 top 2u
-Xr1 top 0 trim0 trim1 trim2 0 bandgap_r1
+* R1 inside the resistor group; the other resistors have both ends on one supply and carry nothing
+Xres top 0 0 0 0 vdd vdd vdd trim0 trim1 trim2 0 bandgap_res
 Vt0 trim0 0 {vdd*b0}
 Vt1 trim1 0 {vdd*b1}
 Vt2 trim2 0 {vdd*b2}

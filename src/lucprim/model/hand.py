@@ -34,6 +34,9 @@ COLD_C = -40
 HOT_C = 125
 LIMIT_PERCENT = 10
 TRIM_CODE = 4
+# the bandgap's group cells, each in designs/bandgap/CELL.spice, and the names of R1's units in bandgap_res
+GROUP_CELLS = ("bandgap_src", "bandgap_copy", "bandgap_npn", "bandgap_res")
+R1_PREFIXES = ("XR1A_", "XR1B_", "XRT")
 
 # The reference document's figures for eq. 3.1 to eq. 3.12 (section 3). Its 13 mV and 585 uV
 # both follow from VT = 26 mV, and its 585 uV puts dArea = 0.05 into eq. 3.8 for the stated 5 % area error.
@@ -429,9 +432,36 @@ def positional(tokens):
     return tokens
 
 
+def flatten(cell_words, folder, where=""):
+    """The cell's statements with every instance of a group cell replaced by the group's own statements,
+    read from folder/GROUP.spice. The group's ports take the instance's nets, and its inner nets are
+    prefixed with the instance's name; device names stay as the group gives them."""
+    flat = []
+    for tokens in cell_words:
+        fixed = positional(tokens)
+        if len(fixed) < 2 or not tokens[0].lower().startswith("x") or fixed[-1].lower() not in GROUP_CELLS:
+            flat.append(tokens)
+            continue
+        cell = fixed[-1].lower()
+        body, header = netlist_cell(Path(folder) / f"{cell}.spice", cell)
+        ports = positional(header[2:])
+        nodes = fixed[1:-1]
+        if len(nodes) != len(ports):
+            raise HandModelError(f"{where}: {tokens[0]} has {len(nodes)} nodes, but {cell} has {len(ports)} ports")
+        nets = {port.lower(): node for port, node in zip(ports, nodes)}
+        for inner in body:
+            own = positional(inner)
+            mapped = [nets.get(node.lower(), f"{tokens[0]}.{node}") for node in own[1:-1]]
+            flat.append([inner[0], *mapped, own[-1], *inner[len(own):]])
+    return flat
+
+
 def unit_resistance(cell_words, top, bottom, prefix="x", closed=(), where=""):
     """Resistance from top to bottom in units of one rppd device, by nodal analysis of the cell's rppd
-    instances whose names begin with prefix. A kit NMOS whose gate net is in closed is a short."""
+    instances whose names begin with prefix, or with one of a tuple of prefixes. A kit NMOS whose gate
+    net is in closed is a short."""
+    prefixes = (prefix,) if isinstance(prefix, str) else tuple(prefix)
+    lowered = tuple(name.lower() for name in prefixes)
     parent = {}
 
     def find(node):
@@ -448,7 +478,7 @@ def unit_resistance(cell_words, top, bottom, prefix="x", closed=(), where=""):
         model = fixed[-1].lower()
         if model == "sg13_lv_nmos" and len(fixed) == 6 and fixed[2].lower() in closed:
             parent[find(fixed[1].lower())] = find(fixed[3].lower())
-        elif model == "rppd" and tokens[0].lower().startswith(prefix.lower()):
+        elif model == "rppd" and tokens[0].lower().startswith(lowered):
             size = assignments(tokens[len(fixed):])
             shape = (size.get("w"), size.get("l"))
             if geometry is None:
@@ -458,7 +488,7 @@ def unit_resistance(cell_words, top, bottom, prefix="x", closed=(), where=""):
                                      f"not the unit w={geometry[0]} l={geometry[1]}")
             units.append((fixed[1].lower(), fixed[2].lower()))
     if not units:
-        raise HandModelError(f"{where}: no rppd instance begins with {prefix}")
+        raise HandModelError(f"{where}: no rppd instance begins with {' or '.join(prefixes)}")
 
     # nodal analysis over the part connected to top
     edges = [(find(first), find(second)) for first, second in units]
@@ -554,29 +584,29 @@ class Design:
 
 
 def read_design(root=None, code=TRIM_CODE):
-    """Resistor ratios, bipolar unit counts and amplifier input sizes, read from the schematic netlists."""
+    """Resistor ratios, bipolar unit counts and amplifier input sizes, read from the schematic netlists
+    of the bandgap and its group cells."""
     folder = repository(root) / "designs"
     bandgap_path = folder / "bandgap" / "bandgap.spice"
-    r1_path = folder / "bandgap" / "bandgap_r1.spice"
-    bandgap, _ = netlist_cell(bandgap_path, "bandgap")
-    trim, header = netlist_cell(r1_path, "bandgap_r1")
-    top, bottom = positional(header[2:])[:2]
+    top, _ = netlist_cell(bandgap_path, "bandgap")
+    bandgap = flatten(top, folder / "bandgap", bandgap_path)
+    groups = f"{bandgap_path} with its group cells"
     counts = {}
     for tokens in bandgap:
         fixed = positional(tokens)
         if fixed[-1].lower() == "npn13g2":
             nx = spice_number(assignments(tokens).get("nx", "1"))
             if nx != 1:
-                raise HandModelError(f"{bandgap_path}: {tokens[0]} has Nx={nx}, but the hand model counts Nx=1 units")
+                raise HandModelError(f"{groups}: {tokens[0]} has Nx={nx}, but the hand model counts Nx=1 units")
             counts[fixed[1].lower()] = counts.get(fixed[1].lower(), 0) + 1
     for net in ("vx1", "vx2"):
         if net not in counts:
-            raise HandModelError(f"{bandgap_path}: no npn13G2 unit has its collector on {net.upper()}")
+            raise HandModelError(f"{groups}: no npn13G2 unit has its collector on {net.upper()}")
     sizes = {amplifier: amplifier_input(folder, bandgap, amplifier, bandgap_path) for amplifier in ("XA1", "XA2")}
     return Design(
-        r1_units=unit_resistance(trim, top, bottom, "x", trim_nets(code), r1_path),
-        r2_units=unit_resistance(bandgap, "VREF", "VSS", "XR2_", (), bandgap_path),
-        r4_units=unit_resistance(bandgap, "VR4", "VSS", "XR4_", (), bandgap_path),
+        r1_units=unit_resistance(bandgap, "VE2", "VSS", R1_PREFIXES, trim_nets(code), groups),
+        r2_units=unit_resistance(bandgap, "VREF", "VSS", "XR2_", (), groups),
+        r4_units=unit_resistance(bandgap, "VR4", "VSS", "XR4_", (), groups),
         q1_units=counts["vx1"], q2_units=counts["vx2"],
         a1_input=sizes["XA1"], a2_input=sizes["XA2"], trim_code=code)
 
@@ -861,7 +891,7 @@ def compare(root=None, card=None, design=None):
 
     bandgap = folder / "designs" / "bandgap"
     cells = "".join([break_input(read_text(bandgap / "bandgap.spice"), where=str(bandgap / "bandgap.spice")),
-                     read_text(bandgap / "bandgap_r1.spice"),
+                     *(read_text(bandgap / f"{cell}.spice") for cell in GROUP_CELLS),
                      read_text(folder / "designs" / "ota" / "ota_a1.spice"), read_text(folder / "designs" / "ota" / "ota_a2.spice")])
     offset = run_bench(bandgap / "offset_gain.sp", ("offset_gain",), cells)
     full_gain = float(a1_offset_gain().subs({A: design.a, B: design.b, RATIO: design.ratio}))

@@ -1,0 +1,3 @@
+.subckt group_cell A B
+R1 A B 1k
+.ends group_cell

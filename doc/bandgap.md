@@ -10,22 +10,25 @@ Amplifier A1 holds the collectors of Q1 (25 npn13G2 units) and Q2 (200 units) at
 
 | netlist | contents |
 | --- | --- |
-| `designs/bandgap/bandgap.spice` | the block, subcircuit `bandgap` |
-| `designs/bandgap/bandgap_r1.spice` | R1 with its trim switches (`doc/bandgap_trim.md`) |
+| `designs/bandgap/bandgap.spice` | the block, subcircuit `bandgap`, built from the groups below, the amplifiers, the bias diode and the start-up devices |
+| `designs/bandgap/bandgap_npn.spice` | group `bandgap_npn`, Q1 and Q2 |
+| `designs/bandgap/bandgap_res.spice` | group `bandgap_res`, R1 with its trim switches (`doc/bandgap_trim.md`), R2, R4 and the degeneration of MP4 and MP5 |
+| `designs/bandgap/bandgap_src.spice` | group `bandgap_src`, the six sources on VBP |
+| `designs/bandgap/bandgap_copy.spice` | group `bandgap_copy`, MP4 and MP5 on VBP4 |
 | `designs/ota/ota_a1.spice` | amplifier A1, subcircuit `ota_a1` (`doc/ota.md`) |
 | `designs/ota/ota_a2.spice` | amplifier A2, subcircuit `ota_a2` (`doc/ota.md`) |
 
 ## Devices
 
-Every resistor is an rppd unit of w = 1 um and l = 19 um, and every npn13G2 is a unit of Nx = 1. W is the total width of a device, and a device drawn as several instances in the netlist is counted in the last column but one. The group is the layout cell that will hold the device ("lucprim architecture", section "Layout").
+Every resistor is an rppd unit of w = 1 um and l = 19 um, and every npn13G2 is a unit of Nx = 1. W is the total width of a device, and a device drawn as several instances in the netlist is counted in the last column but one. The group is the layout cell that holds the device ("lucprim architecture", section "Layout", and `doc/bandgap_layout.md`).
 
 | device | function | kind | W / L (um) | instances | group |
 | --- | --- | --- | --- | --- | --- |
 | Q1 | diode-connected, collector and base on VX1 | npn13G2 | | 25 | `bandgap_npn` |
 | Q2 | diode-connected, collector and base on VX2, emitters on VE2 | npn13G2 | | 200 | `bandgap_npn` |
-| MP1, MP2 | core sources into VX1 and VX2 | sg13_lv_pmos | 6.6 / 6.6 | 1 each | `bandgap_src` |
-| MP3 | copy of the core current into VREF | sg13_lv_pmos | 6.6 / 6.6 | 1 | `bandgap_src` |
-| MP6, MP7, MP8 | IPTAT output, bias into NB, start-up detector DET | sg13_lv_pmos | 6.6 / 6.6 | 1 each | `bandgap_src` |
+| MP1, MP2 | core sources into VX1 and VX2 | sg13_lv_pmos | 6.6 / 6.6 | 2 each | `bandgap_src` |
+| MP3 | copy of the core current into VREF | sg13_lv_pmos | 6.6 / 6.6 | 2 | `bandgap_src` |
+| MP6, MP7, MP8 | IPTAT output, bias into NB, start-up detector DET | sg13_lv_pmos | 6.6 / 6.6 | 2 each | `bandgap_src` |
 | MP4, MP5 | VBE current into R4 and its copy into VREF | sg13_lv_pmos | 6.6 / 6.6 | 4 each | `bandgap_copy` |
 | RS4, RS5 | source degeneration of MP4 and MP5, two parallel strings of 16 units | rppd | 1 / 19 | 32 each | `bandgap_res` |
 | R1A, R1B | fixed and trimmed parts of R1 | rppd | 1 / 19 | 3 and 2 | `bandgap_res` |
@@ -78,42 +81,42 @@ The tc bench sweeps the temperature from −40 to 125 C at every corner, and the
 
 ## Performance
 
-The figures come from `signoff run signoff/bandgap.toml` on 2026-12-26, on the schematic netlists of the commit that holds this document, because the block has no layout. Each bench is described in "lucprim architecture", section "Specification rows". Figures that are marked as of the matching-resize schematic come from runs before the amplifier cells and have not been updated.
+The figures come from `signoff run signoff/bandgap.toml` (`make bandgap`) on 2026-12-26, on the schematic netlists of the commit that holds this document, because the block has no top cell yet. The schematic is built from the layout groups of `doc/bandgap_layout.md`, and the groups and the amplifier cells have their layouts. Each bench is described in "lucprim architecture", section "Specification rows". Figures that are marked as of the matching-resize schematic come from runs before the amplifier cells and have not been updated.
 
 | row | limit | tt | slow_cold_low | fast_hot_high | status |
 | --- | --- | --- | --- | --- | --- |
-| TC, box method after trim | at most 40 ppm/C | 19.63 | 20.16 | 17.32 | met on the schematic |
+| TC, box method after trim | at most 40 ppm/C | 19.70 | 20.36 | 17.44 | met on the schematic |
 | supply current at 1.2 V | at most 60 uA | 27.20 | 21.76 | 35.50 | met on the schematic |
-| line, 1.08 to 1.32 V | at most 3 mV | 0.114 | 0.722 | 0.860 | met on the schematic |
-| start-up to 1 %, later of 20 pF and 10 fF | at most 20 us | 11.63 | 12.23 | 11.93 | met on the schematic |
+| line, 1.08 to 1.32 V | at most 3 mV | 0.112 | 0.719 | 0.839 | met on the schematic |
+| start-up to 1 %, later of 20 pF and 10 fF | at most 20 us | 11.61 | 12.22 | 11.91 | met on the schematic |
 | start-up bench, largest node voltage at the first time point (project row) | at most 1 mV | | | 0.143 | met on the schematic |
-| start-up from the dead state, later of 20 pF and 10 fF (project row) | at most 20 us | 10.82 | 11.06 | 10.69 | met on the schematic |
+| start-up from the dead state, later of 20 pF and 10 fF (project row) | at most 20 us | 10.83 | 11.05 | 10.65 | met on the schematic |
 | dead-state bench, largest distance from the dead state at the first time point (project row) | at most 1 mV | | | 0.104 | met on the schematic |
-| A1 phase margin | at least 55 deg | 71.62 | 104.73 | 64.21 | met on the schematic |
-| A2 phase margin (project row) | at least 55 deg | 62.58 | 85.22 | 59.71 | met on the schematic |
-| spread, σ/mean of untrimmed VREF, 40 samples | at most 0.01 | 0.00680 | 0.00544 | 0.00903 | met on the schematic |
-| spread over 200 samples, `spread_200` (project row) | at most 0.01 | 0.00626 | 0.00518 | 0.00802 | met on the schematic |
-| trimmed TC under mismatch, mean + 3σ over 100 samples, `tc_mismatch` (project row) | at most 40 ppm/C | 37.21 | | | met on the schematic |
-| PSRR at 1 MHz (stretch) | at least 25 dB | 33.78 | 30.97 | 37.69 | met on the schematic |
-| noise, 10 Hz to 100 kHz, larger of 20 pF and 10 fF (stretch) | at most 60 uVrms | 109.5 | 98.5 | 125.3 | missed |
-| area (stretch) | at most 0.03 mm² | | | | not measured, no layout |
+| A1 phase margin | at least 55 deg | 71.39 | 104.91 | 63.87 | met on the schematic |
+| A2 phase margin (project row) | at least 55 deg | 62.58 | 85.22 | 59.70 | met on the schematic |
+| spread, σ/mean of untrimmed VREF, 40 samples | at most 0.01 | 0.00738 | 0.00616 | 0.00931 | met on the schematic |
+| spread over 200 samples, `spread_200` (project row) | at most 0.01 | 0.00634 | 0.00535 | 0.00795 | met on the schematic |
+| trimmed TC under mismatch, mean + 3σ over 100 samples, `tc_mismatch` (project row) | at most 40 ppm/C | 35.87 | | | met on the schematic |
+| PSRR at 1 MHz (stretch) | at least 25 dB | 33.80 | 30.89 | 37.79 | met on the schematic |
+| noise, 10 Hz to 100 kHz, larger of 20 pF and 10 fF (stretch) | at most 60 uVrms | 109.9 | 98.9 | 125.7 | missed |
+| area (stretch) | at most 0.03 mm² | | | | not measured, no top cell |
 
-The two first-point rows are given at their worst corner, fast_hot_high. At tt and slow_cold_low the start from 0 V gives 0.116 and 0.104 mV, and the start from the dead state 0.0003 and below 0.001 mV, from the nominal runs of `signoff sim signoff/bandgap.toml op psrr startup startup_dead --schematic --samples 0` on 2026-12-26 on the same netlists. The amplifier cells' own rows, open-loop gain and offset on the extracted cells, are given in `doc/ota.md`.
+The two first-point rows are given at their worst corner, fast_hot_high. At tt and slow_cold_low the start from 0 V gives 0.116 and 0.104 mV, and the start from the dead state 0.0003 and below 0.001 mV, from the nominal runs of `signoff sim signoff/bandgap.toml op psrr startup startup_dead noise --schematic --samples 0` on 2026-12-26 on the same netlists. The amplifier cells' own rows, open-loop gain and offset on the extracted cells, are given in `doc/ota.md`.
 
-The supply rejection at 1 MHz is the lower of two loads on VREF, 1 pF and 20 pF, and the light load sets it. With 20 pF the rejection is 54.6 dB at tt, 52.3 dB at slow_cold_low and 58.0 dB at fast_hot_high, and at DC it is 66.9, 42.6 and 55.1 dB, from the same nominal runs.
+The supply rejection at 1 MHz is the lower of two loads on VREF, 1 pF and 20 pF, and the light load sets it. With 20 pF the rejection is 54.7 dB at tt, 52.2 dB at slow_cold_low and 58.2 dB at fast_hot_high, and at DC it is 67.0, 42.7 and 55.2 dB, from the same nominal runs.
 
 The operating point at the middle trim code (code 4) gives the following figures. They come from the `op` bench of the same run, the slow_cold_low and fast_hot_high VREF and all IPTAT figures from the nominal runs named above.
 
 | quantity | tt | slow_cold_low | fast_hot_high |
 | --- | --- | --- | --- |
-| untrimmed VREF at 1.2 V (mV) | 600.63 | 602.99 | 599.18 |
+| untrimmed VREF at 1.2 V (mV) | 600.63 | 602.99 | 599.20 |
 | IPTAT at 1.2 V (uA) | 2.37 | 1.68 | 3.49 |
-| A1 offset, v(VX2) − v(VX1), nominal devices (uV) | 86.9 | 77.7 | 103.5 |
-| A2 offset, v(VR4) − v(VX1), nominal devices (uV) | 96.3 | 69.0 | 187.5 |
+| A1 offset, v(VX2) − v(VX1), nominal devices (uV) | 87.8 | 78.4 | 104.9 |
+| A2 offset, v(VR4) − v(VX1), nominal devices (uV) | 96.3 | 69.0 | 187.3 |
 | A1 input-pair VDS at 1.2 V (mV) | 422 | 323 | 577 |
 | A1 input-pair VDS at 1.08 V (mV) | 305 | 206 | 460 |
 
-The noise row is missed by a factor of 1.6 to 2.1. It is read at both loads and the larger figure is kept (finding B2 of `doc/design_review.rst`). The source resistance at VREF is R2, 21.8 units or about 108 kOhm (finding S3), and with 20 pF it forms a pole at 1/(2π · 108 kOhm · 20 pF) ≈ 74 kHz, inside the band, so the gate load gives the larger figure at every corner. With 20 pF the noise is 95.9 uVrms at tt, 85.2 uVrms at slow_cold_low and 111.4 uVrms at fast_hot_high. The matching-resize schematic gave 117.5, 104.7 and 136.8 uVrms on the row, and the first schematic 146.2, 130.1 and 173.2 uVrms. Why the amplifier cells lowered the noise against the matching resize was not examined. The shares in `doc/bandgap_noise.md` come from the noise study of the first schematic and were not rerun. That study found A1's first stage giving 61 % of the noise power at tt and the white part alone, 87.5 uVrms at 20 pF, above the row, so gate area cannot meet the row on its own. Until the row is met it stays in `signoff/pending`.
+The noise row is missed by a factor of 1.6 to 2.1. It is read at both loads and the larger figure is kept (finding B2 of `doc/design_review.rst`). The source resistance at VREF is R2, 21.8 units or about 108 kOhm (finding S3), and with 20 pF it forms a pole at 1/(2π · 108 kOhm · 20 pF) ≈ 74 kHz, inside the band, so the gate load gives the larger figure at every corner. With 20 pF the noise is 96.2 uVrms at tt, 85.6 uVrms at slow_cold_low and 111.8 uVrms at fast_hot_high. The matching-resize schematic gave 117.5, 104.7 and 136.8 uVrms on the row, and the first schematic 146.2, 130.1 and 173.2 uVrms. Why the amplifier cells lowered the noise against the matching resize was not examined. The shares in `doc/bandgap_noise.md` come from the noise study of the first schematic and were not rerun. That study found A1's first stage giving 61 % of the noise power at tt and the white part alone, 87.5 uVrms at 20 pF, above the row, so gate area cannot meet the row on its own. Until the row is met it stays in `signoff/pending`.
 
 ## Start-up
 
@@ -130,10 +133,10 @@ The settling times below come from the same run as the performance table.
 
 | figure | tt | slow_cold_low | fast_hot_high |
 | --- | --- | --- | --- |
-| from 0 V, 20 pF, settling (us) | 11.63 | 12.23 | 11.93 |
-| from 0 V, 10 fF, settling (us) | 2.67 | 6.16 | 4.31 |
-| dead state, 20 pF, settling (us) | 10.82 | 11.06 | 10.69 |
-| dead state, 10 fF, settling (us) | 3.74 | 5.18 | 2.93 |
+| from 0 V, 20 pF, settling (us) | 11.61 | 12.22 | 11.91 |
+| from 0 V, 10 fF, settling (us) | 2.75 | 6.15 | 4.27 |
+| dead state, 20 pF, settling (us) | 10.83 | 11.05 | 10.65 |
+| dead state, 10 fF, settling (us) | 3.71 | 5.16 | 2.87 |
 
 With 20 pF, VREF rises to its final value without overshoot, and this load gives the later settling time, and so the row's figure, at every corner. With a gate load VREF overshoots before it settles. On the matching-resize schematic its peak with 10 fF was 677.7, 970.6 and 608.1 mV from 0 V and 1010.7, 997.7 and 610.4 mV from the dead state at tt, slow_cold_low and fast_hot_high. These peaks have not been updated for the amplifier cells. A circuit on VREF must tolerate about 1 V during start-up.
 
@@ -143,7 +146,7 @@ With 20 pF, VREF rises to its final value without overshoot, and this load gives
 
 ![VREF against temperature](figures/bandgap_vref_temp.png)
 
-The figure is written by `make vref-plot`. It runs the `vref_temp` bench at each corner with the code that the `tc` bench chooses there (4 at tt, 3 at slow_cold_low and 4 at fast_hot_high, as in the sign-off run of 2026-12-26) and plots VREF in steps of 5 C. The run of 2026-12-26 gives VREF at 27 C equal to the tc bench's trimmed VREF at each corner (600.63, 600.23 and 598.66 mV) to the 10 uV that both benches print, and a box TC on the 5 C grid of 19.63, 20.29 and 17.41 ppm/C, up to 0.13 ppm/C above the row's figures, since the row takes 12 temperatures in steps of 15 C, as the specification's method states. The next paragraph is of the matching-resize schematic and has not been updated for the amplifier cells.
+The figure is written by `make vref-plot`. It runs the `vref_temp` bench at each corner with the code that the `tc` bench chooses there (4 at tt, 3 at slow_cold_low and 4 at fast_hot_high, as in the sign-off run of 2026-12-26) and plots VREF in steps of 5 C. The run of 2026-12-26 on the schematic built from the layout groups gives VREF at 27 C equal to the tc bench's trimmed VREF at each corner (600.63, 600.24 and 598.67 mV) to the 10 uV that both benches print, and a box TC on the 5 C grid of 19.68, 20.37 and 17.44 ppm/C, within 0.02 ppm/C of the row's figures, which take 14 temperatures from −40 to 125 C (`doc/bandgap_trim.md`). The next paragraph is of the matching-resize schematic and has not been updated for the amplifier cells.
 
 On the matching-resize schematic VREF rose by 1.7 to 2.0 mV from 105 to 125 C at every corner, and this rise set the box TC. About 0.8 mV of it at tt came from the substrate current of the npn13G2 units. A scratch operating point at tt and 125 C, which is not kept in the repository, gave 85 pA of substrate current for each unit. Q2's 200 units then draw 15 nA more than Q1's 25 units, 0.48 % of the core current of 3.1 uA, so ΔVBE rises by VT · 0.48 % = 0.17 mV and VREF by A times that, about 0.76 mV. The rise grew from about 1.1 mV in the first schematic with the larger array of the matching resize. The trim switches add to it when they leak, which is why they are narrow (`doc/bandgap_trim.md`). The rest of the rise has not been traced to a device.
 

@@ -9,13 +9,13 @@ Two benches of `signoff/bandgap.toml` are run on the schematic netlists at the c
 | bench | deck | one sample | figures read by the report |
 | --- | --- | --- | --- |
 | mc | `designs/bandgap/mc.sp` | a DC temperature sweep at code 4 from 27 C to the corner's temperature, read at its last point | `vref`, `offset_a1_uv`, `offset_a2_uv` |
-| tc | `designs/bandgap/tc.sp` | an operating point at 27 C for each of the eight codes, the choice of the code whose VREF at 27 C lies nearest 599.1 mV, and two DC sweeps at that code alone, from 20 C down to −40 C and from 35 C up to 125 C in 15 C steps | the line `code K: vref(27 C) ... V` of each code, `trim_code`, `vref_trim_mv`, `tc_ppm` |
+| tc | `designs/bandgap/tc.sp` | an operating point at 27 C for each of the eight codes, the choice of the code whose VREF at 27 C lies nearest 599.1 mV, and two DC sweeps at that code alone, from 27 C down to −40 C in 13.4 C steps and from 27 C up to 125 C in 14 C steps | the line `code K: vref(27 C) ... V` of each code, `trim_code`, `vref_trim_mv`, `tc_ppm` |
 
 The A1 offset is read as v(VX2) − v(VX1) and the A2 offset as v(VR4) − v(VX1). Both include the systematic part.
 
 Both benches, and the `offsets` bench, set the same nodeset, the working point at 27 C. It holds VBP at VDD − 0.6 V, VBP4 at VDD − 0.62 V, VX1, VX2, VR4 and VREF at 0.6 V, VE2 at 0.055 V, DET at VDD − 0.02 V and the sources VS4 and VS5 of MP4 and MP5 at VDD − 0.13 V. The mc bench carries this solution to the corner's temperature with a DC temperature sweep in steps of at most 15 C, which starts at 27 C, or at 26 C at tt, and reads VREF and both offsets at its last point. With an earlier form of the amplifier cells' schematic, which wrote M6 and CC as separate units (`doc/ota.md`, Devices), a plain operating point at the corner's temperature from this nodeset failed in 7 of 40 samples at fast_hot_high, where VX1 and VX2 lie near 0.45 V, and DET, VS4 and VS5 left at 0 V put the start-up in its dead-state branch. Over the 600 samples of the sign-off run of 2026-12-26, 200 at each corner, no run needed gmin stepping or the transient fallback. In a scratch comparison of 40 samples at each corner, the continuation and the former operating point agreed within 3.5 uV at tt and 0.04 uV at slow_cold_low, and within 20 uV at fast_hot_high over the 33 samples where the former operating point converged, often through the transient fallback.
 
-The tc bench runs its trim search at 27 C first and sweeps afterwards. Each sweep starts next to 27 C, so that it begins from the working point. The corner's temperature is restored before the sweeps only so that signoff sees it. From the former nodeset on VBP and VBP4 alone, the search's operating points went through the transient fallback in 3 of 100 samples at tt, and one sample did not end in 5 minutes, with a form of the cells' schematic that wrote CC as nine units. The former operating point at the corner's temperature, `vref_corner_code0_mv`, is no longer run. On nominal devices the split sweep gives the same box TC as a single sweep, 19.634, 20.16 and 17.322 ppm/C at tt, slow_cold_low and fast_hot_high.
+The tc bench runs its trim search at 27 C first and sweeps afterwards. Each sweep starts at 27 C, so that it begins from the working point that the search has just solved. Sweeps that started next to 27 C, at 20 C and 35 C, found no operating point at fast_hot_high for the planted fault npn_ratio_one once the block was regrouped into its layout groups (`doc/bandgap_layout.md`), so that the fault could not be caught. The corner's temperature is restored before the sweeps only so that signoff sees it. From the former nodeset on VBP and VBP4 alone, the search's operating points went through the transient fallback in 3 of 100 samples at tt, and one sample did not end in 5 minutes, with a form of the cells' schematic that wrote CC as nine units. The former operating point at the corner's temperature, `vref_corner_code0_mv`, is no longer run. On nominal devices, before the regrouping, the sweeps that started at 20 C and 35 C gave the same box TC as a single sweep, 19.634, 20.16 and 17.322 ppm/C at tt, slow_cold_low and fast_hot_high. The sweeps from 27 C give 19.70, 20.36 and 17.44 ppm/C on the regrouped schematic (`make bandgap`, 2026-12-26), and 19.68, 20.37 and 17.44 ppm/C on the 5 C grid of `make vref-plot` in the same state.
 
 Sample K is run with `.option seed=K`, for K from 1 to N, and with the mismatch sections of the kit's corner libraries (`mos_tt_mismatch`, `res_typ_mismatch`, `cap_typ_mismatch`, `hbt_typ_mismatch`). signoff applies the seeds in the same way to both benches, so sample K of mc and sample K of tc hold the same draw. The report checks this through the difference between VREF of the mc bench and VREF at code 4 on the tc bench's per-code line. A tc sample keeps its draw across the operating points of its trim search and the sweeps at the chosen code. The first 40 samples are the draws of the spread row in `signoff run`. The tc bench also runs once without mismatch, and that run is not part of the statistics.
 
@@ -35,7 +35,7 @@ Each ngspice run uses one thread, since signoff's `.spiceinit` sets `num_threads
 
 `designs/bandgap/mc_report.py` reads both benches' logs, prints the results table and the verdict, and writes the figure. It exits non-zero when a folder or log is missing, when the number of sample folders differs from N, when a figure is missing, printed twice or not a finite number, when a per-code line is garbled or missing, and when `trim_code` is not the code whose per-code VREF lies nearest the target of 599.1 mV (`TARGET_MV` in the report, `set target` in the deck). It also exits non-zero when the row or the end-code target is missed, and names each one missed on its error output. The tc bench chooses the code on the six digits of VREF that it prints, and the report checks the choice on the same digits. Where two codes lie equally far from the target in those digits, either is accepted. Note that `signoff sim` also exits non-zero when an ngspice run fails, and for the mc bench when the spread row misses over the N samples. `make` then stops before the tc bench.
 
-One tc sample solves nine operating points and two sweeps of 12 temperatures in all. The timing below was made before the amplifier cells, on the bench with a single sweep, and was not rerun. The tc bench was timed on copies of the schematic netlists of commit 2dfe9b4, through a scratch configuration that held them, with `--corner tt --samples 6 -j 2`. Its seven runs (the nominal run and six samples) took 39.5 s of CPU time, 5.6 s a run. The former bench, which ran the sweep at every code, took 90.9 s for the same seven runs, 13.0 s a run. The difference of seven sweeps puts one sweep near 1.1 s, so most of a run's 5.6 s goes to its nine operating points. The mc bench then solved one operating point a sample, where it now solves a short temperature sweep.
+One tc sample solves nine operating points and two sweeps of 14 temperatures in all. The timing below was made before the amplifier cells, on the bench with a single sweep, and was not rerun. The tc bench was timed on copies of the schematic netlists of commit 2dfe9b4, through a scratch configuration that held them, with `--corner tt --samples 6 -j 2`. Its seven runs (the nominal run and six samples) took 39.5 s of CPU time, 5.6 s a run. The former bench, which ran the sweep at every code, took 90.9 s for the same seven runs, 13.0 s a run. The difference of seven sweeps puts one sweep near 1.1 s, so most of a run's 5.6 s goes to its nine operating points. The mc bench then solved one operating point a sample, where it now solves a short temperature sweep.
 
 In the same runs, and at the three corners without mismatch, the tc bench printed the same per-code VREF, `trim_code`, `vref_trim_mv` and `tc_ppm` as the former bench, to every printed digit.
 

@@ -2,12 +2,12 @@
 
 ## Design
 
-R1 is the cell `bandgap_r1` (`designs/bandgap/bandgap_r1.spice`). It follows the split of R1 in "Design of a bandgap-type voltage reference source in CMOS technology", section 4.4 (figure 4.14 and table 4.3), with the switches moved to the low end. All resistors are equal rppd units, w = 1 um and l = 19 um. A fixed part R1A of 3 units lies in series with a trimmed part R1B of 2 units. Three trim resistors of 48, 24 and 12 units hang from the tap between R1A and R1B. Each is switched to the low end of R1 by an sg13_lv_nmos of L = 0.3 um and W = 0.25, 0.5 and 1 um, so that each switch's on-resistance scales with its resistor and the conductances stay binary-weighted. The low end of R1 is its `BOTTOM` port, which the bandgap ties to VSS, so every switch has its source at VSS and the full supply as gate drive.
+R1 is part of the group `bandgap_res` (`designs/bandgap/bandgap_res.spice`). It follows the split of R1 in "Design of a bandgap-type voltage reference source in CMOS technology", section 4.4 (figure 4.14 and table 4.3), with the switches moved to the low end. All resistors are equal rppd units, w = 1 um and l = 19 um. A fixed part R1A of 3 units lies in series with a trimmed part R1B of 2 units. Three trim resistors of 48, 24 and 12 units hang from the tap between R1A and R1B. Each is switched to the low end of R1 by an sg13_lv_nmos of L = 0.3 um and W = 0.25, 0.5 and 1 um, so that each switch's on-resistance scales with its resistor and the conductances stay binary-weighted. The low end of R1 is the group's port `VSS_R1`, which the bandgap ties to VSS, so every switch has its source at VSS and the full supply as gate drive.
 
-| port | direction | description |
+| port of `bandgap_res` | direction | description |
 | --- | --- | --- |
-| TOP | inout | top of R1, node VE2 under Q2's emitters |
-| BOTTOM | inout | low end of R1 and the switches' sources, VSS in the bandgap |
+| VE2 | inout | top of R1, under Q2's emitters |
+| VSS_R1 | inout | low end of R1 and the switches' sources, VSS in the bandgap |
 | TRIM0, TRIM1, TRIM2 | input | trim code, CMOS levels; TRIM0 is the least significant bit |
 | VSS | supply | substrate of the units and bulk of the switches |
 
@@ -19,7 +19,7 @@ The off switches must not leak. At 125 C an off NMOS of W = 8 um at L = 0.3 um, 
 
 ## Trim procedure
 
-The code is chosen at 27 C as the one whose VREF lies nearest the target of 599.1 mV. The `tc` bench (`designs/bandgap/tc.sp`) solves the operating point at 27 C of each of the eight codes, chooses the code from these, and then sweeps the temperature at the chosen code alone. The twelve temperatures from −40 to 125 C in steps of 15 C are run as two sweeps that start next to 27 C, one from 20 C down to −40 C and one from 35 C up to 125 C. Its `tc_ppm` is the box TC over the extremes of both sweeps against VREF at 27 C from the operating point. The bench's nodeset and the reason for the split are given in `doc/bandgap_mc.md`, Design.
+The code is chosen at 27 C as the one whose VREF lies nearest the target of 599.1 mV. The `tc` bench (`designs/bandgap/tc.sp`) solves the operating point at 27 C of each of the eight codes, chooses the code from these, and then sweeps the temperature at the chosen code alone. Fourteen temperatures from −40 to 125 C are run as two sweeps that start at 27 C, one down to −40 C in steps of 13.4 C and one up to 125 C in steps of 14 C. Its `tc_ppm` is the box TC over the extremes of both sweeps against VREF at 27 C from the operating point. The bench's nodeset and the reason for the split are given in `doc/bandgap_mc.md`, Design.
 
 The `tc_codes` bench (`designs/bandgap/tc_codes.sp`) sweeps the temperature at every code and prints `vref_zero_tc_mv`, the VREF at 27 C where VREF(125 C) − VREF(−40 C) changes sign, by linear interpolation between the two codes on either side. It fails when there is no such pair. At tt it gives 598.19 mV, at slow_cold_low 599.52 mV and at fast_hot_high 597.43 mV (`signoff sim signoff/bandgap.toml tc_codes --schematic`, the second command of `make trim-table`, on 2026-12-26). The matching-resize schematic gave 597.73 mV at tt.
 
@@ -29,7 +29,7 @@ Both benches change the code with `alter` on the trim sources and never reset th
 
 ## Trim table
 
-R1 comes from `make trim-table` (`signoff sim signoff/bandgap.toml trim --schematic --at temp=27`), which forces 2 uA into the schematic of `bandgap_r1`. The R1 network did not change with the amplifier cells, and the run of 2026-12-26 gave the tt column below to every digit. The slow_cold_low and fast_hot_high columns of R1 are those of the run on the matching-resize schematic. VREF at 27 C comes from the per-code lines that the `tc_codes` bench writes to its run log, at the bench's own corner supply. The second command of `make trim-table` (`signoff sim signoff/bandgap.toml tc_codes --schematic`) runs it. The VREF columns are those of the matching-resize schematic and have not been updated for the amplifier cells. The hand column is explained below.
+R1 comes from `make trim-table` (`signoff sim signoff/bandgap.toml trim --schematic --at temp=27`), which forces 2 uA into R1 in the schematic of `bandgap_res`. The R1 network did not change with the amplifier cells, and the run of 2026-12-26 gave the tt column below to every digit. The slow_cold_low and fast_hot_high columns of R1 are those of the run on the matching-resize schematic. VREF at 27 C comes from the per-code lines that the `tc_codes` bench writes to its run log, at the bench's own corner supply. The second command of `make trim-table` (`signoff sim signoff/bandgap.toml tc_codes --schematic`) runs it. The VREF columns are those of the matching-resize schematic and have not been updated for the amplifier cells. The hand column is explained below.
 
 | code | R1, hand, tt (kOhm) | R1, tt (kOhm) | R1, slow_cold_low (kOhm) | R1, fast_hot_high (kOhm) | VREF, tt, matching resize (mV) | VREF, slow_cold_low, matching resize (mV) | VREF, fast_hot_high, matching resize (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -44,15 +44,15 @@ R1 comes from `make trim-table` (`signoff sim signoff/bandgap.toml trim --schema
 
 On the matching-resize schematic the VREF step fell from 4.03 mV (code 0 to 1) to 3.06 mV (code 6 to 7) at tt, and the eight codes spanned 24.6 mV. The corner shifts of VREF at a fixed code were +3.0 mV at slow_cold_low and −1.9 mV at fast_hot_high.
 
-The code that the `tc` bench chooses at each corner, with its VREF at 27 C and its box TC, comes from `signoff run signoff/bandgap.toml` on 2026-12-26.
+The code that the `tc` bench chooses at each corner, with its VREF at 27 C and its box TC, comes from `make bandgap` (`signoff run signoff/bandgap.toml`) on 2026-12-26, on the schematic built from the layout groups.
 
 | corner | code chosen | VREF at 27 C (mV) | box TC (ppm/C) |
 | --- | --- | --- | --- |
-| tt | 4 | 600.63 | 19.63 |
-| slow_cold_low | 3 | 600.23 | 20.16 |
-| fast_hot_high | 4 | 598.66 | 17.32 |
+| tt | 4 | 600.63 | 19.70 |
+| slow_cold_low | 3 | 600.24 | 20.36 |
+| fast_hot_high | 4 | 598.67 | 17.44 |
 
-These are the figures of the `tc` row. The split sweep gives the same nominal box TC as the former single sweep, 19.634, 20.16 and 17.322 ppm/C, equal to those of `tc_codes` at the same codes. How the range covers the mismatch spread is reported by `make mc N=300` (`doc/bandgap_mc.md`).
+These are the figures of the `tc` row, with the sweeps that start at 27 C. On the schematic before the regrouping, sweeps that started at 20 C and 35 C gave 19.634, 20.16 and 17.322 ppm/C, the same as a single sweep and as `tc_codes` at the same codes. How the range covers the mismatch spread is reported by `make mc N=300` (`doc/bandgap_mc.md`).
 
 ## Check against a hand calculation
 

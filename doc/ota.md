@@ -69,7 +69,7 @@ The two inputs leave the pair's lower gate joins on Metal3, meet on a symmetric 
 
 ![ota_a2](figures/ota_a2.png)
 
-The pictures are rendered from the GDS by `designs/ota/picture.py` (`make ota-pictures`), with the kit's layer colours and Metal5, MIM, TopMetal1 and the implants as outlines.
+The pictures are rendered from the GDS by `designs/picture.py` (`make ota-pictures`), with the kit's layer colours and Metal5, MIM, TopMetal1 and the implants as outlines.
 
 ## Sign-off
 
