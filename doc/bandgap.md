@@ -55,7 +55,7 @@ The two amplifiers are the fixed cells `ota_a1` and `ota_a2`, two sizes of one t
 
 The input pairs are 10 um long, the longest gate that the kit's PCells draw, and keep their gate area of 640 um² (A1) and 160 um² (A2) a side. The tail, the sink and the bias diode are drawn as the same 1/8 um unit, so A1's sink is five units against four in the tail, and its second stage runs at the current density of its load (`doc/ota.md`, Devices). A1's systematic offset on nominal devices is then +86.9 uV at tt (`op` bench, see Performance).
 
-The layout of the block is not drawn yet. The amplifier cells have layouts, which pass DRC and LVS (`doc/ota.md`), but every bandgap figure below is of the schematic netlists and none includes extraction.
+The top cell of the block is not drawn yet. The amplifier cells and the four layout groups have layouts, which pass DRC and LVS (`doc/ota.md`, `doc/bandgap_layout.md`), but every bandgap figure below is of the schematic netlists and none includes extraction.
 
 ## Ports
 
@@ -176,28 +176,31 @@ Two rows hold σ/mean of the untrimmed VREF at code 4 at each corner. The specif
 
 | samples | tt | slow_cold_low | fast_hot_high |
 | --- | --- | --- | --- |
-| 40, `spread` | 0.00680 | 0.00544 | 0.00903 |
-| 200, `spread_200` | 0.00626 | 0.00518 | 0.00802 |
-| 300, `make mc N=300` | 0.006088 | | |
+| 40, `spread` | 0.00738 | 0.00616 | 0.00931 |
+| 200, `spread_200` | 0.00634 | 0.00535 | 0.00795 |
+| 40, `spread`, before the regrouping | 0.00680 | 0.00544 | 0.00903 |
+| 200, `spread_200`, before the regrouping | 0.00626 | 0.00518 | 0.00802 |
+| 300, `make mc N=300`, before the regrouping | 0.006088 | | |
 | 200, `--seed 7`, matching-resize schematic | 0.0064 | 0.0056 | 0.0079 |
 | 200, `--seed 11`, matching-resize schematic | 0.0062 | 0.0053 | 0.0078 |
 
-The last two lines are draws that CI never runs, from `signoff sim signoff/bandgap.toml mc --schematic --samples 200 --seed 7` and `--seed 11`, each at the three corners. They were run on the matching-resize schematic, before the amplifier cells, and were not rerun. In the draw of seed 7, one sample at slow_cold_low (sample 70022) converged only through ngspice's transient fallback, to a VREF of 591.33 mV, and the figure includes it.
+The rows before the regrouping are of the schematic with the amplifier cells whose sources and resistors were not yet in the group subcircuits. The same seeds draw other mismatch values in the regrouped schematic, since its devices lie in other subcircuits, and `make mc N=300` was not rerun after the regrouping. The last two lines are draws that CI never runs, from `signoff sim signoff/bandgap.toml mc --schematic --samples 200 --seed 7` and `--seed 11`, each at the three corners. They were run on the matching-resize schematic, before the amplifier cells, and were not rerun. In the draw of seed 7, one sample at slow_cold_low (sample 70022) converged only through ngspice's transient fallback, to a VREF of 591.33 mV, and the figure includes it.
 
 The `mc` bench sets a nodeset that holds the working point at 27 C and carries it to the corner's temperature with a DC temperature sweep, and VREF is read at the sweep's last point (`doc/bandgap_mc.md`, Design). Over the 600 samples of the sign-off run, 200 at each corner, no run needed gmin stepping or the transient fallback. The `tc` and `offsets` benches use the same nodeset.
 
-The plan's target is 0.85 % at every corner over 200 samples, which every corner meets, fast_hot_high with 0.802 %, and the limit of both rows is 1 %. fast_hot_high is the worst corner because the npn13G2 term grows with absolute temperature. The npn-only Monte Carlo of `doc/bandgap_npn_mc.md` gives 4.22 mV at 125 C for the pair alone, and it was not rerun. Note that the 40-sample row is closer to its limit at fast_hot_high, with 0.00903. A σ from 40 samples has a standard error of about 11 %, so with a true σ/mean of 0.00802 about one draw of 40 seeds in 67 (1.5 %) would exceed 0.01. This estimate follows from the χ² distribution of the sample variance with 39 degrees of freedom (Wilson and Hilferty's approximation gives the same). It is not a run.
+The plan's target is 0.85 % at every corner over 200 samples, which every corner meets, fast_hot_high with 0.795 %, and the limit of both rows is 1 %. fast_hot_high is the worst corner because the npn13G2 term grows with absolute temperature. The npn-only Monte Carlo of `doc/bandgap_npn_mc.md` gives 4.22 mV at 125 C for the pair alone, and it was not rerun. Note that the 40-sample row is closer to its limit at fast_hot_high, with 0.00931. A σ from 40 samples has a standard error of about 11 %, so with a true σ/mean of 0.00795 about one draw of 40 seeds in 85 (1.2 %) would exceed 0.01. This estimate follows from the χ² distribution of the sample variance with 39 degrees of freedom (Wilson and Hilferty's approximation gives the same). It is not a run.
 
 ### Trimmed TC under mismatch
 
-The project row `tc_mismatch` runs the `tc` bench over 100 fixed-seed samples at tt and holds the mean plus three standard deviations of the trimmed box TC to 40 ppm/C (finding S1). The bench chooses each sample's code from the operating points of the eight codes at 27 C and then sweeps the temperature at that code (finding M4). The run of the performance table gives a mean of 22.23 ppm/C and a σ of 4.99 ppm/C, so mean + 3σ is 37.21 ppm/C, 7 % below the limit. signoff prints mean − 3σ and mean + 3σ, from which the mean and σ are taken.
+The project row `tc_mismatch` runs the `tc` bench over 100 fixed-seed samples at tt and holds the mean plus three standard deviations of the trimmed box TC to 40 ppm/C (finding S1). The bench chooses each sample's code from the operating points of the eight codes at 27 C and then sweeps the temperature at that code (finding M4). The run of the performance table gives a mean of 21.53 ppm/C and a σ of 4.78 ppm/C, so mean + 3σ is 35.87 ppm/C, 10.3 % below the limit. signoff prints mean − 3σ and mean + 3σ, from which the mean and σ are taken.
 
 `make mc N=300 MC_CORES=6` on 2026-12-26 runs the same benches over 300 samples (`doc/bandgap_mc.md`). It gives a mean of 21.68 ppm/C and a σ of 4.72 ppm/C, so mean + 3σ is 35.83 ppm/C, 10.4 % below the limit, and 2 samples lie above 40 ppm/C on their own. None of the 300 samples trims to an end code, against the plan's target of at most 1 %. The matching-resize schematic gave 38.95 ppm/C with 2 samples on an end code, and the first schematic 45.4 ppm/C with 141. The goal of 25 ppm/C in the plan is not reached. Two draws that CI never runs, `signoff sim signoff/bandgap.toml tc --schematic --corner tt --samples 100 --seed 7` and `--seed 11`, were run on the matching-resize schematic and were not rerun with the amplifier cells. The table gives them with the figures of the present schematic.
 
 | draw | schematic | mean (ppm/C) | σ (ppm/C) | mean + 3σ (ppm/C) | samples above 40 ppm/C | samples on an end code |
 | --- | --- | --- | --- | --- | --- | --- |
-| seeds of the row, 100 samples | amplifier cells | 22.23 | 4.99 | 37.21 | | |
-| `make mc N=300` | amplifier cells | 21.68 | 4.72 | 35.83 | 2 | 0 |
+| seeds of the row, 100 samples | layout groups | 21.53 | 4.78 | 35.87 | | |
+| seeds of the row, 100 samples | amplifier cells, before the regrouping | 22.23 | 4.99 | 37.21 | | |
+| `make mc N=300` | amplifier cells, before the regrouping | 21.68 | 4.72 | 35.83 | 2 | 0 |
 | seeds of the row, 100 samples | matching resize | 22.00 | 4.93 | 36.79 | 0 | 2 |
 | `--seed 7`, 100 samples | matching resize, not rerun | 22.27 | 5.21 | 37.91 | 1 | 1 |
 | `--seed 11`, 100 samples | matching resize, not rerun | 21.66 | 4.33 | 34.65 | 0 | 0 |
@@ -273,4 +276,4 @@ The base-current variant of "lucprim architecture", section "Base-current varian
 
 ## Open items
 
-Every row above that is not met on an extracted layout is listed in `signoff/pending` with its figure. The layout of the block and of R1 is not drawn yet, so DRC, LVS, extraction and the area row have not been run on the block. The amplifier cells have layouts, which pass DRC and LVS, and rows of their own (`doc/ota.md`). Two margins of the schematic are thin and must be watched after extraction. The 40-sample spread row at fast_hot_high gives 0.00903 against 0.01, and A2's phase margin at fast_hot_high is 59.71 deg against 55 deg. The trimmed TC under mismatch lies 9.8 % below its limit over 300 samples (see Mismatch).
+Every row above that is not met on an extracted layout is listed in `signoff/pending` with its figure. The top cell of the block is not drawn yet, so DRC, LVS, extraction and the area row have not been run on the block. The amplifier cells and the four layout groups have layouts, which pass DRC and LVS, and rows of their own (`doc/ota.md`, `doc/bandgap_layout.md`). Two margins of the schematic are thin and must be watched after extraction. The 40-sample spread row at fast_hot_high gives 0.00931 against 0.01, and A2's phase margin at fast_hot_high is 59.70 deg against 55 deg. The trimmed TC under mismatch lies 9.8 % below its limit over 300 samples (see Mismatch).

@@ -13,7 +13,7 @@ The bandgap is laid out as groups, each a cell of its own with a schematic subci
 
 The groups are drawn by `designs/bandgap/groups.py` (`make groups`, written to `build/`). Each group holds one primitive cell, whose pins are renamed to the bandgap's nets and brought out to the group's edge as labelled pins. The generator writes the group's netlist as the primitive's subcircuit and an instance of it. LVS compares the layout with the schematic files above, which are the design's netlists and are not generated.
 
-The units of MP1 to MP8 are half as wide as the single 6.6 / 6.6 um devices of the earlier schematic, because a mirror row that is symmetric about its centre holds at most one branch with an odd count. Each source keeps its width and length. The degeneration of MP4 and MP5 lies in `bandgap_res`, so `bandgap_copy` has one source port for each device.
+The units of MP1, MP2, MP3, MP6, MP7 and MP8 are half as wide as the single 6.6 / 6.6 um devices of the earlier schematic, because a mirror row that is symmetric about its centre holds at most one branch with an odd count. Each source keeps its width and length. The degeneration of MP4 and MP5 lies in `bandgap_res`, so `bandgap_copy` has one source port for each device.
 
 ## Groups
 
