@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from lucprim import CellError
+from lucprim.model.hand import GROUP_CELLS
 
 from helpers import load_script
 
@@ -77,3 +78,7 @@ def test_gate_strap_leaves_on_metal2(copy):
     gate = next(pin for pin in copy.pins if pin.name == "VBP4")
     assert gate.layer == "Metal2"
     assert abs(gate.box[3] - copy.bbox()[3]) < 1e-6
+
+
+def test_the_hand_model_knows_every_group():
+    assert sorted(groups.GROUPS) == sorted(GROUP_CELLS)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from lucprim.figures import FigureError, number, parse_figures, sample_logs
 from lucprim.kit import Kit, KitError
+from lucprim.model.hand import GROUP_CELLS
 
 AMPLIFIERS = {"a1": "A1", "a2": "A2"}
 AMPLIFIER_FIGURES = ("id", "gm_input", "gm_load", "area_input_um2", "area_load_um2")
@@ -30,8 +31,6 @@ RPPD_BLOCK = re.compile(r"^\.subckt\s+rppd\b(.*?)^\.ends\s+rppd\b", re.IGNORECAS
 BANDGAP_BLOCK = re.compile(r"^\.subckt\s+bandgap\s(.*?)^\.ends\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 LENGTH = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(u?)", re.IGNORECASE)
 SIDES = {"MP4": "XRS4_", "MP5": "XRS5_"}
-# cells that the bandgap instantiates and that may hold the degeneration, each in the netlist or beside it as CELL.spice
-GROUP_CELLS = ("bandgap_src", "bandgap_copy", "bandgap_npn", "bandgap_res")
 
 
 @dataclass(frozen=True)

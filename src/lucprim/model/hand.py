@@ -34,7 +34,8 @@ COLD_C = -40
 HOT_C = 125
 LIMIT_PERCENT = 10
 TRIM_CODE = 4
-# the bandgap's group cells, each in designs/bandgap/CELL.spice, and the names of R1's units in bandgap_res
+# the bandgap's group cells, each in designs/bandgap/CELL.spice, and the names of R1's units in bandgap_res;
+# offsets_report.py reads the same list, and tests/test_groups.py holds the layout generator's groups to it
 GROUP_CELLS = ("bandgap_src", "bandgap_copy", "bandgap_npn", "bandgap_res")
 R1_PREFIXES = ("XR1A_", "XR1B_", "XRT")
 
