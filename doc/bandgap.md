@@ -138,7 +138,7 @@ The settling times below come from the same run as the performance table.
 | dead state, 20 pF, settling (us) | 10.83 | 11.05 | 10.65 |
 | dead state, 10 fF, settling (us) | 3.71 | 5.16 | 2.87 |
 
-With 20 pF, VREF rises to its final value without overshoot, and this load gives the later settling time, and so the row's figure, at every corner. With a gate load VREF overshoots before it settles. On the matching-resize schematic its peak with 10 fF was 677.7, 970.6 and 608.1 mV from 0 V and 1010.7, 997.7 and 610.4 mV from the dead state at tt, slow_cold_low and fast_hot_high. These peaks have not been updated for the amplifier cells. A circuit on VREF must tolerate about 1 V during start-up.
+With 20 pF, VREF rises to its final value without overshoot, and this load gives the later settling time, and so the row's figure, at every corner. With a gate load VREF overshoots before it settles. On the matching-resize schematic its peak with 10 fF was 677.7, 970.6 and 608.1 mV from 0 V and 1010.7, 997.7 and 610.4 mV from the dead state at tt, slow_cold_low and fast_hot_high. These peaks have not been updated for the amplifier cells. With a light load VREF can rise close to VDD during start-up, and a circuit on VREF must tolerate that.
 
 `make startup-check` repeats the start from 0 V at tt with 20 pF as a plain transient, with no uic and no nodeset (`designs/bandgap/startup_check.sp`). ngspice then finds the initial point itself with VDD at 0 V, and the settling time is read as the last crossing of either edge of the 1 % band about VREF averaged from 55 to 60 us. On the matching-resize schematic it gave 11.673 us with VDD and VBP at 0 V at the first point, against that schematic's bench figure of 11.67 us, a difference of 0.03 %. The check was not rerun with the amplifier cells.
 
